@@ -1,0 +1,43 @@
+fullscale: azohold sampling a full-scale sine at bin 61 of 128
+.include circuits/azohold.sp
+
+* 5 MS/s, bin 61 of 128, 25 lead-in periods and 128 held samples
+.param tclk=200n fin={61/128/tclk}
+
+* supply and reference current
+* iref comes from a cascoded source with 10 Mohm of output impedance
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+riref vdd iref 10meg
+
+* full-scale input, 0.6 V peak differential, 200 ohm per side
+vinp sinp 0 sin({vdd/2} 0.3 {fin})
+vinn sinn 0 sin({vdd/2} -0.3 {fin})
+rinp sinp inp 200
+rinn sinn inn 200
+
+* clock with 0.5 ns edges through 100 ohm, high first (track)
+vclk sclk 0 pulse({vdd} 0 {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk sclk clk 100
+
+xdut vdd 0 inp inn outp outn clk iref azohold
+
+* converter input, 1 pF each
+xlp outp 0 cap_cmim w=25.8u l=25.8u
+xln outn 0 cap_cmim w=25.8u l=25.8u
+
+.control
+save v(clk) v(outp) v(outn) v(vdd) i(vdd)
+* 154 periods of 200 ns
+tran 0.2n 30.8u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata fullscale.dat v(clk) v(outp) v(outn)
+
+* supply power over the 128 held periods, reference current included
+let supply_power = -v(vdd)*i(vdd)
+meas tran supply_w avg supply_power from=5.2u to=30.8u
+let power_mw = supply_w*1e3
+print power_mw
+.endc
+.end

@@ -1,0 +1,46 @@
+* azohold: differential bootstrapped track-and-hold, flip-around, bottom-plate sampled
+.subckt azohold vdd vss inp inn outp outn clk iref
+
+* clocks and bias
+xclk vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
+xbias vdd vss iref vbp vbn vbcm vcmi vcm bias
+
+* bootstrapped input switches
+xswp vdd vss inp botp p1 p1b bootswitch
+xswn vdd vss inn botn p1 p1b bootswitch
+
+* sampling capacitors
+xcs topp botp topn botn vss sampcap
+
+* top-plate switches, opened first by p1e
+* 10u/0.13u gives about 100 ohm at vcmi, small beside the 4 pF track time constant
+xmtp topp p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
+xmtn topn p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* flip switches in hold
+xflp vdd vss botp outp p2 p2b passgate
+xfln vdd vss botn outn p2 p2b passgate
+
+* output reset in track
+xrst vdd vss outp outn p1 p1b passgate
+
+* amplifier and its common-mode loop
+* topp feeds back from outp, so it takes the inverting input
+xota vdd vss topn topp outp outn cmc vbp vbn p1 ota
+xcm vdd vss outp outn cmc vcm vbcm p1 p1b p2 p2b cmfb
+
+* estimated wire loads, 0.2 fF/um on Metal2 to Metal4
+XWBP botp vss cparasitic c=20f
+XWBN botn vss cparasitic c=20f
+XWTP topp vss cparasitic c=8f
+XWTN topn vss cparasitic c=8f
+XWOP outp vss cparasitic c=30f
+XWON outn vss cparasitic c=30f
+XWCM cmc vss cparasitic c=10f
+XWP1 p1 vss cparasitic c=30f
+XWP1B p1b vss cparasitic c=30f
+XWP1E p1e vss cparasitic c=20f
+XWP2 p2 vss cparasitic c=30f
+XWP2B p2b vss cparasitic c=30f
+XWCI vcmi vss cparasitic c=20f
+.ends azohold

@@ -1,0 +1,37 @@
+* bias: mirror bias from iref, plus the two reference levels
+.subckt bias vdd vss iref vbp vbn vbcm vcmi vcm
+
+* reference diode
+* 10 uA in a 1u/2u diode sits near 0.58 V, high enough to bias the first-stage cascodes directly
+XMN0 iref iref vss vss sg13_lv_nmos w=1u l=3u
+
+* NMOS mirrors, 10 uA each
+XMN1 pbp iref vss vss sg13_lv_nmos w=1u l=3u
+XMN2 pbcm iref vss vss sg13_lv_nmos w=1u l=3u
+
+* tail reference, one 4u/0.5u finger of the OTA tail at the same density
+XMP1 pbp pbp vdd vdd sg13_lv_pmos w=4u l=0.5u
+* second-stage load replica, one finger of the 160 uA load
+XMP2 pbcm pbcm vdd vdd sg13_lv_pmos w=4u l=0.5u
+XRBN iref vbn vss rppd w=0.5u l=4u
+XRBP pbp vbp vss rppd w=0.5u l=4u
+XRBC pbcm vbcm vss rppd w=0.5u l=4u
+
+* bias decoupling
+XCBN vbn vss cap_cmim w=10u l=10u
+XCBP vdd vbp cap_cmim w=10u l=10u
+XCBC vdd vbcm cap_cmim w=10u l=10u
+
+* vcm = vdd/2, 6 uA divider
+XRCM1 vdd vcm vss rhigh w=1u l=68u
+XRCM2 vcm vss vss rhigh w=1u l=68u
+XCCM vcm vss cap_cmim w=26u l=26u
+
+* vcmi = vdd/4, input common mode of the PMOS pair
+XRCI1 vdd ci1 vss rhigh w=1u l=34u
+XRCI2 ci1 ci2 vss rhigh w=1u l=34u
+XRCI3 ci2 vcmi vss rhigh w=1u l=34u
+XRCI4 vcmi vss vss rhigh w=1u l=34u
+* top plates settle on this node every track, so it gets the larger decap
+XCCI vcmi vss cap_cmim w=36u l=36u
+.ends bias
