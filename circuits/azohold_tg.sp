@@ -1,5 +1,12 @@
 * azohold_tg: the same track-and-hold on plain transmission gates, for comparison
 .subckt azohold_tg vdd vss inp inn outp outn clk iref
+xloop vdd vss inp inn outp outn clk iref topp topn topp topn cmc cmc azohold_tg_loop
+.ends azohold_tg
+
+* the whole circuit with its two loops brought out
+* azohold_tg joins topp to gtopp, topn to gtopn and cmc to cmco. A testbench opens them there to
+* probe the differential and common-mode loops in hold.
+.subckt azohold_tg_loop vdd vss inp inn outp outn clk iref topp topn gtopp gtopn cmc cmco
 
 * clocks and bias
 xclk vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
@@ -27,7 +34,7 @@ xrst vdd vss outp outn p1 p1b passgate
 
 * amplifier and its common-mode loop
 * topp feeds back from outp, so it takes the inverting input
-xota vdd vss topn topp outp outn cmc vbp vbn p1 ota
+xota vdd vss gtopn gtopp outp outn cmco vbp vbn p1 ota
 xcm vdd vss outp outn cmc vcm vbcm p1 p1b p2 p2b cmfb
 
 * estimated wire loads, 0.2 fF/um on Metal2 to Metal4
@@ -45,4 +52,4 @@ XWP1EB p1eb vss cparasitic c=20f
 XWP2 p2 vss cparasitic c=30f
 XWP2B p2b vss cparasitic c=30f
 XWCI vcmi vss cparasitic c=20f
-.ends azohold_tg
+.ends azohold_tg_loop

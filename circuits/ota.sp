@@ -18,6 +18,10 @@ XM4C d2 vbn s4 vss sg13_lv_nmos w=10u l=0.5u ng=2
 * the average resistors must stay well above the 75 kohm at d1, d2
 XRL1 d1 lcm vss rhigh w=0.5u l=340u
 XRL2 d2 lcm vss rhigh w=0.5u l=340u
+* 100 fF across each resistor keeps lcm on the first-stage common mode above 1 MHz as well,
+* otherwise the Miller caps carry the output common mode into d1, d2 and split the CM loop's pole
+XCL1 d1 lcm cap_cmim w=8.2u l=8.2u
+XCL2 d2 lcm cap_cmim w=8.2u l=8.2u
 
 * Miller reset in track
 * Shorting the first-stage outputs in track clears the Miller caps, so every hold starts from the

@@ -1,0 +1,133 @@
+"""Post script of the fullscale bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.spectrum import analyse, power_spectrum
+from measure.waveform import crossings, read_wrdata, value_at
+
+RECORD = 128
+SIGNAL_BIN = 61
+HOLDS_NEEDED = RECORD + 1
+HELD_BEFORE_RISE = 2e-9
+EARLY_AFTER_FALL = 60e-9
+CM_GROUP = 8
+CM_DRIFT_LIMIT_MV = 0.3
+
+
+def complete_holds(t, clk, threshold):
+    """(falls, rises) of every hold that starts and ends inside the record."""
+    falls = crossings(t, clk, threshold, "fall", name="v(clk)")
+    rises = crossings(t, clk, threshold, "rise", name="v(clk)")
+    following = np.searchsorted(rises, falls, side="right")
+    complete = following < rises.size
+    return falls[complete], rises[following[complete]]
+
+
+def main():
+    # reading and timing
+    try:
+        run_dir = Path(_environment("SIGNOFF_DIR"))
+        vdd_text = _environment("SIGNOFF_VDD")
+        try:
+            vdd = float(vdd_text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
+        if not vdd > 0:
+            raise MeasureError(f"SIGNOFF_VDD must be positive, not {vdd_text}")
+        path = run_dir / "fullscale.dat"
+        t, vectors = read_wrdata(path, ["v(clk)", "v(outp)", "v(outn)"])
+
+        falls, rises = complete_holds(t, vectors["v(clk)"], vdd / 2)
+        if falls.size < HOLDS_NEEDED:
+            raise MeasureError(f"{path}: {falls.size} complete holds, at least {HOLDS_NEEDED} "
+                               "are needed (lead-in plus the 128 measured)")
+        falls, rises = falls[-RECORD:], rises[-RECORD:]
+        held_times = rises - HELD_BEFORE_RISE
+        early_times = falls + EARLY_AFTER_FALL
+        short = np.flatnonzero(early_times >= held_times)
+        if short.size:
+            raise MeasureError(f"{path}: the hold starting at {falls[short[0]]:.9g} s lasts "
+                               f"{(rises - falls)[short[0]] * 1e9:.1f} ns, too short to place "
+                               "the early and held instants")
+
+        held_p = value_at(t, vectors["v(outp)"], held_times, name="v(outp)")
+        held_n = value_at(t, vectors["v(outn)"], held_times, name="v(outn)")
+        early_p = value_at(t, vectors["v(outp)"], early_times, name="v(outp)")
+        early_n = value_at(t, vectors["v(outn)"], early_times, name="v(outn)")
+    except (MeasureError, FileNotFoundError) as error:
+        print(f"fullscale: {error}", file=sys.stderr)
+        return 1
+
+    held = held_p - held_n
+    common = (held_p + held_n) / 2
+    figures = {}
+    problems = []
+
+    # spectrum
+    spectrum = None
+    try:
+        spectrum = analyse(held, SIGNAL_BIN, RECORD)
+        figures["sfdr_db"] = spectrum.sfdr_db
+        figures["sndr_db"] = spectrum.sndr_db
+        figures["amplitude_v"] = spectrum.amplitude
+    except MeasureError as error:
+        problems.append(f"held samples: {error}")
+
+    # common mode and settling
+    cm_drift_mv = abs(common[:CM_GROUP].mean() - common[-CM_GROUP:].mean()) * 1e3
+    figures["cm_drift_mv"] = cm_drift_mv
+    figures["early_error_mv"] = np.abs((early_p - early_n) - held).max() * 1e3
+    if cm_drift_mv > CM_DRIFT_LIMIT_MV:
+        problems.append(f"common-mode drift of {cm_drift_mv:.3f} mV over the record "
+                        f"exceeds {CM_DRIFT_LIMIT_MV} mV")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    plot_path = os.environ.get("AZOHOLD_PLOT")
+    if plot_path and spectrum is not None:
+        try:
+            _plot(plot_path, held, spectrum)
+        except (ImportError, OSError) as error:
+            problems.append(f"no spectrum plot written to {plot_path}: {error}")
+
+    for problem in problems:
+        print(f"fullscale: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def _plot(path, held, spectrum):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    power = power_spectrum(held)[1:]
+    bins = np.arange(1, power.size + 1)
+    dbc = 10 * np.log10(np.maximum(power / power[SIGNAL_BIN - 1], 1e-16))
+    floor = min(dbc.min(), -100.0) - 10
+    figure, axes = pyplot.subplots(figsize=(6, 3.5))
+    axes.vlines(bins, floor, dbc, linewidth=1.5)
+    axes.set_ylim(floor, 5)
+    axes.set_xlabel("bin")
+    axes.set_ylabel("power (dBc)")
+    axes.set_title(f"Held samples: SFDR {spectrum.sfdr_db:.1f} dB, SNDR {spectrum.sndr_db:.1f} dB")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import fullscale
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 200e-9
+VDD = 1.2
+AMPLITUDE = 0.9
+LEAD_IN = 25
+NAMES = ["time", "v(clk)", "v(outp)", "v(outn)"]
+# Harmonic 3 of bin 61 aliases to bin 55 of 128.
+THIRD_DBC = -70.0
+
+
+def held_values(periods):
+    k = np.arange(periods)
+    fundamental = AMPLITUDE * np.sin(2 * np.pi * 61 * k / 128 + 0.4)
+    third = AMPLITUDE * 10 ** (THIRD_DBC / 20) * np.sin(2 * np.pi * 183 * k / 128 + 1.3)
+    return fundamental + third
+
+
+def hold_columns(periods=LEAD_IN + 128, held=None, common=None, early=None):
+    """Clock and ideal held outputs as breakpoints, one hold a period.
+
+    clk rises at the start of each period (track) and falls at its middle (hold). The
+    differential output carries the held value over the whole period, plus the given early
+    error at 60 ns after the fall.
+    """
+    held = held_values(periods) if held is None else held
+    common = np.full(periods, 0.6) if common is None else common
+    early = np.zeros(periods) if early is None else early
+    rows = []
+    for k in range(periods):
+        start = k * PERIOD
+        fall = start + PERIOD / 2 + 0.5e-9
+        points = [
+            (start, 0.0, 0.0),
+            (start + 1e-9, VDD, 0.0),
+            (start + PERIOD / 2, VDD, 0.0),
+            (start + PERIOD / 2 + 1e-9, 0.0, 0.0),
+            (fall + 50e-9, 0.0, 0.0),
+            (fall + 60e-9, 0.0, early[k]),
+            (fall + 70e-9, 0.0, 0.0),
+            (start + PERIOD - 1e-9, 0.0, 0.0),
+        ]
+        for time, clk, extra in points:
+            difference = held[k] + extra
+            rows.append((time, clk, common[k] + difference / 2, common[k] - difference / 2))
+    end = periods * PERIOD
+    last = held[-1]
+    rows += [(end, 0.0, common[-1] + last / 2, common[-1] - last / 2),
+             (end + 1e-9, VDD, common[-1] + last / 2, common[-1] - last / 2)]
+    return np.array(rows).T
+
+
+def run_post(tmp_path, monkeypatch, capsys, plot=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    if plot:
+        monkeypatch.setenv("AZOHOLD_PLOT", str(plot))
+    else:
+        monkeypatch.delenv("AZOHOLD_PLOT", raising=False)
+    status = fullscale.main()
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, output.err
+
+
+def test_known_spectrum(tmp_path, monkeypatch, capsys, write_wrdata):
+    write_wrdata("fullscale.dat", NAMES, hold_columns())
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0, errors
+    assert list(figures) == ["sfdr_db", "sndr_db", "amplitude_v", "cm_drift_mv", "early_error_mv"]
+    assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.1)
+    assert figures["sndr_db"] == pytest.approx(70.0, abs=0.1)
+    assert figures["amplitude_v"] == pytest.approx(AMPLITUDE, rel=0.01)
+    assert figures["cm_drift_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["early_error_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("drift_mv, failing", [(0.25, False), (0.5, True)])
+def test_common_mode_drift(tmp_path, monkeypatch, capsys, write_wrdata, drift_mv, failing):
+    periods = LEAD_IN + 128
+    # A ramp whose first eight and last eight held samples lie 120 holds apart.
+    common = 0.6 + drift_mv * 1e-3 / 120 * np.arange(periods)
+    write_wrdata("fullscale.dat", NAMES, hold_columns(common=common))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert (status != 0) == failing, errors
+    assert figures["cm_drift_mv"] == pytest.approx(drift_mv, abs=0.001)
+    assert set(figures) == {"sfdr_db", "sndr_db", "amplitude_v", "cm_drift_mv", "early_error_mv"}
+    assert ("common-mode drift" in errors) == failing
+
+
+def test_early_error(tmp_path, monkeypatch, capsys, write_wrdata):
+    early = np.zeros(LEAD_IN + 128)
+    early[LEAD_IN + 40] = -4e-3
+    early[LEAD_IN + 90] = 2.5e-3
+    write_wrdata("fullscale.dat", NAMES, hold_columns(early=early))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0, errors
+    assert figures["early_error_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.1)
+
+
+def test_early_error_in_lead_in_is_ignored(tmp_path, monkeypatch, capsys, write_wrdata):
+    early = np.zeros(LEAD_IN + 128)
+    early[LEAD_IN - 1] = 10e-3
+    write_wrdata("fullscale.dat", NAMES, hold_columns(early=early))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0, errors
+    assert figures["early_error_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_too_few_holds(tmp_path, monkeypatch, capsys, write_wrdata):
+    write_wrdata("fullscale.dat", NAMES, hold_columns(periods=128))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert "128 complete holds, at least 129" in errors
+
+
+def test_truncated_record(tmp_path, monkeypatch, capsys, write_wrdata):
+    path = write_wrdata("fullscale.dat", NAMES, hold_columns())
+    text = path.read_text()
+    path.write_text(text[: len(text) - 30])
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert "fullscale.dat: line" in errors
+
+
+def test_missing_record(tmp_path, monkeypatch, capsys):
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert "fullscale.dat: no such file" in errors
+
+
+def test_non_coherent_held_samples(tmp_path, monkeypatch, capsys, write_wrdata):
+    periods = LEAD_IN + 128
+    held = AMPLITUDE * np.sin(2 * np.pi * 61.3 * np.arange(periods) / 128)
+    write_wrdata("fullscale.dat", NAMES, hold_columns(held=held))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert set(figures) == {"cm_drift_mv", "early_error_mv"}
+    assert "not coherent" in errors
+
+
+def test_spectrum_plot(tmp_path, monkeypatch, capsys, write_wrdata):
+    pytest.importorskip("matplotlib")
+    write_wrdata("fullscale.dat", NAMES, hold_columns())
+    plot = tmp_path / "spectrum.png"
+    status, _, errors = run_post(tmp_path, monkeypatch, capsys, plot=plot)
+    assert status == 0, errors
+    assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_module_entry(tmp_path, write_wrdata):
+    write_wrdata("fullscale.dat", NAMES, hold_columns())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    environment.pop("AZOHOLD_PLOT", None)
+    result = subprocess.run([sys.executable, "-m", "measure.fullscale"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.splitlines()[0].split(" = ")
+    assert name == "sfdr_db" and float(value) == pytest.approx(70.0, abs=0.1)

@@ -1,0 +1,158 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.waveform import crossings, read_wrdata, value_at
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ngspice output
+
+def test_reads_ngspice_transient():
+    t, vectors = read_wrdata(CASES / "tran_sample.dat", ["v(in)", "v(out)", "x1.n1"])
+    assert t.size == 59 and t[0] == 0 and math.isclose(t[-1], 1e-6)
+    assert np.allclose(vectors["v(in)"], np.sin(2 * np.pi * 1e6 * t), atol=1e-7)
+    assert np.allclose(vectors["x1.n1"], vectors["v(out)"], atol=2e-3)
+    assert vectors["x1.n1"][1] == 6.89701964e-07
+
+
+def test_reads_ngspice_ac_as_complex():
+    freq, vectors = read_wrdata(CASES / "ac_sample.dat", ["v(out)", "v(in)"])
+    corner = 1 / (2 * np.pi * 1002 * 1e-9)
+    assert np.iscomplexobj(vectors["v(out)"])
+    assert np.allclose(vectors["v(out)"], 1 / (1 + 1j * freq / corner), atol=1e-6)
+    assert np.allclose(vectors["v(in)"], 1)
+
+
+def test_names_match_without_case():
+    _, vectors = read_wrdata(CASES / "tran_sample.dat", ["V(IN)"])
+    assert list(vectors) == ["V(IN)"]
+
+
+def test_all_vectors_when_no_names():
+    _, vectors = read_wrdata(CASES / "tran_sample.dat")
+    assert list(vectors) == ["v(in)", "v(out)", "x1.n1"]
+
+
+# broken files
+
+def sample_lines():
+    return (CASES / "tran_sample.dat").read_text().splitlines()
+
+
+def write_lines(tmp_path, lines):
+    path = tmp_path / "broken.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nothing.dat"):
+        read_wrdata(tmp_path / "nothing.dat", ["v(in)"])
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text("")
+    with pytest.raises(MeasureError, match="empty.dat: empty file"):
+        read_wrdata(path, ["v(in)"])
+
+
+def test_header_only(tmp_path):
+    path = write_lines(tmp_path, sample_lines()[:1])
+    with pytest.raises(MeasureError, match="no data rows"):
+        read_wrdata(path, ["v(in)"])
+
+
+def test_garbled_line(tmp_path):
+    lines = sample_lines()
+    lines[20] = lines[20][:20] + "#?x" + lines[20][23:]
+    path = write_lines(tmp_path, lines)
+    with pytest.raises(MeasureError, match="broken.dat: line 21 is not a row of numbers"):
+        read_wrdata(path, ["v(in)"])
+
+
+def test_truncated_last_row(tmp_path):
+    lines = sample_lines()
+    lines[-1] = lines[-1][:40]
+    path = write_lines(tmp_path, lines)
+    with pytest.raises(MeasureError, match="line 60 has 3 columns, the header has 4"):
+        read_wrdata(path, ["v(in)"])
+
+
+def test_nan_value(tmp_path):
+    lines = sample_lines()
+    fields = lines[10].split()
+    fields[2] = "nan"
+    lines[10] = " ".join(fields)
+    path = write_lines(tmp_path, lines)
+    with pytest.raises(MeasureError, match="line 11: v\\(out\\) is nan"):
+        read_wrdata(path, ["v(in)"])
+
+
+def test_scale_not_increasing(tmp_path):
+    lines = sample_lines()
+    lines[5], lines[6] = lines[6], lines[5]
+    path = write_lines(tmp_path, lines)
+    with pytest.raises(MeasureError, match="line 7: time does not increase"):
+        read_wrdata(path, ["v(in)"])
+
+
+def test_absent_vector():
+    with pytest.raises(MeasureError, match="no vector v\\(clk\\)"):
+        read_wrdata(CASES / "tran_sample.dat", ["v(in)", "v(clk)"])
+
+
+def test_missing_header(tmp_path):
+    path = write_lines(tmp_path, sample_lines()[1:])
+    with pytest.raises(MeasureError, match="wr_vecnames"):
+        read_wrdata(path, ["v(in)"])
+
+
+def test_without_single_scale(write_wrdata):
+    t = np.linspace(0, 1e-9, 5)
+    path = write_wrdata("double.dat", ["time", "v(a)", "time", "v(b)"], [t, t, t, t])
+    with pytest.raises(MeasureError, match="wr_singlescale"):
+        read_wrdata(path, ["v(a)"])
+
+
+# timing
+
+def test_crossings_interpolate():
+    t = np.linspace(0, 2e-6, 2001)
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * 1e6 * t)
+    rises = crossings(t, v, 0.6, "rise")
+    falls = crossings(t, v, 0.6, "fall")
+    assert np.allclose(rises, [1e-6], atol=1e-15)
+    assert np.allclose(falls, [0.5e-6, 1.5e-6], atol=1e-12)
+    assert np.allclose(crossings(t, v, 0.6), [0.5e-6, 1e-6, 1.5e-6], atol=1e-12)
+
+
+def test_crossing_between_samples():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.0, 1.0])
+    assert np.allclose(crossings(t, v, 0.25, "rise"), [1.25])
+    assert crossings(t, v, 0.25, "fall").size == 0
+
+
+def test_value_at_interpolates():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 1.0, 0.0])
+    assert np.allclose(value_at(t, v, [0.5e-9, 1.5e-9]), [0.5, 0.5])
+
+
+def test_value_at_outside_record():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="v\\(outp\\): time 1.2e-06 s lies outside .* truncated"):
+        value_at(t, t, [0.5e-6, 1.2e-6], name="v(outp)")
+
+
+def test_timing_rejects_nan():
+    t = np.linspace(0, 1, 5)
+    v = np.array([0, 1, np.nan, 1, 0])
+    with pytest.raises(MeasureError, match="not finite"):
+        crossings(t, v, 0.5, "rise", name="v(clk)")

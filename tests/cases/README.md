@@ -1,0 +1,8 @@
+# Test cases
+
+The data files here were written by ngspice 45 from the decks beside them. To change one, we edit its deck and run the generator again rather than touching the data.
+
+| file | generator |
+| --- | --- |
+| `listing_sample.txt`, `stress_sample.dat` | `listing_sample.sh`, which runs `listing_sample.sp` with the IHP SG13G2 models and cuts the `.model` lines of the listing short |
+| `tran_sample.dat`, `ac_sample.dat` | `ngspice -b wrdata_sample.sp`, run in this folder |
