@@ -22,7 +22,7 @@ xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
 * cmc and the refresh caps start 0.3 V below the outputs, against about 0.07 V above when settled
-.ic v(xdut.xloop.cmc)=-0.3 v(xdut.xloop.xcm.rbp)=-0.3 v(xdut.xloop.xcm.rbn)=-0.3
+.ic v(xdut.cmc)=-0.3 v(xdut.xloop.xcm.rbp)=-0.3 v(xdut.xloop.xcm.rbn)=-0.3
 
 .control
 save v(vdd) v(clk) v(outp) v(outn)

@@ -11,7 +11,7 @@ XMN2 pbcm iref vss vss sg13_lv_nmos w=1u l=3u
 
 * tail reference, one 4u/0.5u finger of the OTA tail at the same density
 XMP1 pbp pbp vdd vdd sg13_lv_pmos w=4u l=0.5u
-* second-stage load replica, one finger of the 160 uA load
+* second-stage load replica, one finger of the 320 uA load
 XMP2 pbcm pbcm vdd vdd sg13_lv_pmos w=4u l=0.5u
 XRBN iref vbn vss rppd w=0.5u l=4u
 XRBP pbp vbp vss rppd w=0.5u l=4u

@@ -1,11 +1,14 @@
-* clkgen
+* clkgen: non-overlapping track and hold phases from the sample clock
 .subckt clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b
 
 * clock inverter
+* minimum size, it drives one latch input
 XMI1N clk_inv clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI1P clk_inv clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * non-overlap latch
+* Minimum NMOS. The stacked PMOS are four times wider, so the rising
+* enables are not much slower than the falling ones.
 XMA1N track_en clk_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMA2N track_en hold_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMA1P track_x clk_inv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -16,58 +19,82 @@ XMB1P hold_x clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMB2P hold_en track_fb hold_x vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * early track phase
-XME1N early_n clk early_x vss sg13_lv_nmos w=1u l=0.13u ng=1
-XME2N early_x track_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XME1P early_n clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XME2P early_n track_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XME3N p1e early_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XME3P p1e early_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+* The sampling edge passes only XME1P and XME3N, so its time is set by clk
+* alone. Keep this path free of added stages.
+* 3 um for a fast edge into the 8 um driver gate
+XME1P early_n clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+* the stack only sets the start of track, which is not critical
+XME1N early_n clk early_x vss sg13_lv_nmos w=2u l=0.13u ng=1
+XME2N early_x track_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XME2P early_n track_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* 3 um pulls two 10 um top-plate gates and their wire down in under 0.1 ns
+XME3N p1e early_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XME3P p1e early_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+
+* early complement
+* A second NAND instead of an inverter on p1e, so p1e carries no extra load.
+* It is sized for the 20 fF wire alone.
 XME4N p1eb clk early_y vss sg13_lv_nmos w=1u l=0.13u ng=1
 XME5N early_y track_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XME4P p1eb clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XME5P p1eb track_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * track delay
+* The delays are rppd and MIM, which spread 10 % each and hardly drift with
+* temperature, so the non-overlap times move far less than gate delays would.
+* 1 um keeps the driver resistance small beside the 20 kohm
 XMT1N track_d track_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMT1P track_d track_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* 20 kohm with 65 fF, about 0.9 ns, sets p1e_lead
 XRT track_d track_r vss rppd w=0.5u l=38u
 XCT track_r vss cap_cmim w=6.6u l=6.6u
+* minimum size to limit the crowbar current on the slow ramp
 XMT2N track_s track_r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMT2P track_s track_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMT3N track_q track_s vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT3P track_q track_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* restores a sharp edge before the phase and its complement split
+XMT3N track_q track_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMT3P track_q track_s vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * track phase and complement
-XMT4N track_t vdd track_q vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT4P track_t vss track_q vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMT5N p1 track_t vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMT5P p1 track_t vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMT6N track_i track_q vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-XMT6P track_i track_q vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
-XMT7N p1b track_i vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMT7P p1b track_i vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* The always-on gate XMT4 matches the delay of the inverter XMT6, so p1 and
+* p1b switch from the same edge and cross together.
+XMT4N track_t vdd track_q vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMT4P track_t vss track_q vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMT6N track_i track_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMT6P track_i track_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* 6 um drivers keep edges near 0.2 ns with the output reset passgate on the line
+XMT5N p1 track_t vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMT5P p1 track_t vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+XMT7N p1b track_i vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMT7P p1b track_i vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * track feedback delay
+* 20 kohm with 159 fF, about 2.3 ns, centres p2_wait between 2 and 5 ns
 XRTF p1b track_fr vss rppd w=0.5u l=38u
 XCTF track_fr vss cap_cmim w=10.3u l=10.3u
+* minimum size to limit the crowbar current on the slow ramp
 XMTFN track_fb track_fr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMTFP track_fb track_fr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * hold phase and complement
-XMH1N hold_q hold_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMH1P hold_q hold_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMH2N hold_t vdd hold_q vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMH2P hold_t vss hold_q vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMH3N p2 hold_t vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMH3P p2 hold_t vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMH4N hold_i hold_q vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-XMH4P hold_i hold_q vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
-XMH5N p2b hold_i vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMH5P p2b hold_i vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* same split as the track phase
+XMH1N hold_q hold_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMH1P hold_q hold_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMH2N hold_t vdd hold_q vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMH2P hold_t vss hold_q vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMH4N hold_i hold_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMH4P hold_i hold_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* 6 um drivers for the two flip passgates
+XMH3N p2 hold_t vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMH3P p2 hold_t vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+XMH5N p2b hold_i vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMH5P p2b hold_i vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * hold feedback delay
+* 20 kohm with 65 fF, about 0.9 ns, sets p2_lead
 XRHF p2b hold_fr vss rppd w=0.5u l=38u
 XCHF hold_fr vss cap_cmim w=6.6u l=6.6u
+* minimum size to limit the crowbar current on the slow ramp
 XMHFN hold_fb hold_fr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMHFP hold_fb hold_fr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 

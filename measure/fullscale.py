@@ -28,40 +28,29 @@ def complete_holds(t, clk, threshold):
     return falls[complete], rises[following[complete]]
 
 
-def main():
-    # reading and timing
-    try:
-        run_dir = Path(_environment("SIGNOFF_DIR"))
-        vdd_text = _environment("SIGNOFF_VDD")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
-        if not vdd > 0:
-            raise MeasureError(f"SIGNOFF_VDD must be positive, not {vdd_text}")
-        path = run_dir / "fullscale.dat"
-        t, vectors = read_wrdata(path, ["v(clk)", "v(outp)", "v(outn)"])
+def measure_record(path, vdd):
+    """Figures of one full-scale record, the problems found, and the held samples.
 
-        falls, rises = complete_holds(t, vectors["v(clk)"], vdd / 2)
-        if falls.size < HOLDS_NEEDED:
-            raise MeasureError(f"{path}: {falls.size} complete holds, at least {HOLDS_NEEDED} "
-                               "are needed (lead-in plus the 128 measured)")
-        falls, rises = falls[-RECORD:], rises[-RECORD:]
-        held_times = rises - HELD_BEFORE_RISE
-        early_times = falls + EARLY_AFTER_FALL
-        short = np.flatnonzero(early_times >= held_times)
-        if short.size:
-            raise MeasureError(f"{path}: the hold starting at {falls[short[0]]:.9g} s lasts "
-                               f"{(rises - falls)[short[0]] * 1e9:.1f} ns, too short to place "
-                               "the early and held instants")
+    Raises MeasureError when the record cannot be read or timed.
+    """
+    t, vectors = read_wrdata(path, ["v(clk)", "v(outp)", "v(outn)"])
+    falls, rises = complete_holds(t, vectors["v(clk)"], vdd / 2)
+    if falls.size < HOLDS_NEEDED:
+        raise MeasureError(f"{path}: {falls.size} complete holds, at least {HOLDS_NEEDED} "
+                           "are needed (lead-in plus the 128 measured)")
+    falls, rises = falls[-RECORD:], rises[-RECORD:]
+    held_times = rises - HELD_BEFORE_RISE
+    early_times = falls + EARLY_AFTER_FALL
+    short = np.flatnonzero(early_times >= held_times)
+    if short.size:
+        raise MeasureError(f"{path}: the hold starting at {falls[short[0]]:.9g} s lasts "
+                           f"{(rises - falls)[short[0]] * 1e9:.1f} ns, too short to place "
+                           "the early and held instants")
 
-        held_p = value_at(t, vectors["v(outp)"], held_times, name="v(outp)")
-        held_n = value_at(t, vectors["v(outn)"], held_times, name="v(outn)")
-        early_p = value_at(t, vectors["v(outp)"], early_times, name="v(outp)")
-        early_n = value_at(t, vectors["v(outn)"], early_times, name="v(outn)")
-    except (MeasureError, FileNotFoundError) as error:
-        print(f"fullscale: {error}", file=sys.stderr)
-        return 1
+    held_p = value_at(t, vectors["v(outp)"], held_times, name="v(outp)")
+    held_n = value_at(t, vectors["v(outn)"], held_times, name="v(outn)")
+    early_p = value_at(t, vectors["v(outp)"], early_times, name="v(outp)")
+    early_n = value_at(t, vectors["v(outn)"], early_times, name="v(outn)")
 
     held = held_p - held_n
     common = (held_p + held_n) / 2
@@ -85,6 +74,23 @@ def main():
     if cm_drift_mv > CM_DRIFT_LIMIT_MV:
         problems.append(f"common-mode drift of {cm_drift_mv:.3f} mV over the record "
                         f"exceeds {CM_DRIFT_LIMIT_MV} mV")
+    return figures, problems, held, spectrum
+
+
+def main():
+    try:
+        run_dir = Path(_environment("SIGNOFF_DIR"))
+        vdd_text = _environment("SIGNOFF_VDD")
+        try:
+            vdd = float(vdd_text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
+        if not vdd > 0:
+            raise MeasureError(f"SIGNOFF_VDD must be positive, not {vdd_text}")
+        figures, problems, held, spectrum = measure_record(run_dir / "fullscale.dat", vdd)
+    except (MeasureError, FileNotFoundError) as error:
+        print(f"fullscale: {error}", file=sys.stderr)
+        return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,43 @@
+* azohold held in hold with both loops open for probes, shared by the stability and noise benches
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+riref vdd iref 10meg
+vinp inp 0 {vdd/2}
+vinn inn 0 {vdd/2}
+
+* clock: the transient runs 16 periods and stops at the end of a hold, op and ac see hold
+vclk sclk 0 dc 0 pulse(0 {vdd} 0.5n 0.5n 0.5n 99.5n 200n)
+rclk sclk clk 100
+
+xdut vdd 0 inp inn outp outn clk iref topp topn gtopp gtopn cmcs cmco azohold_loop
+xlp outp 0 cap_cmim w=25.8u l=25.8u
+xln outn 0 cap_cmim w=25.8u l=25.8u
+
+* differential probe
+vtp topp gtopp dc 0 ac 0
+vtn topn gtopn dc 0 ac 0
+itp 0 gtopp dc 0 ac 0
+itn 0 gtopn dc 0 ac 0
+* common-mode probe
+vtc cmcs cmco dc 0 ac 0
+itc 0 cmco dc 0 ac 0
+
+* dc closure of the charge-defined nodes
+* Each top plate is held at half its output, which is vcmi because vcmi = vcm/2 by the divider,
+* and cmc at the output common mode less vcm - vbcm, as the refresh caps leave it. A plain
+* 1 Tohm tie loses at dc against the leakage of the open switches on these nodes, so each tie
+* is a 1 mS transconductance behind a 1e8 s low-pass: it fixes the operating point, is gone
+* below 1 Hz and stays frozen through a microsecond transient. None of it is noisy.
+etpe tpe 0 vol='v(outp)/2-v(topp)'
+rtpe tpe tpf 1 noisy=0
+ctpe tpf 0 1e8
+gtp 0 topp tpf 0 1m
+etne tne 0 vol='v(outn)/2-v(topn)'
+rtne tne tnf 1 noisy=0
+ctne tnf 0 1e8
+gtn 0 topn tnf 0 1m
+ecme cme 0 vol='(v(outp)+v(outn))/2-v(xdut.vcm)+v(xdut.vbcm)-v(cmcs)'
+rcme cme cmf 1 noisy=0
+ccme cmf 0 1e8
+gcm 0 cmcs cmf 0 1m
+

@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+"""noise: output noise of azohold, track phase plus hold phase, each from .noise."""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.ngspice import environment, read_values, run_deck, write_spiceinit  # noqa: E402
+from measure.noise import combine, integrate  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
+
+F_LOW = 1e3
+F_HIGH_HOLD = 1e9
+F_HIGH_TRACK = 1e10
+OP_LIMIT_MV = 10.0
+GATE_LIMIT_MV = 20.0
+
+HOLD_PARTS = {
+    "input pair": r"xota\.xm[12]$",
+    "first-stage loads": r"xota\.(xm[34]c?|xrl[12])$",
+    "second stage": r"xota\.(xm[5-8]|xrz[12]|xmr)$",
+    "flip switch": r"xfl[pn]\.",
+}
+
+HOLD_DECK = """noise_hold: azohold output noise in hold
+.include {header}
+.include {netlist}
+.include {root}/circuits/azohold.sp
+.include {root}/benches/hold.inc
+.control
+save v(outp) v(outn)
+tran 0.2n 3.2u
+let tran_cm = (v(outp)+v(outn))/2
+let tran_dm = v(outp)-v(outn)
+meas tran hold_cm find tran_cm at=3.198u
+meas tran hold_dm find tran_dm at=3.198u
+save all
+op
+let op_cm_error_mv = 1e3*abs((v(outp)+v(outn))/2-tran1.hold_cm)
+let op_dm_error_mv = 1e3*abs(v(outp)-v(outn)-tran1.hold_dm)
+print op_cm_error_mv op_dm_error_mv > op_check.txt
+alter vinp ac = 1
+noise v(outp,outn) vinp dec 40 {f_low} {f_high} 1
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata hold_noise.dat onoise_spectrum
+setplot noise2
+print all > hold_parts.txt
+.endc
+.end
+"""
+
+# The boosted gate floats at dc, so the track deck ties it to in + VGS from the transient,
+# through the same dc-only tie that holds the charge-defined nodes in hold.
+TRACK_DECK = """noise_track: azohold sampled noise in track
+.include {header}
+.include {netlist}
+.include {root}/circuits/azohold.sp
+
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+riref vdd iref 10meg
+vinp sinp 0 dc {{vdd/2}} ac 0
+vinn sinn 0 {{vdd/2}}
+* the source resistance belongs to the driver, whose noise is not ours
+rinp sinp inp 200 noisy=0
+rinn sinn inn 200 noisy=0
+
+* transient: 16 periods ending in track; op and noise: track
+vclk sclk 0 dc {{vdd}} pulse(0 {{vdd}} 0.5n 0.5n 0.5n 99.5n 200n)
+rclk sclk clk 100
+
+xdut vdd 0 inp inn outp outn clk iref topp topn topp topn cmc cmc azohold_loop
+xlp outp 0 cap_cmim w=25.8u l=25.8u
+xln outn 0 cap_cmim w=25.8u l=25.8u
+
+* sampled differential voltage across the two capacitor arrays
+esample sample 0 vol='v(xdut.botp)-v(topp)-v(xdut.botn)+v(topn)'
+
+* dc-only ties: cmc as in hold, the boosted gates at in + VGS of the transient
+ecme cme 0 vol='(v(outp)+v(outn))/2-v(xdut.vcm)+v(xdut.vbcm)-v(cmc)'
+rcme cme cmf 1 noisy=0
+ccme cmf 0 1e8
+gcm 0 cmc cmf 0 1m
+egpe gpe 0 vol='v(inp)+{vgs_p}-v(xdut.xswp.gate)'
+rgpe gpe gpf 1 noisy=0
+cgpe gpf 0 1e8
+ggp 0 xdut.xswp.gate gpf 0 1m
+egne gne 0 vol='v(inn)+{vgs_n}-v(xdut.xswn.gate)'
+rgne gne gnf 1 noisy=0
+cgne gnf 0 1e8
+ggn 0 xdut.xswn.gate gnf 0 1m
+
+.control
+save v(inp) v(inn) v(xdut.xswp.gate) v(xdut.xswn.gate) v(sample)
+{analysis}
+.endc
+.end
+"""
+
+TRACK_TRAN = """tran 0.2n 3.29u
+let vgs_p = v(xdut.xswp.gate)-v(inp)
+let vgs_n = v(xdut.xswn.gate)-v(inn)
+meas tran gate_p find vgs_p at=3.29u
+meas tran gate_n find vgs_n at=3.29u
+print gate_p gate_n > gate_tran.txt"""
+
+TRACK_NOISE = """save all
+op
+let gate_p_op = v(xdut.xswp.gate)-v(inp)
+let gate_n_op = v(xdut.xswn.gate)-v(inn)
+print gate_p_op gate_n_op > gate_op.txt
+alter vinp ac = 1
+noise v(sample) vinp dec 40 {f_low} {f_high} 1
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata track_noise.dat onoise_spectrum"""
+
+
+def device_parts(path):
+    """Integrated output noise of each device, from the per-source lines of ngspice's noise2.
+
+    The OSDI devices' own totals in noise2 are not usable, so each device is the root sum of
+    squares of its separate sources (channel, gate, junctions, flicker).
+    """
+    parts = {}
+    pattern = re.compile(r"^onoise_total_([a-z]+)\.(\S+?)\.n?sg13_lv_[np]mos_(\w+)$"
+                         r"|^onoise_total_([a-z]+)\.(\S+?)\.nr1_(\w+)$")
+    for line in Path(path).read_text().splitlines():
+        name, separator, value = line.partition("=")
+        match = pattern.match(name.strip())
+        if not (separator and match):
+            continue
+        device = match.group(2) or match.group(5)
+        try:
+            parts[device] = parts.get(device, 0.0) + float(value) ** 2
+        except ValueError:
+            raise MeasureError(f"{path}: cannot read {line!r}") from None
+    if not parts:
+        raise MeasureError(f"{path}: no per-device noise found")
+    return {device: power ** 0.5 for device, power in parts.items()}
+
+
+def grouped(parts):
+    groups = {group: 0.0 for group in HOLD_PARTS}
+    groups["rest"] = 0.0
+    for device, rms in parts.items():
+        for group, pattern in HOLD_PARTS.items():
+            if re.search(pattern, device):
+                groups[group] += rms ** 2
+                break
+        else:
+            groups["rest"] += rms ** 2
+    return {group: power ** 0.5 for group, power in groups.items()}
+
+
+def main():
+    try:
+        run_dir = Path(environment("SIGNOFF_DIR"))
+        fields = dict(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+                      root=ROOT, f_low=F_LOW)
+        write_spiceinit(run_dir)
+
+        # hold
+        run_deck(run_dir, "noise_hold", HOLD_DECK.format(f_high=F_HIGH_HOLD, **fields))
+        op_check = read_values(run_dir / "op_check.txt", ["op_cm_error_mv", "op_dm_error_mv"])
+        freq, vectors = read_wrdata(run_dir / "hold_noise.dat", ["onoise_spectrum"])
+        hold = integrate(freq, vectors["onoise_spectrum"], F_LOW, F_HIGH_HOLD)
+        parts = grouped(device_parts(run_dir / "hold_parts.txt"))
+
+        # track, boosted gates set from the transient
+        run_deck(run_dir, "track_tran", TRACK_DECK.format(
+            vgs_p=0, vgs_n=0, analysis=TRACK_TRAN, **fields))
+        gate = read_values(run_dir / "gate_tran.txt", ["gate_p", "gate_n"])
+        run_deck(run_dir, "noise_track", TRACK_DECK.format(
+            vgs_p=gate["gate_p"], vgs_n=gate["gate_n"],
+            analysis=TRACK_NOISE.format(f_low=F_LOW, f_high=F_HIGH_TRACK), **fields))
+        gate_op = read_values(run_dir / "gate_op.txt", ["gate_p_op", "gate_n_op"])
+        freq, vectors = read_wrdata(run_dir / "track_noise.dat", ["onoise_spectrum"])
+        track = integrate(freq, vectors["onoise_spectrum"], F_LOW, F_HIGH_TRACK)
+    except (MeasureError, FileNotFoundError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+
+    problems = []
+    for name, value in op_check.items():
+        if value > OP_LIMIT_MV:
+            problems.append(f"hold {name} is {value:.3g} mV, the operating point is not the "
+                            "transient's")
+    for side in ("p", "n"):
+        error_mv = abs(gate_op[f"gate_{side}_op"] - gate[f"gate_{side}"]) * 1e3
+        if error_mv > GATE_LIMIT_MV:
+            problems.append(f"track switch {side}: VGS {gate_op[f'gate_{side}_op']:.3f} V at the "
+                            f"operating point against {gate[f'gate_{side}']:.3f} V in the "
+                            "transient, so it does not conduct as it does there")
+
+    print(f"noise_uvrms = {combine(track, hold) * 1e6:.4g}")
+    print(f"track_uvrms = {track * 1e6:.4g}")
+    print(f"hold_uvrms = {hold * 1e6:.4g}")
+    for group, rms in parts.items():
+        print(f"hold_{group.replace(' ', '_').replace('-', '_')}_uvrms = {rms * 1e6:.4g}")
+    print(f"boost_vgs_v = {min(gate['gate_p'], gate['gate_n']):.4g}")
+    for problem in problems:
+        print(f"noise: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan for azohold was reviewed before design work by reading it against the
+specification from three sides (ordinary operation, limits and mode changes, the
+budgets). Each finding below was worked by hand with a failing case. The table keeps
+the result and the test or run that covers each finding in this repository. A second
+reading of the plan added one case (S1). Where the design departs from the reviewed
+plan, the change is listed under the table and went through the same questions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The common-mode loop was positive feedback: cmc drove the first-stage loads,
+       so a rising output common mode raised itself and the outputs latched.
+     - serious
+     - cmc drives the second-stage PMOS loads. The first stage holds its own common
+       mode through an rhigh average on its NMOS load gates.
+     - ``stability`` prints ``cm_loop_sign`` (-1 for negative feedback) and its post
+       fails on positive feedback. ``startup`` starts from a supply ramp with cmc and
+       the refresh caps preset 0.3 V off, at every corner.
+   * - R2
+     - At 1.32 V and the positive input peak the bootstrap pull-down could drop its
+       middle node faster than the gate, putting 1.6 to 1.9 V across the protection
+       device for up to 400 ps.
+     - serious
+     - Long-channel protection NMOS and a pull-down that ends on the bottom plate, so
+       the middle node falls with the gate. p2 waits 2 to 5 ns after p1.
+     - ``stress`` at 1.32 V, input common mode 50 mV high, 5 ps steps, every corner,
+       printing the worst device, pair and time. ``tests/test_stress.py`` catches a
+       30 ps spike and fails on a missing node.
+   * - R3
+     - With the transmission gate on the same clocks the comparison measured only the
+       Ron curves, a gain of 2.5 to 5 dB.
+     - serious
+     - ``azohold_tg`` runs the transmission gate on p1e and the top-plate switches on
+       p1, so the gate sets its own sampling instant.
+     - Ron sweep with predicted HD3 in ``doc/switches.md``, then ``tgcompare`` at tt.
+   * - R4
+     - The noise budget left out the second stage and the flip switch.
+     - serious
+     - Hold noise budgeted in three terms, Cs 4 pF a side. The first-cut OTA has Cc
+       5 pF with a 160 uA input pair, because 3 pF left the hold noise at 123 uV.
+     - ``noise`` prints the input pair, loads, second stage and flip switch
+       contributions at every corner, at 85 C.
+   * - R5
+     - The model had no nonlinear term that could match the transistors.
+     - serious
+     - The model takes the OTA static transfer, slew rate and pedestal.
+     - Not built yet: the model and its bench come later and are listed in
+       ``signoff/pending``.
+   * - R6
+     - The hold-phase .ac and .noise runs had no valid operating point.
+     - serious
+     - The benches close the charge-defined nodes at dc only. A 1 Tohm resistor was
+       tried first and lost against the leakage of the open switches (operating point
+       512 mV off at tt), so each tie is a 1 mS transconductance behind a 1e8 s
+       low-pass, noiseless and gone below 1 Hz.
+     - ``stability`` and ``noise`` compare the operating point with the transient
+       (10 mV). ``tests/test_loopgain.py`` holds the 60 degree two-pole loop, its
+       positive-feedback copy, a curve with no crossing and garbled output. The track
+       .noise fails if the boosted VGS differs from the transient's by over 20 mV.
+   * - R7
+     - The flip and reset transmission gates at mid-rail and ss_cold sit below
+       threshold, 5 to 50 kohm.
+     - serious
+     - ``passgate`` uses a 0.4 um NMOS and a 0.2 um PMOS sized for at most 300 ohm
+       over 0.2 to 0.9 V at ss_cold.
+     - ``ronsweep`` at tt and ss_cold, results in ``doc/switches.md``; ``stability``
+       and ``fullscale`` at ss_cold.
+   * - R8
+     - Both planted circuit faults patched the block that is drawn later.
+     - serious
+     - The protection fault patches schematic and layout script; the second fault is
+       the Miller cap a decade small.
+     - Not built yet: the faults come with the layout, listed in ``signoff/pending``.
+   * - R9
+     - Refresh caps half the sense caps leave 2/3 of the common-mode error a period.
+     - minor
+     - Refresh caps equal to the sense caps, 25 lead-in periods.
+     - ``startup`` at every corner and the drift check in the ``fullscale`` post.
+   * - R10
+     - A small boost cap left the boosted VGS at 0.84 to 0.87 vdd.
+     - minor
+     - Boost cap 0.8 pF.
+     - ``ronsweep`` prints the boosted VGS over 0.24 to 0.84 V at tt and ss_cold.
+   * - R11
+     - A single-ended Ron budget was out of reach and beside the point.
+     - minor
+     - The budget is the differential HD3 from the even part of the Ron change.
+     - The Ron sweep of R3 with its predicted HD3.
+   * - R12
+     - A full-length stress run at every corner would take too long in CI.
+     - minor
+     - ``stress`` runs two and a half periods.
+     - ``.ci/run`` prints each bench's run time.
+   * - S1
+     - The Miller caps keep the last sample through track, so the next hold starts
+       from up to 0.6 V away and is not settled 60 ns after clk falls, while every
+       bench reads at 98 ns.
+     - serious
+     - A switch on p1 shorts the first-stage outputs (d1, d2) in track, so every hold
+       starts from the same state.
+     - The project row ``settled_early``: the held value 60 ns after clk falls within
+       0.3 mV of the end of hold, every corner, from the ``fullscale`` post.
+
+Changes to the plan
+-------------------
+
+- ``ota`` has a fifth signal pin, ``track`` (p1), for the Miller reset of S1.
+- The flip and reset switches are one cell, ``passgate``, listed as a leaf beside the
+  others, so that its Ron sweep and the top level use the same devices.
+- ``circuits/azohold.sp`` holds ``azohold_loop``, the whole circuit with the OTA
+  inputs and cmc brought out. ``azohold`` is that cell with the loops closed. The
+  stability and noise benches open the loops there, so they simulate the same netlist.

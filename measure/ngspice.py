@@ -1,0 +1,60 @@
+"""Running ngspice decks from a command bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from measure import MeasureError
+
+FAILURE = re.compile(r"^Error|aborted|failed!|[Tt]imestep too small")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def write_spiceinit(run_dir):
+    """One thread, and the kit's compiled device models."""
+    osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"]
+    for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        path = osdi / f"{model}.osdi"
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+        lines.append(f"osdi {path}")
+    (Path(run_dir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(run_dir, name, text):
+    """Write NAME.sp in run_dir and run it there; any error line in the log fails."""
+    run_dir = Path(run_dir)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(text)
+    log = run_dir / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    failed = [line for line in log.read_text().splitlines() if FAILURE.search(line)]
+    if result.returncode or failed:
+        reason = failed[0] if failed else f"exit {result.returncode}"
+        raise MeasureError(f"{deck}: {reason} (see {log})")
+
+
+def read_values(path, names):
+    """name = value lines printed by ngspice; every name asked for must be there."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, separator, value = line.partition("=")
+        if separator:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: cannot read {line!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} missing")
+    return values
