@@ -47,7 +47,7 @@ XCC2 z2 d2 cap_cmim w=57.7u l=57.7u
 XRZ2 outn z2 vss rppd w=1u l=2u
 
 * output caps, with the CMFB sense caps they band-limit the second-stage noise
-XCO1 outp vss cap_cmim w=23u l=23u
-XCO2 outn vss cap_cmim w=23u l=23u
+XCO1 outp vss cap_cmim w=31.6u l=31.6u
+XCO2 outn vss cap_cmim w=31.6u l=31.6u
 
 .ends ota
