@@ -12,12 +12,21 @@ Xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0
 
 * estimated loads
-XWP1 p1 0 cparasitic c=60f
-XWP1B p1b 0 cparasitic c=60f
-XWP1E p1e 0 cparasitic c=40f
-XWP1EB p1eb 0 cparasitic c=20f
-XWP2 p2 0 cparasitic c=60f
-XWP2B p2b 0 cparasitic c=60f
+* Each gate load is the charge that one edge of an ideal phase draws from the real cells
+* at tt, divided by vdd. That is well below the on-state cgg, because most of these gates
+* invert only near the end of the swing. The wire is the top-level estimate.
+*   p1    bootswitches 3 + output reset 73 + Miller reset 3 + CMFB 21 + wire 30 = 130 fF
+*   p1b   bootswitches 30 + output reset 114 + CMFB 36 + wire 30 = 210 fF
+*   p1e   top-plate switches 26 + wire 20 = 46 fF
+*   p1eb  wire 20 fF, no gate in the top level
+*   p2    flip passgates 147 + CMFB 20 + wire 30 = 197 fF
+*   p2b   flip passgates 228 + CMFB 37 + wire 30 = 295 fF
+XLP1 p1 0 cparasitic c=130f
+XLP1B p1b 0 cparasitic c=210f
+XLP1E p1e 0 cparasitic c=46f
+XLP1EB p1eb 0 cparasitic c=20f
+XLP2 p2 0 cparasitic c=197f
+XLP2B p2b 0 cparasitic c=295f
 
 .control
 tran 10p 470n
@@ -65,6 +74,7 @@ if failed = 0
   let skew_p1 = max(abs(up_p1 - down_p1b), abs(down_p1 - up_p1b))
   let skew_p1e = max(abs(up_p1e - down_p1eb), abs(down_p1e - up_p1eb))
   let skew_p2 = max(abs(up_p2 - down_p2b), abs(down_p2 - up_p2b))
+  let p1_skew_ps = 1e12*skew_p1
   let complement_skew_ns = 1e9*max(skew_p1, max(skew_p1e, skew_p2))
   let edge_p1 = max(max(rise_p1, fall_p1), max(rise_p1b, fall_p1b))
   let edge_p1e = max(max(rise_p1e, fall_p1e), max(rise_p1eb, fall_p1eb))
@@ -73,7 +83,7 @@ if failed = 0
   let track_ns = 1e9*(down_p1 - up_p1)
   let hold_ns = 1e9*(hold_end - up_p2)
   let clkgen_uw = -1e6*supply*v(vdd)[0]
-  print p1e_lead_ns p2_wait_ns p2_lead_ns clk_to_p1e_ns complement_skew_ns edge_ns track_ns hold_ns clkgen_uw
+  print p1e_lead_ns p2_wait_ns p2_lead_ns clk_to_p1e_ns p1_skew_ps complement_skew_ns edge_ns track_ns hold_ns clkgen_uw
 else
   echo "error: $&failed measure group(s) failed, no figures printed"
 end

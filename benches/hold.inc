@@ -10,6 +10,10 @@ vclk sclk 0 dc 0 pulse(0 {vdd} 0.5n 0.5n 0.5n 99.5n 200n)
 rclk sclk clk 100
 
 xdut vdd 0 inp inn outp outn clk iref topp topn gtopp gtopn cmcs cmco azohold_loop
+* hints for the operating point, which gmin and source stepping miss at ss_cold
+.nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1e)=0 v(xdut.p1eb)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(topp)={vdd/5} v(topn)={vdd/5} v(gtopp)={vdd/5} v(gtopn)={vdd/5}
+.nodeset v(cmcs)={vdd-0.55} v(cmco)={vdd-0.55} v(xdut.xota.d1)=0.45 v(xdut.xota.d2)=0.45
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
@@ -23,16 +27,16 @@ vtc cmcs cmco dc 0 ac 0
 itc 0 cmco dc 0 ac 0
 
 * dc closure of the charge-defined nodes
-* Each top plate is held at half its output, which is vcmi because vcmi = vcm/2 by the divider,
-* and cmc at the output common mode less vcm - vbcm, as the refresh caps leave it. A plain
+* Each top plate is held at its output less vcm - vcmi, and cmc at the output common mode
+* less vcm - vbcm, as the sampling and refresh caps leave them. A plain
 * 1 Tohm tie loses at dc against the leakage of the open switches on these nodes, so each tie
 * is a 1 mS transconductance behind a 1e8 s low-pass: it fixes the operating point, is gone
 * below 1 Hz and stays frozen through a microsecond transient. None of it is noisy.
-etpe tpe 0 vol='v(outp)/2-v(topp)'
+etpe tpe 0 vol='v(outp)-v(xdut.vcm)+v(xdut.vcmi)-v(topp)'
 rtpe tpe tpf 1 noisy=0
 ctpe tpf 0 1e8
 gtp 0 topp tpf 0 1m
-etne tne 0 vol='v(outn)/2-v(topn)'
+etne tne 0 vol='v(outn)-v(xdut.vcm)+v(xdut.vcmi)-v(topn)'
 rtne tne tnf 1 noisy=0
 ctne tnf 0 1e8
 gtn 0 topn tnf 0 1m

@@ -76,6 +76,7 @@ vclk sclk 0 dc {{vdd}} pulse(0 {{vdd}} 0.5n 0.5n 0.5n 99.5n 200n)
 rclk sclk clk 100
 
 xdut vdd 0 inp inn outp outn clk iref topp topn topp topn cmc cmc azohold_loop
+.nodeset v(xdut.p1)={{vdd}} v(xdut.p1b)=0 v(xdut.p1e)={{vdd}} v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)={{vdd}}
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 

@@ -9,8 +9,8 @@ XMN0 iref iref vss vss sg13_lv_nmos w=1u l=3u
 XMN1 pbp iref vss vss sg13_lv_nmos w=1u l=3u
 XMN2 pbcm iref vss vss sg13_lv_nmos w=1u l=3u
 
-* tail reference, one 4u/0.5u finger of the OTA tail at the same density
-XMP1 pbp pbp vdd vdd sg13_lv_pmos w=4u l=0.5u
+* tail reference, two fingers of the OTA tail at the same density
+XMP1 pbp pbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * second-stage load replica, one finger of the 320 uA load
 XMP2 pbcm pbcm vdd vdd sg13_lv_pmos w=4u l=0.5u
 XRBN iref vbn vss rppd w=0.5u l=4u
@@ -27,11 +27,13 @@ XRCM1 vdd vcm vss rhigh w=1u l=68u
 XRCM2 vcm vss vss rhigh w=1u l=68u
 XCCM vcm vss cap_cmim w=26u l=26u
 
-* vcmi = vdd/4, input common mode of the PMOS pair
+* vcmi = vdd/5, input common mode of the PMOS pair
+* Low, so that the pair and its tail keep their headroom at ss_cold.
 XRCI1 vdd ci1 vss rhigh w=1u l=34u
 XRCI2 ci1 ci2 vss rhigh w=1u l=34u
-XRCI3 ci2 vcmi vss rhigh w=1u l=34u
-XRCI4 vcmi vss vss rhigh w=1u l=34u
+XRCI3 ci2 ci3 vss rhigh w=1u l=34u
+XRCI4 ci3 vcmi vss rhigh w=1u l=34u
+XRCI5 vcmi vss vss rhigh w=1u l=34u
 * top plates settle on this node every track, so it gets the larger decap
 XCCI vcmi vss cap_cmim w=36u l=36u
 .ends bias

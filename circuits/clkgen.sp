@@ -60,12 +60,16 @@ XMT3P track_q track_s vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * p1b switch from the same edge and cross together.
 XMT4N track_t vdd track_q vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMT4P track_t vss track_q vdd sg13_lv_pmos w=3u l=0.13u ng=2
-XMT6N track_i track_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMT6P track_i track_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-* 6 um drivers keep edges near 0.2 ns with the output reset passgate on the line
+* 3 um, wider than the pass gate beside it, because it drives the 9 um p1b NMOS
+XMT6N track_i track_q vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMT6P track_i track_q vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* 6 um drivers keep the edges near 0.2 ns on about 130 fF
 XMT5N p1 track_t vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 XMT5P p1 track_t vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-XMT7N p1b track_i vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+* The bootswitch overstresses a device if p1b crosses more than 40 ps away from p1.
+* p1b carries about 210 fF, mostly PMOS gates that load its falling edge, so only
+* its NMOS is made wider to keep the crossings together.
+XMT7N p1b track_i vss vss sg13_lv_nmos w=9u l=0.13u ng=3
 XMT7P p1b track_i vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * track feedback delay

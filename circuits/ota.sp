@@ -1,8 +1,10 @@
 * ota: fully differential two-stage Miller OTA, PMOS input pair
 .subckt ota vdd vss inp inn outp outn cmc vbp vbn track
 
-* tail, 160 uA from sixteen fingers of the bias replica
-XM0 tail vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+* tail, 160 uA from sixteen times the bias replica
+* Wide for a low saturation voltage. At ss_cold a tail near triode lets the input common
+* mode steer the tail current, and through the top plates that loop beat the CMFB.
+XM0 tail vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
 
 * input pair
 * long channel for headroom at ss_cold and 45 um2 each for offset, gm/id near 15

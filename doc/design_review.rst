@@ -107,7 +107,10 @@ plan, the change is listed under the table and went through the same questions.
        bench reads at 98 ns.
      - serious
      - A switch on p1 shorts the first-stage outputs (d1, d2) in track, so every hold
-       starts from the same state.
+       starts from the same state. A 3.2 us run of the first-cut circuit with the
+       bin-61 input and that switch held off read at most 0.042 mV between 60 ns and the
+       end of hold at ss_cold (0.004 mV at tt), so the case did not hold for the first-cut
+       OTA, whose second stage carries 300 uA. The switch stays for the plan's margins.
      - The project row ``settled_early``: the held value 60 ns after clk falls within
        0.3 mV of the end of hold, every corner, from the ``fullscale`` post.
 

@@ -60,3 +60,33 @@ average. A larger step leaves a larger tail at the end of hold. Fix: 1 pF feed-f
 
 A longer second stage (4 um) was also tried for its gain. It lowered the differential phase
 margin to 38 degrees at tt and 26 degrees at ff_hot, and was taken back.
+
+The tail itself turned out to be the common-mode loop. Above a few megahertz the Miller caps
+make the second stage a diode for the common mode, so the loop gain flattens near 1 from 5
+to 60 MHz and the common mode settles with a 21 ns tail. The real cause of the dip was the
+second stage: at 150 uA it carried less than the tail current times (1 + CL/Cc), so a large
+step slewed one output on the load current alone and the other on the NMOS, unevenly. With
+the second stage at 300 uA the dip fell from 19 mV to 4 mV and the held common mode moved
+by 0.5 mV per V² of held difference instead of 2.6. The remaining drift came from the
+common-mode start-up, which refresh caps equal to the sense caps (0.8 of the error left each
+period, with the load gates on cmc) did not finish in 25 periods. Refresh caps twice the
+sense caps brought the drift to 0.27 mV at tt (`fullscale`, tt).
+
+## Overdamped loop after the second stage doubled
+
+With the second stage at 300 uA the differential phase margin rose to 96 degrees and a slow
+doublet left 0.39 mV between 60 ns and the end of hold. Fix: the nulling resistor at about
+1.5/gm6 (rppd 1u/2u), 73 degrees at tt, 0.0015 mV early error.
+
+## Operating point lost at ss_cold
+
+The stability bench reported positive common-mode feedback at ss_cold (T = -5.8 at 1 kHz).
+A run with the top plates held at ac ground gave a normal loop, so for a while the input
+pair's common mode was suspected, and the tail was widened and vcmi lowered to vdd/5 on
+that account. The real cause was the operating point: gmin and source stepping failed at
+ss_cold, ngspice fell back to a transient operating point, and in that the 1e8 s low-pass of
+each dc tie stays at zero, so the ties did nothing (the operating-point check then read
+97 mV against the transient). Fix: `.nodeset` hints for the clock phases, outputs, top
+plates, cmc and first-stage outputs in `benches/hold.inc`. At ss_cold the margins are then
+81 degrees (differential) and 130 degrees (common mode), with the operating point 0.23 mV
+from the transient. The wider tail and the lower vcmi were kept for their headroom.
