@@ -1,5 +1,6 @@
 """Running ngspice decks from a command bench."""
 
+import math
 import os
 import re
 import subprocess
@@ -54,6 +55,8 @@ def read_values(path, names):
                 values[name.strip()] = float(value)
             except ValueError:
                 raise MeasureError(f"{path}: cannot read {line!r}") from None
+            if not math.isfinite(values[name.strip()]):
+                raise MeasureError(f"{path}: {line!r} is not a finite number")
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: {', '.join(missing)} missing")

@@ -1,5 +1,6 @@
 """Post script of the stability bench."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ def read_op_check(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise MeasureError(f"{path}:{number}: cannot read {line!r}") from None
-        if not separator:
+        if not separator or not math.isfinite(values[name.strip()]):
             raise MeasureError(f"{path}:{number}: cannot read {line!r}")
     for name in ("op_cm_error_mv", "op_dm_error_mv"):
         if name not in values:
