@@ -56,10 +56,15 @@ def read_wrdata(path, names=None):
         row, column = bad[0]
         raise MeasureError(f"{path}: line {row + 2}: {header[column]} is {data[row, column]}")
     steps = np.diff(data[:, 0])
-    if (steps <= 0).any():
-        row = int(np.argmax(steps <= 0)) + 1
+    if (steps < 0).any():
+        row = int(np.argmax(steps < 0)) + 1
         raise MeasureError(f"{path}: line {row + 2}: {header[0]} does not increase "
                            f"({data[row, 0]:.9g} after {data[row - 1, 0]:.9g})")
+
+    # ngspice can write two points closer than its printed digits at a breakpoint, keep the later
+    repeated = np.flatnonzero(steps == 0)
+    if repeated.size:
+        data = np.delete(data, repeated, axis=0)
 
     # vectors
     vectors = {}

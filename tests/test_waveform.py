@@ -102,6 +102,17 @@ def test_scale_not_increasing(tmp_path):
         read_wrdata(path, ["v(in)"])
 
 
+def test_repeated_time_keeps_the_later_point(tmp_path):
+    lines = sample_lines()
+    fields = lines[6].split()
+    repeat = " ".join([fields[0]] + ["0.123"] * (len(fields) - 1))
+    lines.insert(7, repeat)
+    path = write_lines(tmp_path, lines)
+    scale, vectors = read_wrdata(path, ["v(in)"])
+    assert len(scale) == len(lines) - 2
+    assert vectors["v(in)"][5] == pytest.approx(0.123)
+
+
 def test_absent_vector():
     with pytest.raises(MeasureError, match="no vector v\\(clk\\)"):
         read_wrdata(CASES / "tran_sample.dat", ["v(in)", "v(clk)"])

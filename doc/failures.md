@@ -90,3 +90,18 @@ each dc tie stays at zero, so the ties did nothing (the operating-point check th
 plates, cmc and first-stage outputs in `benches/hold.inc`. At ss_cold the margins are then
 81 degrees (differential) and 130 degrees (common mode), with the operating point 0.23 mV
 from the transient. The wider tail and the lower vcmi were kept for their headroom.
+
+## Common-mode drift at the slow corners (open)
+
+The drift check still rejects the record at ss_cold (0.306 mV) and ss_hot (0.389 mV), from
+the `fullscale` runs at those corners with 0.8 pF sense and 1.6 pF refresh caps. At ss_hot
+the held common mode moves by 3.2 mV per V² of held difference, against 1.3 at tt. Sense
+caps of 1.2 pF with 2.4 pF refresh caps made ss_hot worse (2.96 mV) and were taken back.
+The SFDR of those records is 92.0 dB (ss_cold) and 82.2 dB (ss_hot). The row `sfdr` stays
+in `signoff/pending` until the common mode holds at every corner.
+
+## Repeated time points in wrdata
+
+A tt run failed in the reader with "time does not increase": ngspice wrote two points at a
+breakpoint that print the same to eleven digits. The reader now keeps the later of two
+equal time points and still fails on time that goes back.
