@@ -17,13 +17,13 @@ Xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
 * invert only near the end of the swing. The wire is the top-level estimate.
 *   p1    bootswitches 3 + output reset 73 + Miller reset 3 + CMFB 21 + wire 30 = 130 fF
 *   p1b   bootswitches 30 + output reset 114 + CMFB 36 + wire 30 = 210 fF
-*   p1e   top-plate switches 26 + wire 20 = 46 fF
+*   p1e   top-plate switches 27 + wire 20 = 47 fF
 *   p1eb  wire 20 fF, no gate in the top level
 *   p2    flip passgates 147 + CMFB 20 + wire 30 = 197 fF
 *   p2b   flip passgates 228 + CMFB 37 + wire 30 = 295 fF
 XLP1 p1 0 cparasitic c=130f
 XLP1B p1b 0 cparasitic c=210f
-XLP1E p1e 0 cparasitic c=46f
+XLP1E p1e 0 cparasitic c=47f
 XLP1EB p1eb 0 cparasitic c=20f
 XLP2 p2 0 cparasitic c=197f
 XLP2B p2b 0 cparasitic c=295f

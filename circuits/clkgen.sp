@@ -7,11 +7,13 @@ XMI1N clk_inv clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMI1P clk_inv clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * non-overlap latch
-* Minimum NMOS. The stacked PMOS are four times wider, so the rising
+* Minimum NMOS. The stacked PMOS are two to four times wider, so the rising
 * enables are not much slower than the falling ones.
 XMA1N track_en clk_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMA2N track_en hold_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMA1P track_x clk_inv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Only 1 um. It turns off on the fast clk_inv edge and its channel charge lifts track_x
+* above vdd. At 2 um XMA2P saw more than 1.40 V at ss_cold and 1.32 V.
+XMA1P track_x clk_inv vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMA2P track_en hold_fb track_x vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMB1N hold_en clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB2N hold_en track_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -27,6 +29,11 @@ XME1P early_n clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 XME1N early_n clk early_x vss sg13_lv_nmos w=2u l=0.13u ng=1
 XME2N early_x track_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XME2P early_n track_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+* Stack node pull-up. Once clk and track_en are both low, early_x would float and the
+* falling track_en would couple it below vss, putting 1.52 V across XME1N at 1.32 V.
+* Minimum size, it only holds the node. It pulls up from vdd and not from early_n, so the
+* sampling edge does not couple into track_en through it.
+XME6P early_x track_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * 3 um pulls two 10 um top-plate gates and their wire down in under 0.1 ns
 XME3N p1e early_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XME3P p1e early_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
@@ -38,6 +45,8 @@ XME4N p1eb clk early_y vss sg13_lv_nmos w=1u l=0.13u ng=1
 XME5N early_y track_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XME4P p1eb clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XME5P p1eb track_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* stack node pull-up, as XME6P
+XME7P early_y track_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * track delay
 * The delays are rppd and MIM, which spread 10 % each and hardly drift with
