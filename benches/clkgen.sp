@@ -70,6 +70,7 @@ if failed = 0
   let p1e_lead_ns = 1e9*(down_p1 - down_p1e)
   let p2_wait_ns = 1e9*(up_p2 - down_p1)
   let p2_lead_ns = 1e9*(min(up_p1, up_p1e) - down_p2)
+  let p1e_early_rise_ns = 1e9*(up_p1 - up_p1e)
   let clk_to_p1e_ns = 1e9*(down_p1e - down_clk)
   let skew_p1 = max(abs(up_p1 - down_p1b), abs(down_p1 - up_p1b))
   let skew_p1e = max(abs(up_p1e - down_p1eb), abs(down_p1e - up_p1eb))
@@ -83,7 +84,7 @@ if failed = 0
   let track_ns = 1e9*(down_p1 - up_p1)
   let hold_ns = 1e9*(hold_end - up_p2)
   let clkgen_uw = -1e6*supply*v(vdd)[0]
-  print p1e_lead_ns p2_wait_ns p2_lead_ns clk_to_p1e_ns p1_skew_ps complement_skew_ns edge_ns track_ns hold_ns clkgen_uw
+  print p1e_lead_ns p2_wait_ns p2_lead_ns p1e_early_rise_ns clk_to_p1e_ns p1_skew_ps complement_skew_ns edge_ns track_ns hold_ns clkgen_uw
 else
   echo "error: $&failed measure group(s) failed, no figures printed"
 end

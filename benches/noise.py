@@ -71,31 +71,25 @@ vinn sinn 0 {{vdd/2}}
 rinp sinp inp 200 noisy=0
 rinn sinn inn 200 noisy=0
 
-* transient: 16 periods ending in track; op and noise: track
-vclk sclk 0 dc {{vdd}} pulse(0 {{vdd}} 0.5n 0.5n 0.5n 99.5n 200n)
+* transient: from hold, 16 periods ending in track; op and noise: track
+* The transient must start in hold, so that the boost caps are charged from the supply and
+* not left at whatever a floating operating point gives them.
+vclk sclk 0 dc {clock_dc} pulse(0 {{vdd}} 0.5n 0.5n 0.5n 99.5n 200n)
 rclk sclk clk 100
 
 xdut vdd 0 inp inn outp outn clk iref topp topn topp topn cmc cmc azohold_loop
-.nodeset v(xdut.p1)={{vdd}} v(xdut.p1b)=0 v(xdut.p1e)={{vdd}} v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)={{vdd}}
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
 * sampled differential voltage across the two capacitor arrays
 esample sample 0 vol='v(xdut.botp)-v(topp)-v(xdut.botn)+v(topn)'
 
-* dc-only ties: cmc as in hold, the boosted gates at in + VGS of the transient
+* dc-only tie of cmc, as in hold
 ecme cme 0 vol='(v(outp)+v(outn))/2-v(xdut.vcm)+v(xdut.vbcm)-v(cmc)'
 rcme cme cmf 1 noisy=0
 ccme cmf 0 1e8
 gcm 0 cmc cmf 0 1m
-egpe gpe 0 vol='v(inp)+{vgs_p}-v(xdut.xswp.gate)'
-rgpe gpe gpf 1 noisy=0
-cgpe gpf 0 1e8
-ggp 0 xdut.xswp.gate gpf 0 1m
-egne gne 0 vol='v(inn)+{vgs_n}-v(xdut.xswn.gate)'
-rgne gne gnf 1 noisy=0
-cgne gnf 0 1e8
-ggn 0 xdut.xswn.gate gnf 0 1m
+{gate_ties}
 
 .control
 save v(inp) v(inn) v(xdut.xswp.gate) v(xdut.xswn.gate) v(sample)
@@ -103,6 +97,18 @@ save v(inp) v(inn) v(xdut.xswp.gate) v(xdut.xswn.gate) v(sample)
 .endc
 .end
 """
+
+# The boosted gates get their dc ties only in the noise deck. In the transient a tie would
+# keep the current it carried at the operating point, where the gate is pulled to ground.
+GATE_TIES = """* dc-only ties of the boosted gates at in + VGS of the transient
+egpe gpe 0 vol='v(inp)+{vgs_p}-v(xdut.xswp.gate)'
+rgpe gpe gpf 1 noisy=0
+cgpe gpf 0 1e8
+ggp 0 xdut.xswp.gate gpf 0 1m
+egne gne 0 vol='v(inn)+{vgs_n}-v(xdut.xswn.gate)'
+rgne gne gnf 1 noisy=0
+cgne gnf 0 1e8
+ggn 0 xdut.xswn.gate gnf 0 1m"""
 
 TRACK_TRAN = """tran 0.2n 3.29u
 let vgs_p = v(xdut.xswp.gate)-v(inp)
@@ -177,10 +183,11 @@ def main():
 
         # track, boosted gates set from the transient
         run_deck(run_dir, "track_tran", TRACK_DECK.format(
-            vgs_p=0, vgs_n=0, analysis=TRACK_TRAN, **fields))
+            gate_ties="", clock_dc="0", analysis=TRACK_TRAN, **fields))
         gate = read_values(run_dir / "gate_tran.txt", ["gate_p", "gate_n"])
         run_deck(run_dir, "noise_track", TRACK_DECK.format(
-            vgs_p=gate["gate_p"], vgs_n=gate["gate_n"],
+            gate_ties=GATE_TIES.format(vgs_p=gate["gate_p"], vgs_n=gate["gate_n"]),
+            clock_dc="{vdd}",
             analysis=TRACK_NOISE.format(f_low=F_LOW, f_high=F_HIGH_TRACK), **fields))
         gate_op = read_values(run_dir / "gate_op.txt", ["gate_p_op", "gate_n_op"])
         freq, vectors = read_wrdata(run_dir / "track_noise.dat", ["onoise_spectrum"])
@@ -190,6 +197,13 @@ def main():
         return 1
 
     problems = []
+    vdd = float(environment("SIGNOFF_VDD"))
+    for side in ("p", "n"):
+        boost = gate[f"gate_{side}"]
+        if not 0.5 * vdd < boost < 1.1 * vdd:
+            problems.append(f"track switch {side}: boosted VGS {boost:.3f} V in the transient is "
+                            f"outside 0.5 to 1.1 times vdd, so the run did not start from a "
+                            "real state")
     for name, value in op_check.items():
         if value > OP_LIMIT_MV:
             problems.append(f"hold {name} is {value:.3g} mV, the operating point is not the "

@@ -55,6 +55,9 @@ XME7P early_y track_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMT1N track_d track_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMT1P track_d track_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * 20 kohm with 65 fF, about 0.9 ns, sets p1e_lead
+* The same delay makes p1e rise before p1 at the start of track. The top plates must be
+* clamped to vcmi before the bootswitches move the bottom plates, so p1e must never be
+* taken from the delayed side.
 XRT track_d track_r vss rppd w=0.5u l=38u
 XCT track_r vss cap_cmim w=6.6u l=6.6u
 * minimum size to limit the crowbar current on the slow ramp

@@ -105,3 +105,14 @@ in `signoff/pending` until the common mode holds at every corner.
 A tt run failed in the reader with "time does not increase": ngspice wrote two points at a
 breakpoint that print the same to eleven digits. The reader now keeps the later of two
 equal time points and still fails on time that goes back.
+
+## Track noise with a pumped boosted gate
+
+The track-phase noise deck at tt and ff_hot read a boosted VGS of 8 V. Its transient carried
+the dc tie of the boosted gate, and such a tie keeps through a transient the current it had at
+the operating point. At that point the clock was in hold, the bootstrap pulled the gate to
+ground and the tie held it at the input, so milliamps flowed and kept pumping the gate during
+the transient. The noise run's operating point agreed with that transient within 20 mV, so the
+comparison alone did not catch it. Fix: the gate ties are only in the noise deck, the
+transient starts in hold, and the bench fails if the transient's boosted VGS lies outside 0.5
+to 1.1 times vdd. The boosted VGS then reads 1.10 V at tt and 1.19 V at ff_hot, both at 85 C.
