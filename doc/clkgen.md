@@ -20,12 +20,12 @@ Here is one period at the typical corner, with clk crossing mid-rail at t = 0 on
 
 1. clk rises at 0 ns. p2 falls at 0.40 ns and p2b rises with it.
 2. p1e rises at 1.97 ns, 1.57 ns after p2 has fallen. This is p2_lead, the shorter of the two gaps.
-3. p1 rises at 3.42 ns. Track runs from here.
+3. p1 rises at 3.42 ns, 1.45 ns after p1e (p1e_early_rise). Track runs from here.
 4. clk falls at 100 ns. p1e falls at 100.16 ns (clk_to_p1e), which is the sampling instant.
 5. p1 falls at 101.92 ns, 1.75 ns after p1e (p1e_lead).
 6. p2 rises at 104.93 ns, 3.02 ns after p1 (p2_wait). By then the bootstrapped gates are off, so input and output are never joined. Hold runs until step 1 of the next period.
 
-The sequence must hold at every corner with p1e_lead ≥ 0.8 ns, 2 ns ≤ p2_wait ≤ 5 ns and p2_lead ≥ 0.8 ns. p1b must cross mid-rail within 40 ps of p1 at both edges, because a larger skew either way puts more than 1.4 V across a device in the bootstrapped switch at 1.32 V. The other complements only need to stay within about 0.2 ns.
+The sequence must hold at every corner with p1e_lead ≥ 0.8 ns, 2 ns ≤ p2_wait ≤ 5 ns, p2_lead ≥ 0.8 ns and p1e_early_rise ≥ 0.3 ns. The last one keeps the top plates clamped to vcmi before the bootswitches move the bottom plates from the held output to the input. p1e is the undelayed AND of clk and the track enable, and p1 comes after the track delay, so p1e rises first by about the same margin by which it falls first. p1b must cross mid-rail within 40 ps of p1 at both edges, because a larger skew either way puts more than 1.4 V across a device in the bootstrapped switch at 1.32 V. The other complements only need to stay within about 0.2 ns.
 
 ## Loads
 
@@ -44,13 +44,14 @@ The figures are from the typical corner, and the testbench uses them at every co
 
 ## Results
 
-The testbench (benches/clkgen.sp) drives clk from a pulse source with 0.5 ns edges through 100 ohm and loads the outputs with the bench loads above as cparasitic capacitors. It measures the second period at mid-rail crossings and edges from 10 % to 90 %, and it prints no figure at all if any measurement fails. p1_skew_ps is the larger p1 to p1b crossing skew of the two edges, complement_skew_ns is the worst crossing skew of all three pairs, and edge_ns is the slowest edge of all six outputs.
+The testbench (benches/clkgen.sp) drives clk from a pulse source with 0.5 ns edges through 100 ohm and loads the outputs with the bench loads above as cparasitic capacitors. It measures the second period at mid-rail crossings and edges from 10 % to 90 %, and it prints no figure at all if any measurement fails. p1_skew_ps is the larger p1 to p1b crossing skew of the two edges, complement_skew_ns is the worst crossing skew of all three pairs, and edge_ns is the slowest edge of all six outputs. p1e_early_rise_ns is the time from the rise of p1e to the rise of p1. It was added after the other columns and has been run only at the four main corners, where it was rerun with the other figures unchanged.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot at 1.08 V | ff at -40 C | ss_cold at 1.32 V |
 |---|---|---|---|---|---|---|---|---|
 | p1e_lead_ns | ≥ 0.8 | 1.75 | 2.68 | 2.47 | 1.31 | 1.52 | 1.30 | 2.01 |
 | p2_wait_ns | 2 to 5 | 3.02 | 4.29 | 4.00 | 2.37 | 2.56 | 2.33 | 3.51 |
 | p2_lead_ns | ≥ 0.8 | 1.57 | 2.32 | 2.16 | 1.20 | 1.35 | 1.18 | 1.79 |
+| p1e_early_rise_ns | ≥ 0.3 | 1.45 | 2.21 | 2.02 | 1.09 | | | |
 | clk_to_p1e_ns | short | 0.16 | 0.25 | 0.24 | 0.11 | 0.15 | 0.11 | 0.17 |
 | p1_skew_ps | ≤ 40 | 2.2 | 11.2 | 4.0 | 3.0 | 1.3 | 1.3 | 5.1 |
 | complement_skew_ns | ≤ 0.2 | 0.036 | 0.058 | 0.060 | 0.027 | 0.034 | 0.023 | 0.041 |
@@ -75,7 +76,9 @@ The fast corner at -40 C gives the shortest p2_wait, because at 1.32 V the gates
 
 Because the capacitors are linear and the real gates are not, we also ran the testbench by hand in ngspice with the cells themselves on the phases (two bootswitches, the output reset and two flip passgates, the Miller reset switch, the CMFB and the two top-plate switches, biased as above) plus the wire estimates. At tt, ss_cold, ss_hot, ff_hot and ff_hot at 1.08 V the p1 skew was at most 9.9 ps at either edge, the p1e skew at most 29 ps and the p2 skew at most 66 ps. p2_wait ran from 2.35 to 4.27 ns. Mismatch has not been simulated.
 
-The stress testbench runs the whole circuit at 1.32 V with 0.2 ns clock edges. With this clkgen the worst device voltage was 1.387 V at ss_cold (XMA2P gate to source, as clk falls) and 1.378 V at ff_hot (XMHFP drain to source), from `signoff sim signoff/azohold.toml stress --corner ss_cold` and `--corner ff_hot`. Both worst devices are in the clkgen, and the margin to 1.4 V is small. What remains is the overshoot of fast internal nodes above vdd when clk switches.
+The stress testbench runs the whole circuit at 1.32 V with 0.2 ns clock edges. With this clkgen the worst device voltage was 1.387 V at ss_cold (XMA2P gate to source, as clk falls) from `signoff sim signoff/azohold.toml stress --corner ss_cold`, and 1.378 V at ff_hot (XMHFP drain to source) from `--corner ff_hot`. The margin to 1.4 V is small, and it is set by the overshoot of fast internal nodes above vdd when clk switches.
+
+At ss_hot the same testbench (`--corner ss_hot`) fails with 1.433 V from gate to drain of the top-plate switch xmtp, 3.4 ns after clk rises. This is not a clock order problem. A hand run of the stress testbench in ngspice at ss_hot and 1.32 V, stopped at 208 ns, shows the cause. p1e rises at about 202.2 ns and p1 at about 203.9 ns, so the top plate is already clamped when the bottom plate moves. The top plate is below ground before track starts. Once p2 rises in hold, outp and outn fall to between 0.05 and 0.16 V and topp drops to about -0.5 V. xmtp then conducts with its gate at 0 V and pulls vcmi down to -0.06 V. When p1e rises to 1.32 V, topp and vcmi sit at -0.11 V, which gives the 1.43 V. The cause lies in the hold-phase common mode of the amplifier and not in the clkgen.
 
 ## Sizing
 
