@@ -2,8 +2,9 @@ stress: peak terminal voltages of every device over two full-scale samples
 .include circuits/azohold.sp
 
 * runs at the high supply, input common mode 50 mV high
-* The sine peaks at the first sampling instant and is near its trough at the second.
-.param tclk=200n fin={61/128/tclk} phase={90-360*fin*tclk/2}
+* 25 lead-in periods settle the common-mode loop, then two samples are scanned. The sine
+* peaks at the first sampling instant (5.1 us) and is near its trough at the second.
+.param tclk=200n fin={61/128/tclk} phase={90-360*fin*5.1u}
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -21,13 +22,26 @@ xdut vdd 0 inp inn outp outn clk iref azohold
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
+* Breakpoints every 2.5 ps from TD hold the time step below 5 ps. The deck runs the whole
+* transient three times with TD at the first sampling edge, the next track start and the second
+* sampling edge, and keeps 1 ns before to 8 ns after each, so the records stay small. It drives nothing.
+* A zero-width pulse sets no breakpoints, hence the 2.5 ps top.
+vstep step 0 pulse(0 1 5.1u 2.5p 2.5p 2.5p 10p)
+
 .control
 listing expand > listing.txt
-
-* a 5 ps step throughout, so both gate-discharge edges are resolved
-tran 5p 500n 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata stress.dat allv
+
+tran 0.2n 5.108u 5.099u
+wrdata stress_1.dat allv
+destroy all
+alter @vstep[pulse] = [ 0 1 5.2u 2.5p 2.5p 2.5p 10p ]
+tran 0.2n 5.208u 5.199u
+wrdata stress_2.dat allv
+destroy all
+alter @vstep[pulse] = [ 0 1 5.3u 2.5p 2.5p 2.5p 10p ]
+tran 0.2n 5.308u 5.299u
+wrdata stress_3.dat allv
 .endc
 .end

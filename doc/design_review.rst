@@ -33,8 +33,9 @@ plan, the change is listed under the table and went through the same questions.
      - serious
      - Long-channel protection NMOS and a pull-down that ends on the bottom plate, so
        the middle node falls with the gate. p2 waits 2 to 5 ns after p1.
-     - ``stress`` at 1.32 V, input common mode 50 mV high, 5 ps steps, every corner,
-       printing the worst device, pair and time. ``tests/test_stress.py`` catches a
+     - ``stress`` at 1.32 V, input common mode 50 mV high, every corner, printing the
+       worst device, pair and time. It runs 25 lead-in periods and then scans 210 ns from
+       the first sampling edge with steps of at most 2.5 ps. ``tests/test_stress.py`` catches a
        30 ps spike and fails on a missing node.
    * - R3
      - With the transmission gate on the same clocks the comparison measured only the
@@ -99,7 +100,8 @@ plan, the change is listed under the table and went through the same questions.
    * - R12
      - A full-length stress run at every corner would take too long in CI.
      - minor
-     - ``stress`` runs two and a half periods.
+     - ``stress`` scans only 210 ns after its lead-in. Power-up itself is not scanned,
+       and that is listed in ``signoff/pending``.
      - ``.ci/run`` prints each bench's run time.
    * - S1
      - The Miller caps keep the last sample through track, so the next hold starts

@@ -112,12 +112,19 @@ def main():
         if not run_dir:
             raise MeasureError("SIGNOFF_DIR is not set")
         devices = read_devices(Path(run_dir) / "listing.txt")
-        path = Path(run_dir) / "stress.dat"
-        time, vectors = read_wrdata(path)
-        try:
-            worst = scan(time, node_voltages(vectors), devices)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
+        # one record, or one per scanned window
+        paths = sorted(Path(run_dir).glob("stress*.dat"))
+        if not paths:
+            raise FileNotFoundError(f"{run_dir}: no stress*.dat record")
+        worst = None
+        for path in paths:
+            time, vectors = read_wrdata(path)
+            try:
+                found = scan(time, node_voltages(vectors), devices)
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+            if worst is None or found.value > worst.value:
+                worst = found
     except (MeasureError, FileNotFoundError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

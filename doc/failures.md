@@ -116,3 +116,18 @@ the transient. The noise run's operating point agreed with that transient within
 comparison alone did not catch it. Fix: the gate ties are only in the noise deck, the
 transient starts in hold, and the bench fails if the transient's boosted VGS lies outside 0.5
 to 1.1 times vdd. The boosted VGS then reads 1.10 V at tt and 1.19 V at ff_hot, both at 85 C.
+
+## Stress limit missed in the clock generator and at the top plates
+
+The first whole stress runs read 1.46 to 1.53 V, all in the clock generator: the stack nodes
+under the clk-driven NMOS of the p1e and p1eb gates floated about 0.2 V below vss when both
+inputs were low. Minimum PMOS pull-ups on those nodes, and a narrower latch PMOS whose channel
+charge lifted its drain above vdd, brought the clock generator to 1.38 V at ff_hot and 1.39 V
+at ss_cold.
+
+At ss_hot the top-plate switch then read 1.43 V gate to drain when p1e rose. The stress bench
+started its two and a half periods from the operating point, where the common-mode loop is
+nowhere near settled. In the first hold the outputs fell to about 0.1 V and pulled the top
+plates to -0.5 V through the sampling caps. Fix: the bench runs 25 lead-in periods before its
+fine-step scan, as the full-scale bench does. What power-up does to the top plates is not
+scanned and is listed in `signoff/pending`.
