@@ -17,12 +17,12 @@ def main(root):
             print(f"{start.parent}: no log beside {start.name}", file=sys.stderr)
             return 1
         bench, corner = start.parent.parent.name, start.parent.name
-        runs.append((bench, corner, log.stat().st_mtime - start.stat().st_mtime))
+        runs.append((bench, corner, log.stem, log.stat().st_mtime - start.stat().st_mtime))
     if not runs:
         print(f"no bench runs under {root}", file=sys.stderr)
         return 1
-    for bench, corner, seconds in runs:
-        print(f"{bench:12s} {corner:24s} {seconds:7.1f} s")
+    for bench, corner, step, seconds in runs:
+        print(f"{bench:12s} {corner:24s} {step:8s} {seconds:7.1f} s")
     return 0
 
 

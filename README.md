@@ -37,7 +37,41 @@ clk rises.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet) and come from one run of
+`.ci/run` on commit 4c29e35, which ran `signoff run signoff/azohold.toml` at the four
+corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
+Rows the specification states at one corner or condition were run there only.
+
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| SFDR, full-scale sine at bin 61 of 128 (function_tt) | at least 66 dB | 91.0 dB | tt | met |
+| SFDR at every corner (sfdr) | at least 66 dB | 89.0 dB ff_hot; 91.8 dB ss_cold and 82.2 dB ss_hot printed, records rejected | every corner | open, see below |
+| SFDR gain over the transmission-gate sampler | at least 10 dB | 39.3 dB (91.0 against 51.7 dB) | tt | met |
+| Output noise at 85 C, track plus hold (estimate from .noise) | at most 130 uV | 126.3 uV | ff_hot | met |
+| Offset sigma, 30 mismatch samples | at most 3 mV | 1.23 mV | tt | met |
+| Phase margin, differential loop in hold | at least 55 deg | 66.4 deg | ff_hot | met |
+| Phase margin, common-mode loop in hold | at least 55 deg | 126.8 deg | ff_hot | met |
+| Peak VGS, VGD, VDS at 1.32 V | at most 1.40 V | 1.390 V | ss_cold | met |
+| Power, reference current included | at most 1.3 mW | 0.947 mW | tt | met |
+| Start-up to 1 mV | at most 5 us | 3.0 us | tt | met |
+| Model SFDR against transistors | at most 3 dB | no model yet | tt | open |
+
+The noise row adds the track-phase noise sampled on the capacitors and the hold-phase
+output noise, each integrated from .noise from 1 kHz, with the loops closed at dc only by
+the bench. ngspice has no periodic noise analysis, so this is an estimate. The 200 ohm
+source resistors are the driver's and are noiseless in the bench.
+
+The full-scale records at ss_cold and ss_hot are rejected by the bench's common-mode drift
+check (0.306 mV and 0.388 mV against 0.3 mV), because the held common mode still moves with
+the square of the held difference there. `signoff/pending` lists this and every part not
+built yet, and `doc/failures.md` has the attempts so far. The spectrum at tt below is from
+`make sim` on the same commit (copied from `build/` into `doc/`).
+
+![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
+
+CI took 12 minutes on this machine's 8 cores, 78 CPU minutes in all. The longest benches
+are the comparison with the transmission gate (8.6 min) and the fine-step stress scan
+(about 5 min a corner); `.ci/run` prints every bench's run time.
 
 ## Set-up and tests
 
