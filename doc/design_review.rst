@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan for azohold was reviewed before design work by reading it against the
-specification from three sides (ordinary operation, limits and mode changes, the
-budgets). Each finding below was worked by hand with a failing case. The table keeps
-the result and the test or run that covers each finding in this repository. A second
-reading of the plan added one case (S1). Where the design departs from the reviewed
-plan, the change is listed under the table and went through the same questions.
+Before design work the plan for azohold was read against the specification from three
+sides (ordinary operation, limits and mode changes, the budgets), and each finding below was
+worked by hand with a failing case. The table keeps the result and the test or run that
+covers each finding in this repository. A second reading of the plan added one case (S1).
+Where the design departs from the plan, the change is listed under the table.
 
 .. list-table::
    :header-rows: 1
