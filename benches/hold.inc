@@ -2,8 +2,10 @@
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 riref vdd iref 10meg
-vinp inp 0 {vdd/2}
-vinn inn 0 {vdd/2}
+vinp sinp 0 {vdd/2}
+vinn sinn 0 {vdd/2}
+rinp sinp inp 200
+rinn sinn inn 200
 
 * clock: the transient runs 16 periods and stops at the end of a hold, op and ac see hold
 vclk sclk 0 dc 0 pulse(0 {vdd} 0.5n 0.5n 0.5n 99.5n 200n)
