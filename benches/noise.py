@@ -9,14 +9,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.ngspice import environment, read_values, run_deck, write_spiceinit  # noqa: E402
+from measure.ngspice import (OP_ERRORS, environment, operating_point_problems,  # noqa: E402
+                             read_values, run_deck, write_spiceinit)
 from measure.noise import combine, integrate  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 F_LOW = 1e3
 F_HIGH_HOLD = 1e9
 F_HIGH_TRACK = 1e10
-OP_LIMIT_MV = 10.0
 GATE_LIMIT_MV = 20.0
 
 HOLD_PARTS = {
@@ -176,7 +176,7 @@ def main():
 
         # hold
         run_deck(run_dir, "noise_hold", HOLD_DECK.format(f_high=F_HIGH_HOLD, **fields))
-        op_check = read_values(run_dir / "op_check.txt", ["op_cm_error_mv", "op_dm_error_mv"])
+        op_check = read_values(run_dir / "op_check.txt", OP_ERRORS)
         freq, vectors = read_wrdata(run_dir / "hold_noise.dat", ["onoise_spectrum"])
         hold = integrate(freq, vectors["onoise_spectrum"], F_LOW, F_HIGH_HOLD)
         parts = grouped(device_parts(run_dir / "hold_parts.txt"))
@@ -204,10 +204,7 @@ def main():
             problems.append(f"track switch {side}: boosted VGS {boost:.3f} V in the transient is "
                             f"outside 0.5 to 1.1 times vdd, so the run did not start from a "
                             "real state")
-    for name, value in op_check.items():
-        if value > OP_LIMIT_MV:
-            problems.append(f"hold {name} is {value:.3g} mV, the operating point is not the "
-                            "transient's")
+    problems += [f"hold {problem}" for problem in operating_point_problems(op_check)]
     for side in ("p", "n"):
         error_mv = abs(gate_op[f"gate_{side}_op"] - gate[f"gate_{side}"]) * 1e3
         if error_mv > GATE_LIMIT_MV:

@@ -6,6 +6,7 @@ sides (ordinary operation, limits and mode changes, the budgets), and each findi
 worked by hand with a failing case. The table keeps the result and the test or run that
 covers each finding in this repository. A second reading of the plan added one case (S1).
 Where the design departs from the plan, the change is listed under the table.
+Figures in the table are from schematic runs, named there or in ``doc/failures.md``.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-"""Running ngspice decks from a command bench."""
+"""Running ngspice decks from a command bench, and reading the values they print."""
 
 import math
 import os
@@ -8,6 +8,8 @@ from pathlib import Path
 
 from measure import MeasureError
 
+OP_LIMIT_MV = 10.0
+OP_ERRORS = ["op_cm_error_mv", "op_dm_error_mv"]
 FAILURE = re.compile(r"^Error|aborted|failed!|[Tt]imestep too small")
 
 
@@ -48,16 +50,23 @@ def run_deck(run_dir, name, text):
 def read_values(path, names):
     """name = value lines printed by ngspice; every name asked for must be there."""
     values = {}
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
         name, separator, value = line.partition("=")
-        if separator:
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                raise MeasureError(f"{path}: cannot read {line!r}") from None
-            if not math.isfinite(values[name.strip()]):
-                raise MeasureError(f"{path}: {line!r} is not a finite number")
+        try:
+            values[name.strip()] = float(value) if separator else math.nan
+        except ValueError:
+            values[name.strip()] = math.nan
+        if not math.isfinite(values[name.strip()]):
+            raise MeasureError(f"{path}:{number}: cannot read {line!r}")
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: {', '.join(missing)} missing")
     return values
+
+
+def operating_point_problems(op_check, limit_mv=OP_LIMIT_MV):
+    """Hold-phase operating-point errors against the transient that exceed the limit."""
+    return [f"{name} is {value:.3g} mV, the operating point is not the transient's "
+            f"(limit {limit_mv} mV)" for name, value in op_check.items() if value > limit_mv]

@@ -1,6 +1,5 @@
 """Post script of the startup bench."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.fullscale import complete_holds
+from measure.ngspice import environment
 from measure.waveform import crossings, read_wrdata, value_at
 
 HELD_BEFORE_RISE = 2e-9
@@ -39,7 +39,7 @@ def ready_time(held_times, held, ramp_end):
 
 def main():
     try:
-        run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+        run_dir = Path(environment("SIGNOFF_DIR"))
         path = run_dir / "startup.dat"
         t, vectors = read_wrdata(path, ["v(vdd)", "v(clk)", "v(outp)", "v(outn)"])
         supply = vectors["v(vdd)"]

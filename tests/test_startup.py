@@ -3,7 +3,6 @@ import pytest
 
 from measure import MeasureError
 from measure.startup import ready_time
-from measure.stability import read_op_check
 
 PERIOD = 200e-9
 
@@ -47,35 +46,3 @@ def test_too_few_holds_fail():
     times = PERIOD * (np.arange(3) + 1)
     with pytest.raises(MeasureError, match="too few"):
         ready_time(times, {"v(outp)": np.full(3, 0.6)}, 0.0)
-
-
-def test_op_check_reads_both_errors(tmp_path):
-    path = tmp_path / "op_check.txt"
-    path.write_text("op_cm_error_mv = 2.1e+00\nop_dm_error_mv = 2.4e-07\n")
-    assert read_op_check(path) == {"op_cm_error_mv": 2.1, "op_dm_error_mv": 2.4e-07}
-
-
-def test_op_check_garbled_fails(tmp_path):
-    path = tmp_path / "op_check.txt"
-    path.write_text("op_cm_error_mv = 2.1e+00\nop_dm_error_mv = nan?\n")
-    with pytest.raises(MeasureError, match="cannot read"):
-        read_op_check(path)
-
-
-def test_op_check_missing_error_fails(tmp_path):
-    path = tmp_path / "op_check.txt"
-    path.write_text("op_cm_error_mv = 2.1e+00\n")
-    with pytest.raises(MeasureError, match="op_dm_error_mv is missing"):
-        read_op_check(path)
-
-
-def test_op_check_missing_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        read_op_check(tmp_path / "op_check.txt")
-
-
-def test_op_check_nan_fails(tmp_path):
-    path = tmp_path / "op_check.txt"
-    path.write_text("op_cm_error_mv = nan\nop_dm_error_mv = 2.4e-07\n")
-    with pytest.raises(MeasureError, match="cannot read"):
-        read_op_check(path)

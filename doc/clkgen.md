@@ -76,9 +76,9 @@ The fast corner at -40 C gives the shortest p2_wait, because at 1.32 V the gates
 
 Because the capacitors are linear and the real gates are not, we also ran the testbench by hand in ngspice with the cells themselves on the phases (two bootswitches, the output reset and two flip passgates, the Miller reset switch, the CMFB and the two top-plate switches, biased as above) plus the wire estimates. At tt, ss_cold, ss_hot, ff_hot and ff_hot at 1.08 V the p1 skew was at most 9.9 ps at either edge, the p1e skew at most 29 ps and the p2 skew at most 66 ps. p2_wait ran from 2.35 to 4.27 ns. Mismatch has not been simulated.
 
-The stress testbench runs the whole circuit at 1.32 V with 0.2 ns clock edges. With this clkgen the worst device voltage was 1.387 V at ss_cold (XMA2P gate to source, as clk falls) from `signoff sim signoff/azohold.toml stress --corner ss_cold`, and 1.378 V at ff_hot (XMHFP drain to source) from `--corner ff_hot`. The margin to 1.4 V is small, and it is set by the overshoot of fast internal nodes above vdd when clk switches.
+The stress testbench runs the whole circuit at 1.32 V with 0.2 ns clock edges, and after 25 lead-in periods it scans three windows around two sampling edges and one track start. In the `.ci/run` of commit 4c29e35 (schematic) the worst device voltage was 1.390 V at ss_cold (XMA2P gate to source, as clk falls) and 1.378 V at tt, ss_hot and ff_hot, all in this cell. The margin to 1.4 V is small, and it is set by the overshoot of fast internal nodes above vdd when clk switches.
 
-At ss_hot the same testbench (`--corner ss_hot`) fails with 1.433 V from gate to drain of the top-plate switch xmtp, 3.4 ns after clk rises. This is not a clock order problem. A hand run of the stress testbench in ngspice at ss_hot and 1.32 V, stopped at 208 ns, shows the cause. p1e rises at about 202.2 ns and p1 at about 203.9 ns, so the top plate is already clamped when the bottom plate moves. The top plate is below ground before track starts. Once p2 rises in hold, outp and outn fall to between 0.05 and 0.16 V and topp drops to about -0.5 V. xmtp then conducts with its gate at 0 V and pulls vcmi down to -0.06 V. When p1e rises to 1.32 V, topp and vcmi sit at -0.11 V, which gives the 1.43 V. The cause lies in the hold-phase common mode of the amplifier and not in the clkgen.
+An earlier version of that testbench scanned the first two and a half periods with no lead-in and failed at ss_hot with 1.433 V on the top-plate switch xmtp. It was not a clock-order problem: p1e already rose 1.6 ns before p1. The common-mode loop had not settled, so the outputs fell to about 0.1 V in the first hold and pulled the top plates below ground (doc/failures.md).
 
 ## Sizing
 

@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Runs are
-`signoff sim signoff/azohold.toml BENCH --corner CORNER` unless named otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Every figure here
+is from the schematic. Runs are `signoff sim signoff/azohold.toml BENCH --corner CORNER`
+unless named otherwise.
 
 ## Cascode bias left open
 
