@@ -39,7 +39,6 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
-        write_spiceinit(run_dir)
         sfdr = {}
         for subcircuit in ("azohold", "azohold_tg"):
             folder = run_dir / subcircuit
