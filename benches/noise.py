@@ -67,9 +67,9 @@ iref vdd iref 10u
 riref vdd iref 10meg
 vinp sinp 0 dc {{vdd/2}} ac 0
 vinn sinn 0 {{vdd/2}}
-* the source resistance belongs to the driver, whose noise is not ours
-rinp sinp inp 200 noisy=0
-rinn sinn inn 200 noisy=0
+* noisy 200 ohm sources, so the sampled noise cannot fall below 2kT/Cs
+rinp sinp inp 200
+rinn sinn inn 200
 
 * transient: from hold, 16 periods ending in track; op and noise: track
 * The transient must start in hold, so that the boost caps are charged from the supply and

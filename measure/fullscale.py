@@ -15,7 +15,6 @@ SIGNAL_BIN = 61
 HOLDS_NEEDED = RECORD + 1
 HELD_BEFORE_RISE = 2e-9
 EARLY_AFTER_FALL = 60e-9
-CM_GROUP = 8
 CM_DRIFT_LIMIT_MV = 0.3
 
 
@@ -68,7 +67,11 @@ def measure_record(path, vdd):
         problems.append(f"held samples: {error}")
 
     # common mode and settling
-    cm_drift_mv = abs(common[:CM_GROUP].mean() - common[-CM_GROUP:].mean()) * 1e3
+    # At bin 61 of 128 sample k + 64 holds minus the difference of sample k, so whatever the
+    # held common mode does with the square of the difference repeats between the two halves.
+    # Twice the change of the halves' means is then the drift over the record.
+    half = RECORD // 2
+    cm_drift_mv = abs(common[half:].mean() - common[:half].mean()) * 2e3
     figures["cm_drift_mv"] = cm_drift_mv
     figures["early_error_mv"] = np.abs((early_p - early_n) - held).max() * 1e3
     if cm_drift_mv > CM_DRIFT_LIMIT_MV:

@@ -87,17 +87,32 @@ def test_known_spectrum(tmp_path, monkeypatch, capsys, write_wrdata):
     assert figures["early_error_mv"] == pytest.approx(0.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("drift_mv, failing", [(0.25, False), (0.5, True)])
+@pytest.mark.parametrize("drift_mv, failing", [(0.25, False), (-0.25, False),
+                                                (0.4, True), (-0.4, True)])
 def test_common_mode_drift(tmp_path, monkeypatch, capsys, write_wrdata, drift_mv, failing):
     periods = LEAD_IN + 128
-    # A ramp whose first eight and last eight held samples lie 120 holds apart.
-    common = 0.6 + drift_mv * 1e-3 / 120 * np.arange(periods)
+    # a ramp of drift_mv over the 128 measured holds
+    common = 0.6 + drift_mv * 1e-3 / 128 * np.arange(periods)
     write_wrdata("fullscale.dat", NAMES, hold_columns(common=common))
     status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
     assert (status != 0) == failing, errors
-    assert figures["cm_drift_mv"] == pytest.approx(drift_mv, abs=0.001)
+    assert figures["cm_drift_mv"] == pytest.approx(abs(drift_mv), abs=0.001)
     assert set(figures) == {"sfdr_db", "sndr_db", "amplitude_v", "cm_drift_mv", "early_error_mv"}
     assert ("common-mode drift" in errors) == failing
+
+
+@pytest.mark.parametrize("drift_mv, failing", [(0.0, False), (0.4, True), (-0.4, True)])
+def test_common_mode_even_in_difference(tmp_path, monkeypatch, capsys, write_wrdata,
+                                        drift_mv, failing):
+    # The held common mode follows the square of the held difference, 5 mV/V2, far more than
+    # the drift limit across the record, and only a drift on top of that may fail.
+    periods = LEAD_IN + 128
+    held = held_values(periods)
+    common = 0.6 + 5e-3 * held ** 2 + drift_mv * 1e-3 / 128 * np.arange(periods)
+    write_wrdata("fullscale.dat", NAMES, hold_columns(held=held, common=common))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert (status != 0) == failing, errors
+    assert figures["cm_drift_mv"] == pytest.approx(abs(drift_mv), abs=0.02)
 
 
 def test_early_error(tmp_path, monkeypatch, capsys, write_wrdata):
