@@ -4,11 +4,14 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := bootswitch sampcap
+GDS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # posts and command benches run "python3" from PATH, so the venv goes first
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit signoff venv
+.PHONY: sim test unit layout layout-png rules signoff venv mismatch crossings
 
 venv: $(VENV)/.installed
 
@@ -18,17 +21,34 @@ $(VENV)/.installed:
 	touch $@
 
 # full-scale run at the typical corner, figures on the terminal, spectrum in build/
-sim: venv
+sim: venv layout
 	AZOHOLD_PLOT=$(CURDIR)/build/fullscale_tt.png signoff sim signoff/azohold.toml fullscale --corner tt
 	@echo "spectrum: build/fullscale_tt.png"
 
-# what CI runs: measurement tests, then sign-off of every configuration
-test: unit signoff
+# what CI runs: measurement tests, the drawn cells and our own rule checks, then sign-off
+test: unit rules signoff
+
+# drawn cells, from their KLayout scripts
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd gds=$@
+
+# layout pictures for the documents
+layout-png: $(GDS)
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -r layout/$$cell.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
+
+# LU.b and the space beside wide lines, measured by our own script
+rules: $(GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(GDS)
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -39,3 +59,14 @@ signoff: venv
 	echo "== bench run times"; \
 	$(PYTHON) .ci/bench_times.py build/signoff || status=1; \
 	exit $$status
+
+# outside CI: ten mismatch samples of the full-scale run at tt and ss_hot
+mismatch: venv layout
+	signoff sim runs/mismatch.toml fullscale --corner tt,ss_hot --samples 10 -j 8 \
+		--out build/runs/mismatch | tee build/mismatch.txt
+
+# outside CI: each block's shortest bench at the corner crossings
+crossings: venv layout
+	signoff sim runs/crossings.toml clkgen ronsweep stability startup fullscale \
+		--corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold_low -j 8 \
+		--out build/runs/crossings | tee build/crossings.txt

@@ -117,12 +117,14 @@ def main():
         if not paths:
             raise FileNotFoundError(f"{run_dir}: no stress*.dat record")
         worst = None
+        records = []
         for path in paths:
             time, vectors = read_wrdata(path)
             try:
                 found = scan(time, node_voltages(vectors), devices)
             except MeasureError as error:
                 raise MeasureError(f"{path}: {error}") from None
+            records.append((path.name, found))
             if worst is None or found.value > worst.value:
                 worst = found
     except (MeasureError, FileNotFoundError) as error:
@@ -132,6 +134,9 @@ def main():
     print(f"vmax_v = {worst.value:.6g}")
     print(f"stress worst: {worst.device} {worst.pair} {worst.value:.3f} V "
           f"at {worst.time * 1e9:.3f} ns")
+    for name, found in records:
+        print(f"stress in {name}: {found.device} {found.pair} {found.value:.3f} V "
+              f"at {found.time * 1e9:.3f} ns")
     return 0
 
 

@@ -124,7 +124,26 @@ def test_post(tmp_path, monkeypatch, capsys, write_wrdata):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["vmax_v = 1.6", "stress worst: xb.xm1 ds 1.600 V at 4.215 ns"]
+    assert lines == ["vmax_v = 1.6", "stress worst: xb.xm1 ds 1.600 V at 4.215 ns",
+                     "stress in stress.dat: xb.xm1 ds 1.600 V at 4.215 ns"]
+
+
+@pytest.mark.parametrize("peaks", [(1.5, 1.45), (1.45, 1.5)])
+def test_post_picks_worst_record(tmp_path, monkeypatch, capsys, write_wrdata, peaks):
+    shutil.copy(CASES / "listing_sample.txt", tmp_path / "listing.txt")
+    time = fine_time()
+    names = ["v(a)", "v(b)", "v(c)", "v(vdd)", "xa.mid", "v(xb.mid)"]
+    for index, peak in enumerate(peaks):
+        nodes = sample_nodes(time)
+        nodes["xb.mid"] = nodes["xb.mid"] + spike(time, 4.2e-9, peak)
+        columns = [time] + [nodes[node] for node in ["a", "b", "c", "vdd", "xa.mid", "xb.mid"]]
+        write_wrdata(f"stress_{index}.dat", ["time"] + names, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stress.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "vmax_v = 1.5"
+    assert lines[2:] == [f"stress in stress_{index}.dat: xb.xm1 ds {peak:.3f} V at 4.215 ns"
+                         for index, peak in enumerate(peaks)]
 
 
 def test_post_on_ngspice_output(tmp_path, monkeypatch, capsys):
@@ -132,7 +151,7 @@ def test_post_on_ngspice_output(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "stress_sample.dat", tmp_path / "stress.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main() == 0
-    first, second = capsys.readouterr().out.splitlines()
+    first, second, _ = capsys.readouterr().out.splitlines()
     name, value = first.split(" = ")
     assert name == "vmax_v" and 1.1 < float(value) < 1.5
     assert second.split()[2] in [device[0] for device in SAMPLE_DEVICES]
