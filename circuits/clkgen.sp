@@ -15,6 +15,10 @@ XMA2N track_en hold_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * above vdd. At 2 um XMA2P saw more than 1.40 V at ss_cold and 1.32 V.
 XMA1P track_x clk_inv vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMA2P track_en hold_fb track_x vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* MOS cap on the stack node, about 20 fF
+* It soaks up the charge that XMA1P lets go at the sampling edge. Without it track_x rose
+* 70 mV above vdd and XMA2P saw 1.39 V at ss_cold and 1.32 V.
+XMAC vss track_x vss vss sg13_lv_nmos w=2u l=1u
 XMB1N hold_en clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB2N hold_en track_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB1P hold_x clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
