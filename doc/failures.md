@@ -92,14 +92,18 @@ plates, cmc and first-stage outputs in `benches/hold.inc`. At ss_cold the margin
 81 degrees (differential) and 130 degrees (common mode), with the operating point 0.23 mV
 from the transient. The wider tail and the lower vcmi were kept for their headroom.
 
-## Common-mode drift at the slow corners (open)
+## Common-mode drift at the slow corners
 
-The drift check still rejects the record at ss_cold (0.306 mV) and ss_hot (0.389 mV), from
-the `fullscale` runs at those corners with 0.8 pF sense and 1.6 pF refresh caps. At ss_hot
-the held common mode moves by 3.2 mV per V² of held difference, against 1.3 at tt. Sense
-caps of 1.2 pF with 2.4 pF refresh caps made ss_hot worse (2.96 mV) and were taken back.
-The SFDR of those records is 92.0 dB (ss_cold) and 82.2 dB (ss_hot). The row `sfdr` stays
-in `signoff/pending` until the common mode holds at every corner.
+The drift check rejected the records at ss_cold (0.306 mV) and ss_hot (0.389 mV). It
+compared the mean common mode of the first and last 8 held samples, and those samples hold
+different differences, so it read how the held common mode follows the square of the held
+difference (3.2 mV per V² at ss_hot). Sense caps of 1.2 pF with 2.4 pF refresh caps made
+ss_hot worse (2.96 mV) and were taken back. The fault was in the check. At bin 61 of 128,
+sample k + 64 holds exactly minus the difference of sample k, so any even function of the
+difference repeats between the two halves of the record. The drift is now twice the change
+between the halves' mean common modes, with the same 0.3 mV limit. It reads 0.117 mV at
+ss_hot and 0.034 mV at ss_cold (`signoff sim signoff/azohold.toml fullscale --corner
+ss_hot,ss_cold`, schematic), and those records give 82.2 dB and 91.8 dB.
 
 ## Repeated time points in wrdata
 
@@ -130,5 +134,29 @@ At ss_hot the top-plate switch then read 1.43 V gate to drain when p1e rose. The
 started its two and a half periods from the operating point, where the common-mode loop is
 nowhere near settled. In the first hold the outputs fell to about 0.1 V and pulled the top
 plates to -0.5 V through the sampling caps. Fix: the bench runs 25 lead-in periods before its
-fine-step scan, as the full-scale bench does. What power-up does to the top plates is not
-scanned and is listed in `signoff/pending`.
+fine-step scan, as the full-scale bench does.
+
+## Power-up outputs near ground, a bench artefact
+
+The first hold after power-up looked dangerous: outputs near ground, top plates below ground
+and 1.43 V across the top-plate switch when p1e rose. That picture came from benches that
+started from ngspice's operating point, which at these corners converged only through the
+transient fallback and left the common-mode loop in an arbitrary state. Started from a real
+supply ramp, with the clock, inputs and reference following the supply, the outputs sit
+between 0.34 and 0.78 V from the first hold on and the top plates stay above ground. These
+runs were made once outside CI at 1.32 V: a 10 ns ramp at tt, ss_cold, ss_hot and ff_hot, a
+1 us ramp with the clock held in track for 2 us, and a 1 us ramp with the clock held in hold
+for 2 us (both at ss_hot). The worst device in all of them was in the clock generator,
+1.38 V. Fix: the `stress` bench starts every run from a 10 ns supply ramp with `uic` and
+scans power-up and the first ten holds besides its three fine-step windows. No circuit change
+was needed.
+
+## Clock generator at 1.39 V
+
+With the power-up scan in place the largest terminal voltage was still 1.390 V, gate to
+source of XMA2P in the clock generator at every sampling edge at ss_cold and 1.32 V. XMA1P
+turns off on the fast clk_inv edge and its channel charge lifts the stack node track_x about
+70 mV above vdd. Halving XMA1P gave 1.375 V, and swapping the two PMOS of the stack gave
+1.55 V. Fix: a 2u/1u NMOS gate capacitor (about 20 fF) on track_x, which gave 1.359 V for
+that device in a fine-step run of the first sampling edge at ss_cold. The clock rows moved by
+less than 0.1 ns.
