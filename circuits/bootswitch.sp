@@ -48,10 +48,4 @@ XMPR gate vdd mid vss sg13_lv_nmos w=10u l=0.5u ng=5
 * 2 um brings the gate below threshold within 1 ns at ss_cold.
 XMPD mid p1b bot vss sg13_lv_nmos w=2u l=0.13u
 
-* estimated wiring
-* gate route to the 26 um switch
-XWG gate vss cparasitic c=10f
-* shared n-well of XMCH and XMT to substrate
-XWT top vss cparasitic c=10f
-
 .ends bootswitch
