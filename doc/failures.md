@@ -160,3 +160,33 @@ turns off on the fast clk_inv edge and its channel charge lifts the stack node t
 1.55 V. Fix: a 2u/1u NMOS gate capacitor (about 20 fF) on track_x, which gave 1.359 V for
 that device in a fine-step run of the first sampling edge at ss_cold. The clock rows moved by
 less than 0.1 ns.
+
+## bootswitch layout
+
+The first layout left the boost capacitor's top plate open in LVS, because the TopMetal1 via
+stack stood past the right edge of the MIM. The capacitor is now placed from the stack's
+position. Via1 and Metal1 pads under the two capacitor stacks, which start on Metal2, left
+isolated Metal1 squares under the minimum area (M1.d); the tracks now reach the stacks on
+Metal2 alone.
+
+With that layout extracted, the stress bench read 1.401 V drain to source on XMXN at ff_hot
+and 1.415 V gate to drain on XMT at ss_cold. The XMT control net (pg) ran beside `mid`
+(4.9 fF) and `p1` (1.8 fF) for more than 20 um, and both rise at track start, which kicked
+pg to 1.60 V. XMXN now sits next to XMT and pg runs only between the vdd and vss tracks
+(0.13 fF to `mid`, 0.43 fF to `p1`). Stress then read 1.378 V at ff_hot and 1.390 V at
+ss_cold, both in the clock generator, and XMT's own worst fell to 1.358 V.
+
+## sampcap layout
+
+The kit's cmim cell stops its TopMetal1 plate 0.15 um inside the MIM edge, so top-plate lines
+spaced from the MIM edge by rule MIM.e sat 0.85 um from the neighbouring plates (92 TM1.b
+markers). The lines now stand 1.55 um off the MIM edge and the row pitch grew from 20.4 to
+21.7 um. A Metal5 strap that did not cover the whole pad of a Metal1-to-Metal5 stack on a
+substrate tie left a 0.045 um notch (M5.b); it now covers the pad.
+
+The first routing ran lines of both sides next to each other in every inner channel, with
+61 fF between the top plates and 40 fF between the bottom plates. With the strap directions
+alternated row by row and column by column only the middle channel of each kind holds both
+nets, which gave 31 fF and 14 fF, and each top plate's own parasitic fell from 162 fF to
+117 fF. The array is drawn so that a half turn about its centre maps every P unit and strap
+onto an N one, and the two top plates extract to exactly the same capacitance.
