@@ -5,8 +5,10 @@ fullscale: azohold sampling a full-scale sine at bin 61 of 128
 .param tclk=200n fin={61/128/tclk}
 
 * supply and reference current
-* iref comes from a cascoded source with 10 Mohm of output impedance
-vdd vdd 0 {vdd}
+* The supply ramps up in 10 ns and the run starts with uic, so no operating point is solved
+* for a circuit whose hold nodes are charge-defined. iref comes from a cascoded source with
+* 10 Mohm of output impedance.
+vdd vdd 0 pwl(0 0 10n {vdd})
 iref vdd iref 10u
 riref vdd iref 10meg
 
@@ -29,7 +31,7 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 .control
 save v(clk) v(outp) v(outn) v(vdd) i(vdd)
 * 154 periods of 200 ns
-tran 0.2n 30.8u 0 1n
+tran 0.2n 30.8u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata fullscale.dat v(clk) v(outp) v(outn)

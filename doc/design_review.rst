@@ -116,6 +116,74 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
      - The project row ``settled_early``: the held value 60 ns after clk falls within
        0.3 mV of the end of hold, every corner, from the ``fullscale`` post.
 
+The first whole circuit was read again as netlists and run from a clean clone, and seven
+more findings came out of that reading (D1 to D7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - D1
+     - The drift check compared the first and last 8 held samples, which hold different
+       differences, so it read how the held common mode follows the square of the
+       difference and rejected the ss_cold and ss_hot records.
+     - serious
+     - At bin 61 of 128 sample k + 64 holds minus the difference of sample k. The drift is
+       twice the change between the two halves' mean common modes, printed as
+       ``cm_drift_mv``, limit 0.3 mV.
+     - ``tests/test_fullscale.py``: even-only common mode passes, 0.4 mV drift fails in both
+       signs, with and without the even part; too short a record fails. ``sfdr`` and
+       ``settled_early`` at every corner in CI.
+   * - D2
+     - Power-up was not held to the stress limit. Runs started from the operating point
+       showed outputs near ground in the first holds and 1.43 V on the top-plate switch.
+     - serious
+     - Started from a real supply ramp the outputs sit near mid-rail from the first hold and
+       nothing exceeds 1.38 V (runs in ``doc/failures.md``), so the picture was the
+       benches' starting state and no circuit change was needed. The architecture is
+       unchanged.
+     - ``stress`` scans a 10 ns supply ramp to 1.32 V and the first ten holds at every
+       corner, feeding ``vstress``; ``tests/test_stress.py`` picks the worst of several
+       records in both orders.
+   * - D3
+     - The stress bench's operating point converged only through ngspice's transient
+       fallback.
+     - minor
+     - Every run of the stress bench starts from the supply ramp with ``uic``, so no
+       operating point is solved.
+     - ``stress`` at every corner in CI.
+   * - D4
+     - Thin margin for the drawn core: 1.390 V against 1.40 V in the clock generator.
+     - serious
+     - A 20 fF MOS cap on the latch stack node track_x. See the README for the figures
+       reached on the extracted core.
+     - ``vstress`` with the extracted core at every corner.
+   * - D5
+     - The differential SFDR relies on matching that only the offset row ran.
+     - minor
+     - ``make mismatch`` runs ``fullscale`` with ten fixed-seed mismatch samples at tt and
+       ss_hot (``runs/mismatch.toml``).
+     - Its recorded result in ``doc/corners.md``.
+   * - D6
+     - ``make sim`` and ``make test`` failed in a fresh clone, because only ``.ci/run``
+       built the venv.
+     - serious
+     - The Makefile builds the pinned venv under ``build/`` as a prerequisite of both, and
+       ``.ci/run`` only checks the machine's tools and calls ``make test``.
+     - ``make sim`` and ``make test`` from a fresh clone with an empty HOME.
+   * - D7
+     - The track-phase noise ran with noiseless source resistors, below the 2kT/Cs floor.
+     - serious
+     - The 200 ohm source resistors are noisy. The OTA's hold noise was lowered to bring the
+       row back under 130 uV (see ``doc/failures.md``).
+     - ``noise`` at every corner at 85 C, printing the track and hold parts and the hold
+       contributions.
+
 Changes to the plan
 -------------------
 
@@ -125,3 +193,10 @@ Changes to the plan
 - ``circuits/azohold.sp`` holds ``azohold_loop``, the whole circuit with the OTA
   inputs and cmc brought out. ``azohold`` is that cell with the loops closed. The
   stability and noise benches open the loops there, so they simulate the same netlist.
+- The planted fault on the protection device (``fault-protection``) is aimed at the
+  ``hd3`` row of ``signoff/bootswitch.toml``, a 3 s bench on the drawn switch alone. With
+  XMPR's gate on the boosted gate, XMPR conducts from the gate into ``mid`` in track and the
+  boost collapses, so the predicted HD3 rises to between -62 and -26 dBc at every corner.
+  The stress row caught the same fault on the extracted core only at ss_cold, by 12 mV, so
+  it was not chosen.
+- ``clkgen`` has a MOS capacitor on the latch stack node track_x (D4).
