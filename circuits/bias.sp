@@ -11,8 +11,11 @@ XMN2 pbcm iref vss vss sg13_lv_nmos w=1u l=3u
 
 * tail reference, two fingers of the OTA tail at the same density
 XMP1 pbp pbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-* second-stage load replica, one finger of the 320 uA load
-XMP2 pbcm pbcm vdd vdd sg13_lv_pmos w=4u l=0.5u
+* second-stage load replica at 1/38 of the load width
+* The loads then sit about 10 % above the mirrored second-stage current, so the output common
+* mode settles a few mV above vcm. Below vcm, the hold benches' operating point can fall into a
+* false state with the top plates and vcmi near -0.7 V.
+XMP2 pbcm pbcm vdd vdd sg13_lv_pmos w=1.7u l=0.5u
 XRBN iref vbn vss rppd w=0.5u l=4u
 XRBP pbp vbp vss rppd w=0.5u l=4u
 XRBC pbcm vbcm vss rppd w=0.5u l=4u

@@ -1,10 +1,10 @@
 * ota: fully differential two-stage Miller OTA, PMOS input pair
 .subckt ota vdd vss inp inn outp outn cmc vbp vbn track
 
-* tail, 160 uA from sixteen times the bias replica
+* tail, 180 uA from eighteen times the bias replica
 * Wide for a low saturation voltage. At ss_cold a tail near triode lets the input common
 * mode steer the tail current, and through the top plates that loop beat the CMFB.
-XM0 tail vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
+XM0 tail vbp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36
 
 * input pair
 * long channel for headroom at ss_cold and 45 um2 each for offset, gm/id near 15
@@ -13,13 +13,16 @@ XM2 d2 inn tail tail sg13_lv_pmos w=91u l=0.5u ng=13
 
 * first-stage loads with local common-mode control
 * the gates take the average of the first-stage outputs, so the loads need no bias of their own
-XM3 s3 lcm vss vss sg13_lv_nmos w=16u l=1u ng=4
-XM4 s4 lcm vss vss sg13_lv_nmos w=16u l=1u ng=4
-XM3C d1 vbn s3 vss sg13_lv_nmos w=16u l=0.5u ng=4
-XM4C d2 vbn s4 vss sg13_lv_nmos w=16u l=0.5u ng=4
+* Width follows the tail current, so lcm and the second-stage mirror keep their density.
+XM3 s3 lcm vss vss sg13_lv_nmos w=18u l=1u ng=4
+XM4 s4 lcm vss vss sg13_lv_nmos w=18u l=1u ng=4
+XM3C d1 vbn s3 vss sg13_lv_nmos w=18u l=0.5u ng=4
+XM4C d2 vbn s4 vss sg13_lv_nmos w=18u l=0.5u ng=4
 * the average resistors must stay well above the 75 kohm at d1, d2
-XRL1 d1 lcm vss rhigh w=0.5u l=340u
-XRL2 d2 lcm vss rhigh w=0.5u l=340u
+* About 0.46 Mohm each. At twice that, the slow resistive tail of this loop (near 2 us at
+* ss_cold) still moved the held output common mode by 0.14 mV over the last holds of startup.
+XRL1 d1 lcm vss rhigh w=0.5u l=170u
+XRL2 d2 lcm vss rhigh w=0.5u l=170u
 * 1 pF across each resistor keeps lcm on the first-stage common mode at high frequency too.
 * Against the 0.3 pF of load gates on lcm, smaller caps leave a slow resistive tail that the
 * output common mode still shows at the end of hold, more so after a large step.
@@ -31,25 +34,32 @@ XCL2 d2 lcm cap_cmim w=25.8u l=25.8u
 * same state and the previous sample does not slow the next settling.
 XMR d1 track d2 vss sg13_lv_nmos w=2u l=0.13u
 
-* second stage, three times the load width, about 300 uA a side
-* It must carry more than the tail current times (1 + CL/Cc), about 260 uA, or a large step
+* second stage, a little over three times the load width, about 320 uA a side
+* It must carry more than the tail current times (1 + CL/Cc), about 300 uA, or a large step
 * slews one output on the load current alone. The outputs then slew unevenly, the common mode
 * dips by 20 mV and is not back within 0.3 mV at the end of hold.
-XM6 outp d1 vss vss sg13_lv_nmos w=48u l=1u ng=12
-XM5 outn d2 vss vss sg13_lv_nmos w=48u l=1u ng=12
-* PMOS loads on cmc, thirty-two fingers of the bias replica
-XM7 outp cmc vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
-XM8 outn cmc vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
+XM6 outp d1 vss vss sg13_lv_nmos w=56u l=1u ng=14
+XM5 outn d2 vss vss sg13_lv_nmos w=56u l=1u ng=14
+* PMOS loads on cmc
+* Half the former width, so their gm/id is lower. These loads led the hold noise: their noise
+* current is about 1.5 gm against 0.85 gm for the NMOS, and the output sees it through 1/gm6.
+* The common-mode loop gain falls with gm7, but it still crosses near 10 MHz with 120 degrees.
+XM7 outp cmc vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+XM8 outn cmc vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
 
-* Miller compensation, 5 pF with nulling resistor near 1.5/gm6
+* Miller compensation, 5.6 pF with nulling resistor near 1.5/gm6
 * The first stage's noise goes as kT/Cc, so Cc and the input pair's current grew together.
-XCC1 z1 d1 cap_cmim w=57.7u l=57.7u
-XRZ1 outp z1 vss rppd w=1u l=2u
-XCC2 z2 d2 cap_cmim w=57.7u l=57.7u
-XRZ2 outn z2 vss rppd w=1u l=2u
+* Scale the resistor with 1/gm6. At 1.9/gm6 the loop was overdamped at ss_cold (84 degrees)
+* and a full-scale step was still 0.3 mV off 60 ns into hold.
+XCC1 z1 d1 cap_cmim w=61.1u l=61.1u
+XRZ1 outp z1 vss rppd w=1u l=1.5u
+XCC2 z2 d2 cap_cmim w=61.1u l=61.1u
+XRZ2 outn z2 vss rppd w=1u l=1.5u
 
-* output caps, with the CMFB sense caps they band-limit the second-stage noise
-XCO1 outp vss cap_cmim w=31.6u l=31.6u
-XCO2 outn vss cap_cmim w=31.6u l=31.6u
+* output caps, 2.5 pF
+* With the CMFB sense caps they band-limit the second-stage noise. The wider M6 keeps its
+* pole, so the differential margin stays near 70 degrees at ff_hot.
+XCO1 outp vss cap_cmim w=40.8u l=40.8u
+XCO2 outn vss cap_cmim w=40.8u l=40.8u
 
 .ends ota
