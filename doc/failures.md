@@ -190,3 +190,27 @@ alternated row by row and column by column only the middle channel of each kind 
 nets, which gave 31 fF and 14 fF, and each top plate's own parasitic fell from 162 fF to
 117 fF. The array is drawn so that a half turn about its centre maps every P unit and strap
 onto an N one, and the two top plates extract to exactly the same capacitance.
+
+## Noise over the limit with a noisy source
+
+With the 200 ohm source resistors noisy in the track-phase .noise, the sampled track noise
+rose to the 2kT/Cs floor (51.8 uV at ff_hot and 85 C) and the row read 132.7 uV at ff_hot.
+The hold noise (122.2 uV) was led by the second stage (86.9 uV), and within it by the PMOS
+loads, whose noise current is about 1.5 gm against 0.85 gm for the NMOS at ff_hot and 85 C.
+Fix: loads of half the width (64 um), so their gm/id is lower, 56 um second-stage NMOS, 2.5 pF
+output caps, 5.6 pF Miller caps and 180 uA in the tail. The row then read 119.7 uV at ff_hot
+(hold 107.9 uV: input pair 58.6, loads 35.0, second stage 71.1, flip switch 13.3) and power
+1.067 mW at tt (`noise` with `--at temp=85` and `fullscale`, schematic).
+
+Three failures came up on the way. With the second-stage load replica in the bias cell at
+1/32 of the new loads, the loads made too little current for the mirrored second stage and
+the output common mode sat 31 mV below vcm. The hold benches then found an operating point
+with the top plates and vcmi at -0.68 V, and the transient inherited it, so the
+operating-point check still passed. A replica at 1/38 of the load width puts the output
+common mode a few mV above vcm at every corner (at 1/40 the operating point failed at
+ss_cold). Start-up at ss_cold then left 0.14 mV of drift over its last holds, from the slow
+tail of the first-stage common-mode average (0.9 Mohm with 2 pF, about 2 us at ss_cold),
+which the smaller loads pass on more strongly. Halving the averaging resistors removed it
+(ready in 3.8 us). Finally the larger gm6 put the nulling resistor near 1.9/gm6 and the loop
+was overdamped at ss_cold, 0.298 mV off 60 ns into hold. An rppd of 1u/1.5u (about 1.5/gm6)
+brought that to 0.027 mV, with 64.8 degrees left at ff_hot.
