@@ -15,7 +15,10 @@ cascodes floated. Fix: `vbn` is the reference diode's node through an rppd filte
 With the reference diode at 1u/2u, `vbn` was 0.47 V and the load devices sat at 68 mV drain
 voltage. At 1u/4u the cascodes went into triode at tt instead. Cause: the first-stage output
 sits one load VGS above ground, so the cascode window is narrow. Fix: 1u/3u reference diode
-and 0.5 um cascodes, which leave about 0.2 V on each device at tt, ss_cold and ff_hot.
+and 0.5 um cascodes, which leave about 0.2 V on each device at tt and ss_cold. At ff_hot
+the cascode keeps only 0.11 V against a saturation voltage near 0.2 V, read from the
+operating point of the OTA after the noise fix. The rows still hold there, but that is
+where the first stage has least margin.
 
 ## Common-mode loop split by the Miller caps
 
