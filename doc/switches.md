@@ -65,3 +65,20 @@ The bootswitch stays 13 dB or more below the -85 dBc budget at every corner. The
 ## Sizing
 
 XMS is 26 um at minimum length, which gives 30 to 38 ohm at the typical corner. The boost capacitor is ten times the 70 fF on the gate side, so the boost stays near 0.9 vdd. XMBG is only strong enough to beat XMB and the 200 ohm source, so the gate can keep up with the falling top plate, and XMT is wide (8 um) for the same reason. XMPD sets the turn-off time and XMPR's width sets the pre-charge speed. The remaining devices carry little current and are close to minimum size.
+
+## Layout
+
+The bootswitch is drawn by `layout/bootswitch.py` with the kit's PCells and placed twice by
+the top level. Its devices stand in one row with Metal2 tracks above and below, and the boost
+capacitor sits above the tracks. The boosted gate runs only between XMS, XMCH, XMT, XMB and
+XMPR, and the XMT control net (pg) runs between the vdd and vss tracks, away from `mid` and
+`p1`, which both rise at track start. Extraction gives 8.5 fF on the boosted gate and 11.3 fF
+on `top`, against the 10 fF each that the schematic used to estimate. The cell is
+1657 um², and no N+ area is more than 13.4 um from a substrate tie (`make rules`).
+
+![bootswitch layout, written by layout/bootswitch.py](bootswitch_layout.png)
+
+`signoff/bootswitch.toml` signs the drawn cell off on its own: the kit's DRC, LVS against
+`circuits/bootswitch.sp`, extraction, and the row `hd3`, the predicted differential HD3 of
+the extracted switch from its resistance at 0.3, 0.6 and 0.9 V (`benches/bootswitch_ron.sp`),
+at most -85 dBc.
