@@ -62,11 +62,11 @@ signoff: venv layout
 
 # outside CI: ten mismatch samples of the full-scale run at tt and ss_hot
 mismatch: venv layout
-	signoff sim runs/mismatch.toml fullscale --corner tt,ss_hot --samples 10 -j 8 \
+	signoff sim runs/mismatch.toml fullscale --corner tt,ss_hot --samples 10 -j 4 \
 		--out build/runs/mismatch | tee build/mismatch.txt
 
 # outside CI: each block's shortest bench at the corner crossings
 crossings: venv layout
 	signoff sim runs/crossings.toml clkgen ronsweep stability startup fullscale \
-		--corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold_low -j 8 \
+		--corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold_low -j 4 \
 		--out build/runs/crossings | tee build/crossings.txt

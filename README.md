@@ -37,66 +37,99 @@ clk rises.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and come from one run of
-`.ci/run` on commit 4c29e35, which ran `signoff run signoff/azohold.toml` at the four
-corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
-Rows the specification states at one corner or condition were run there only.
+Every figure below comes from one run of `make test` on commit 69708c0 (the circuits and
+benches have not changed since), which ran `signoff run` on `signoff/azohold.toml` at the
+four corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
+The drawn core, the two bootstrapped switches (`bootswitch`) and the sampling capacitors
+(`sampcap`), is simulated from its extracted netlist in every row. The OTA, CMFB, clock
+generator, bias and flip switches are schematics with estimated wire loads, which signoff
+reports as "met on the schematic". Rows that the specification states at one corner or
+condition were run there only.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| SFDR, full-scale sine at bin 61 of 128 (function_tt) | at least 66 dB | 91.0 dB | tt | met |
-| SFDR at every corner (sfdr) | at least 66 dB | 89.0 dB ff_hot; 91.8 dB ss_cold and 82.2 dB ss_hot printed, records rejected | every corner | open, see below |
-| SFDR gain over the transmission-gate sampler | at least 10 dB | 39.3 dB (91.0 against 51.7 dB) | tt | met |
-| Output noise at 85 C, track plus hold (estimate from .noise) | at most 130 uV | 126.3 uV | ff_hot | met |
-| Offset sigma, 30 mismatch samples | at most 3 mV | 1.23 mV | tt | met |
-| Phase margin, differential loop in hold | at least 55 deg | 66.4 deg | ff_hot | met |
-| Phase margin, common-mode loop in hold | at least 55 deg | 126.8 deg | ff_hot | met |
-| Peak VGS, VGD, VDS at 1.32 V | at most 1.40 V | 1.390 V | ss_cold | met |
-| Power, reference current included | at most 1.3 mW | 0.947 mW | tt | met |
-| Start-up to 1 mV | at most 5 us | 3.0 us | tt | met |
+| SFDR, full-scale sine at bin 61 of 128 (function_tt) | at least 66 dB | 87.7 dB | tt | met |
+| SFDR at every corner (sfdr) | at least 66 dB | 76.5 dB (ss_hot); 87.7 tt, 93.3 ss_cold, 86.6 ff_hot | every corner | met |
+| SFDR gain over the transmission-gate sampler | at least 10 dB | 36.3 dB (87.7 against 51.4 dB) | tt | met |
+| Output noise at 85 C, track plus hold (estimate from .noise) | at most 130 uV | 119.1 uV | ff_hot | met |
+| Offset sigma, 30 mismatch samples | at most 3 mV | 0.87 mV | tt | met |
+| Phase margin, differential loop in hold | at least 55 deg | 64.6 deg | ff_hot | met |
+| Phase margin, common-mode loop in hold | at least 55 deg | 120.1 deg | ff_hot | met |
+| Peak VGS, VGD, VDS at 1.32 V, power-up included | at most 1.40 V | 1.377 V | ss_cold | met |
+| Power, reference current included | at most 1.3 mW | 1.067 mW | tt | met |
+| Start-up to 1 mV | at most 5 us | 3.8 us | ss_cold | met |
+| Held value 60 ns into hold against the end of hold | at most 0.3 mV | 0.139 mV | ss_hot | met |
+| SFDR at typical, extracted core (stretch) | at least 74 dB | 87.7 dB | tt | met |
 | Model SFDR against transistors | at most 3 dB | no model yet | tt | open |
 
 The noise row adds the track-phase noise sampled on the capacitors and the hold-phase
 output noise, each integrated from .noise from 1 kHz, with the loops closed at dc only by
 the bench. ngspice has no periodic noise analysis, so this is an estimate. The 200 ohm
-source resistors are the driver's and are noiseless in the bench.
+source resistors are noisy in the track phase, so the track part sits at the 2kT/Cs floor
+(51.3 uV at ff_hot). The hold part is 107.5 uV there, from the second stage (69.8 uV), the
+input pair (59.5 uV), the first-stage loads (35.6 uV) and the flip switches (13.9 uV).
 
-The full-scale records at ss_cold and ss_hot are rejected by the bench's common-mode drift
-check (0.306 mV and 0.388 mV against 0.3 mV), because the held common mode still moves with
-the square of the held difference there. `signoff/pending` lists this and every part not
-built yet, and `doc/failures.md` has the attempts so far. The spectrum at tt below is from
-`make sim` on the same commit (copied from `build/` into `doc/`).
+The stress row scans power-up from a 10 ns supply ramp and the first ten holds, then three
+fine-step windows after 25 lead-in periods. Its worst device is in the clock generator
+(XME2N, drain to source, at track start). The worst device inside the extracted bootswitch reads
+1.358 V (ss_cold, gate to source at track start).
+
+Both drawn cells sign off on their own (`signoff/bootswitch.toml`, `signoff/sampcap.toml`):
+zero errors in the kit's DRC, an LVS match, extraction, and one row each. The bootswitch's
+predicted differential HD3 is -98.7 dBc at its worst corner (ss_cold) against the -85 dBc
+budget, and the two extracted top plates of the capacitor array print the same
+capacitance at every corner (0.0 fF apart). Our own
+script measures the kit's latch-up rule LU.b and the space beside wide lines on both cells
+(`make rules`), and both meet them. The layouts are described in `doc/switches.md` and
+`doc/sampcap.md`.
+
+`signoff/pending` lists what is not built yet: the model and its agreement row, and the
+datasheet. `doc/failures.md` has every design failure met so far, and `doc/corners.md` the
+corner crossings and mismatch runs made outside CI. The spectrum at tt below is from
+`make sim` on the same circuit (copied from `build/` into `doc/`).
 
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
 
-CI took 12 minutes on this machine's 8 cores, 78 CPU minutes in all. The longest benches
-are the comparison with the transmission gate (8.6 min) and the fine-step stress scan
-(about 5 min a corner); `.ci/run` prints every bench's run time.
+The run took 16 minutes on this machine's 8 cores. The longest benches are the comparison
+with the transmission gate (8.1 min) and the stress scan (about 6 min a corner);
+`make test` prints every bench's run time.
 
 ## Set-up and tests
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`, which runs the benches at every corner and holds each figure to the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, KLayout with the kit's Python (`$PYTHON_EXE`, which has the
+klayout module), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`,
+which runs the benches at every corner and holds each figure to the specification. Only a
+run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`.
 
 On a fresh machine:
 
 ```
 make sim     # full-scale run at tt, figures on the terminal, spectrum in build/fullscale_tt.png
-make test    # what CI runs: pytest on the measurements, then signoff run on every configuration
+make test    # what CI runs: pytest, the drawn cells and our rule checks, then signoff run on every configuration
 ```
 
-`.ci/run` installs the pinned Python packages (numpy, pytest, matplotlib) in a venv under
-`build/` and calls `make test`. No measurement imports scipy, so it is not installed.
+Both build a venv under `build/` with the pinned Python packages (numpy, pytest, matplotlib)
+and draw the two cells into `build/gds/` first. `.ci/run` checks the machine's tools and
+calls `make test`. No measurement imports scipy, so it is not installed.
+
+Runs outside CI, whose results are recorded in `doc/corners.md`:
+
+| target | what it runs |
+|---|---|
+| `make mismatch` | `fullscale` with ten fixed-seed mismatch samples at tt and ss_hot (`runs/mismatch.toml`) |
+| `make crossings` | each block's shortest bench at the corner crossings (`runs/crossings.toml`) |
+| `make layout-png` | the layout pictures in `doc/` |
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on sg13_lv devices (`sampcap.sp` is typed out by `make_sampcap.py`) |
+| layout/ | KLayout scripts that draw `bootswitch` and `sampcap` with the kit's PCells, and `check_rules.py`, our own LU.b and wide-line spacing check |
 | benches/ | ngspice testbenches, and the command benches `noise.py` and `tgcompare.py` |
 | measure/ | the measurements: spectrum, waveform reading, stress scan, loop gain, noise |
-| tests/ | pytest for the measurements, inputs in `tests/cases/` |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes, block pages |
+| tests/ | pytest for the measurements and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| runs/ | configurations for the runs outside CI |
+| doc/ | design review, failure notes, corner runs, block pages, plots |
