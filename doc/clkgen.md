@@ -76,7 +76,7 @@ The fast corner at -40 C gives the shortest p2_wait, because at 1.32 V the gates
 
 Because the capacitors are linear and the real gates are not, we also ran the testbench by hand in ngspice with the cells themselves on the phases (two bootswitches, the output reset and two flip passgates, the Miller reset switch, the CMFB and the two top-plate switches, biased as above) plus the wire estimates. At tt, ss_cold, ss_hot, ff_hot and ff_hot at 1.08 V the p1 skew was at most 9.9 ps at either edge, the p1e skew at most 29 ps and the p2 skew at most 66 ps. p2_wait ran from 2.35 to 4.27 ns. Mismatch has not been simulated.
 
-The stress testbench runs the whole circuit at 1.32 V with 0.2 ns clock edges, and after 25 lead-in periods it scans three windows around two sampling edges and one track start. In the `.ci/run` of commit 4c29e35 (schematic) the worst device voltage was 1.390 V at ss_cold (XMA2P gate to source, as clk falls) and 1.378 V at tt, ss_hot and ff_hot, all in this cell. The margin to 1.4 V is small, and it is set by the overshoot of fast internal nodes above vdd when clk switches.
+The stress testbench runs the whole circuit at 1.32 V with 0.2 ns clock edges. It scans power-up from a 10 ns supply ramp and the first ten holds, then, after 25 lead-in periods, three windows around two sampling edges and one track start. In the `make test` run of commit 69708c0 (drawn core extracted) the worst device voltage was 1.377 V at ss_cold (XME2N drain to source, at track start) and 1.368 to 1.375 V at the other corners, all in this cell. The margin to 1.4 V is small, and it is set by the overshoot of fast internal nodes beyond the rails when clk switches.
 
 An earlier version of that testbench scanned the first two and a half periods with no lead-in and failed at ss_hot with 1.433 V on the top-plate switch xmtp. It was not a clock-order problem: p1e already rose 1.6 ns before p1. The common-mode loop had not settled, so the outputs fell to about 0.1 V in the first hold and pulled the top plates below ground (doc/failures.md).
 
@@ -86,4 +86,4 @@ The three delays use the same 20 kohm rppd strip (0.5 by 38 um) so they match in
 
 Each phase and its complement split from one sharp node. One branch goes through an inverter and the other through an always-on transmission gate of about the same delay, so both drivers switch together. The p1, p2 and p2b drivers use a 12 um PMOS and a 6 um NMOS. p1b carries 210 fF against 130 fF on p1, and most of that is PMOS gate that loads its falling edge, so the p1b NMOS is 9 um and the inverter in front of it is 3 um and 6 um. With the p1b driver equal to the p1 driver, p1b fell up to 52 ps after p1 rose at ss_hot. The p1e driver pulls down with 3 um so that the sampling edge stays under 0.1 ns at tt with the real top-plate switches. p1eb comes from its own NAND so that p1e carries no extra gate.
 
-Two details keep the device voltages under 1.4 V. In each NAND, the node between the clk and track_en NMOS is pulled to vdd by a minimum PMOS while track_en is low. Without it, the node floats after clk falls and the falling track_en couples it to about -0.2 V, so the clk NMOS above it saw 1.52 V at ss_cold and 1.32 V. The latch PMOS on clk_inv is 1 um rather than 2 um, because its channel charge lifts track_x above vdd when the fast clk_inv edge turns it off.
+Two details keep the device voltages under 1.4 V. In each NAND, the node between the clk and track_en NMOS is pulled to vdd by a minimum PMOS while track_en is low. Without it, the node floats after clk falls and the falling track_en couples it to about -0.2 V, so the clk NMOS above it saw 1.52 V at ss_cold and 1.32 V. The latch PMOS on clk_inv is 1 um rather than 2 um, because its channel charge lifts track_x above vdd when the fast clk_inv edge turns it off. A 2u/1u NMOS gate capacitor (XMAC, about 20 fF) on track_x takes up the rest of that charge, which brought XMA2P from 1.390 V to 1.359 V at ss_cold.

@@ -1,0 +1,50 @@
+# Corner crossings and mismatch
+
+CI runs every row at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot).
+The ranges also allow other crossings of process, supply, temperature and passives, so each
+block's shortest bench and the full-scale run were run once at those, outside CI, with
+`make crossings` (`runs/crossings.toml`). The drawn core was extracted and the other blocks
+were schematics, as in CI. The figures below are from that run, made on commit 69708c0.
+
+| corner | process | vdd | temp | R and C |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | -40 C | wcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
+| ff_cold_low | ff | 1.08 V | -40 C | bcs |
+
+## Results
+
+| figure | limit | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ff_cold_low |
+|---|---|---|---|---|---|---|
+| SFDR (dB) | at least 66 | 94.4 | 74.0 | 95.9 | 87.2 | 85.1 |
+| early error (mV) | at most 0.3 | 0.006 | 0.022 | 0.010 | 0.052 | 0.003 |
+| power (mW) | | 1.22 | 0.94 | 0.94 | 1.23 | 0.97 |
+| pm_dm (deg) | at least 55 | 79.2 | 63.9 | 70.6 | 69.3 | 73.7 |
+| pm_cm (deg) | at least 55 | 122.0 | 119.7 | 118.3 | 122.8 | 118.5 |
+| differential unity gain (MHz) | | 32.2 | 27.1 | 34.9 | 24.2 | 36.9 |
+| start-up (us) | at most 5 | 4.2 | 2.6 | 2.8 | 4.0 | 2.8 |
+| p1e lead (ns) | at least 0.8 | 2.07 | 1.58 | 2.18 | 1.81 | 1.63 |
+| p2 wait (ns) | 2 to 5 | 3.51 | 2.56 | 3.17 | 3.35 | 2.59 |
+| p2 lead (ns) | at least 0.8 | 1.78 | 1.34 | 1.77 | 1.62 | 1.37 |
+| bootswitch HD3, predicted (dBc) | at most -85 | -116.2 | -107.9 | -96.1 | -127.6 | -103.5 |
+| bootswitch Ron, largest (ohm) | | 30.0 | 46.7 | 57.8 | 31.9 | 43.5 |
+| flip switch Ron, largest (ohm) | at most 300 | 86 | 88 | 284 | 59 | 88 |
+| transmission gate HD3, predicted (dBc) | | -54.0 | -59.9 | -33.4 | -72.6 | -53.2 |
+
+Every block kept working and every row held at these crossings. The lowest SFDR is at
+ff_hot_low (fast devices, hot, low supply), 74.0 dB against 76.5 dB at ss_hot in CI, so the
+margin of the main row is set there and not at a corner that CI runs. The worst flip-switch
+resistance is at ss_cold_bcs, 284 ohm against the 300 ohm it was sized for. That is the
+ss_cold figure, since no passive enters the switch.
+The common-mode loop was negative at dc at every crossing.
+
+## Power-up
+
+Power-up was scanned once outside CI at ss_hot and 1.32 V with the supply ramped over 1 us,
+once with the clock held in track and once held in hold for the first 2 us. These runs were
+made on the schematic before the clock generator got its stack-node capacitor and before the
+OTA's noise change. The worst terminal
+voltage was 1.375 V and 1.374 V, both in the clock generator, against 1.40 V. The 10 ns ramp
+with the clock running is part of the `stress` bench in CI.
