@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.spectrum import analyse, power_spectrum
+from measure.spectrum import analyse, folded_bin, power_spectrum
 from measure.waveform import crossings, read_wrdata, value_at
 
 RECORD = 128
@@ -16,6 +16,7 @@ HOLDS_NEEDED = RECORD + 1
 HELD_BEFORE_RISE = 2e-9
 EARLY_AFTER_FALL = 60e-9
 CM_DRIFT_LIMIT_MV = 0.3
+HIGHEST_HARMONIC = 9
 
 
 def complete_holds(t, clk, threshold):
@@ -25,6 +26,14 @@ def complete_holds(t, clk, threshold):
     following = np.searchsorted(rises, falls, side="right")
     complete = following < rises.size
     return falls[complete], rises[following[complete]]
+
+
+def harmonic_at(spur_bin):
+    """Lowest harmonic of the signal that aliases to spur_bin, or 0 if none up to the ninth."""
+    for order in range(2, HIGHEST_HARMONIC + 1):
+        if folded_bin(order * SIGNAL_BIN, RECORD) == spur_bin:
+            return order
+    return 0
 
 
 def measure_record(path, vdd):
@@ -63,6 +72,8 @@ def measure_record(path, vdd):
         figures["sfdr_db"] = spectrum.sfdr_db
         figures["sndr_db"] = spectrum.sndr_db
         figures["amplitude_v"] = spectrum.amplitude
+        figures["spur_bin"] = spectrum.spur_bin
+        figures["spur_harmonic"] = harmonic_at(spectrum.spur_bin)
     except MeasureError as error:
         problems.append(f"held samples: {error}")
 

@@ -79,7 +79,9 @@ def test_known_spectrum(tmp_path, monkeypatch, capsys, write_wrdata):
     write_wrdata("fullscale.dat", NAMES, hold_columns())
     status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0, errors
-    assert list(figures) == ["sfdr_db", "sndr_db", "amplitude_v", "cm_drift_mv", "early_error_mv"]
+    assert list(figures) == ["sfdr_db", "sndr_db", "amplitude_v", "spur_bin", "spur_harmonic",
+                             "cm_drift_mv", "early_error_mv"]
+    assert figures["spur_bin"] == 55 and figures["spur_harmonic"] == 3
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.1)
     assert figures["sndr_db"] == pytest.approx(70.0, abs=0.1)
     assert figures["amplitude_v"] == pytest.approx(AMPLITUDE, rel=0.01)
@@ -97,7 +99,8 @@ def test_common_mode_drift(tmp_path, monkeypatch, capsys, write_wrdata, drift_mv
     status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
     assert (status != 0) == failing, errors
     assert figures["cm_drift_mv"] == pytest.approx(abs(drift_mv), abs=0.001)
-    assert set(figures) == {"sfdr_db", "sndr_db", "amplitude_v", "cm_drift_mv", "early_error_mv"}
+    assert set(figures) == {"sfdr_db", "sndr_db", "amplitude_v", "spur_bin", "spur_harmonic",
+                            "cm_drift_mv", "early_error_mv"}
     assert ("common-mode drift" in errors) == failing
 
 
@@ -113,6 +116,12 @@ def test_common_mode_even_in_difference(tmp_path, monkeypatch, capsys, write_wrd
     status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
     assert (status != 0) == failing, errors
     assert figures["cm_drift_mv"] == pytest.approx(abs(drift_mv), abs=0.02)
+
+
+@pytest.mark.parametrize("spur_bin, harmonic", [(55, 3), (6, 2), (49, 5), (20, 0)])
+def test_harmonic_at(spur_bin, harmonic):
+    # bin 61 of 128: harmonic 2 folds to 6, 3 to 55, 5 to 49; bin 20 is no harmonic up to 9
+    assert fullscale.harmonic_at(spur_bin) == harmonic
 
 
 def test_early_error(tmp_path, monkeypatch, capsys, write_wrdata):
