@@ -48,3 +48,19 @@ made on the schematic before the clock generator got its stack-node capacitor an
 OTA's noise change. The worst terminal
 voltage was 1.375 V and 1.374 V, both in the clock generator, against 1.40 V. The 10 ns ramp
 with the clock running is part of the `stress` bench in CI.
+
+## Mismatch
+
+The differential SFDR relies on the two halves matching, so `make mismatch`
+(`runs/mismatch.toml`) runs the full-scale bench with ten fixed-seed mismatch samples at tt
+and at ss_hot, the CI corner with the lowest SFDR. It was run once on commit 69708c0, with
+the drawn core extracted. The harmonic of each record was read afterwards by running the
+`fullscale` post again on the records that run left.
+
+| corner | nominal SFDR (dB) | worst of 10 samples (dB) | best (dB) | sigma (dB) | largest spur |
+|---|---|---|---|---|---|
+| tt | 87.7 | 87.2 (sample 7) | 87.9 | 0.21 | HD3 in every sample |
+| ss_hot | 76.5 | 76.0 (sample 7) | 76.8 | 0.25 | HD3 in every sample |
+
+Mismatch moves the SFDR by less than 1 dB, and no even harmonic rises above the third in any
+sample, so the differential cancellation of HD2 holds. Every sample meets the 66 dB row.
