@@ -34,8 +34,9 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
      - Long-channel protection NMOS and a pull-down that ends on the bottom plate, so
        the middle node falls with the gate. p2 waits 2 to 5 ns after p1.
      - ``stress`` at 1.32 V, input common mode 50 mV high, every corner, printing the
-       worst device, pair and time. It runs 25 lead-in periods and then scans 210 ns from
-       the first sampling edge with steps of at most 2.5 ps. ``tests/test_stress.py`` catches a
+       worst device, pair and time. It scans power-up from a 10 ns supply ramp and the
+       first ten holds, then, after 25 lead-in periods, three windows around two sampling
+       edges and one track start with steps of at most 2.5 ps. ``tests/test_stress.py`` catches a
        30 ps spike and fails on a missing node.
    * - R3
      - With the transmission gate on the same clocks the comparison measured only the
@@ -81,7 +82,10 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
      - serious
      - The protection fault patches schematic and layout script; the second fault is
        the Miller cap a decade small.
-     - Not built yet: the faults come with the layout, listed in ``signoff/pending``.
+     - ``fault-protection`` in ``signoff/bootswitch.toml`` (patch of schematic and layout
+       script, GDS rebuilt, fails ``hd3``), ``fault-miller`` in ``signoff/azohold.toml``
+       (fails ``pm_dm``) and ``fault-unit-cap`` in ``signoff/sampcap.toml`` (fails
+       ``lvs``), each caught in CI.
    * - R9
      - Refresh caps half the sense caps leave 2/3 of the common-mode error a period.
      - minor
@@ -100,8 +104,8 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
    * - R12
      - A full-length stress run at every corner would take too long in CI.
      - minor
-     - ``stress`` scans only 210 ns after its lead-in. Power-up itself is not scanned,
-       and that is listed in ``signoff/pending``.
+     - ``stress`` scans power-up and the first ten holds at the normal time step, and only
+       three 9 ns windows at the fine step after its lead-in.
      - ``.ci/run`` prints each bench's run time.
    * - S1
      - The Miller caps keep the last sample through track, so the next hold starts
