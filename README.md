@@ -90,7 +90,8 @@ corner crossings and mismatch runs made outside CI. The spectrum at tt below is 
 
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
 
-The run took 16 minutes on this machine's 8 cores. The longest benches are the comparison
+`.ci/run` from a fresh clone of commit d76265b with an empty HOME gave the same figures in every
+row and took 16 minutes on this machine's 8 cores. The longest benches are the comparison
 with the transmission gate (8.1 min) and the stress scan (about 6 min a corner);
 `make test` prints every bench's run time.
 
