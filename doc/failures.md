@@ -177,7 +177,8 @@ and 1.415 V gate to drain on XMT at ss_cold. The XMT control net (pg) ran beside
 (4.9 fF) and `p1` (1.8 fF) for more than 20 um, and both rise at track start, which kicked
 pg to 1.60 V. XMXN now sits next to XMT and pg runs only between the vdd and vss tracks
 (0.13 fF to `mid`, 0.43 fF to `p1`). Stress then read 1.378 V at ff_hot and 1.390 V at
-ss_cold, both in the clock generator, and XMT's own worst fell to 1.358 V.
+ss_cold, both in the clock generator, and XMT's own worst fell to 1.358 V (`stress` with the
+bootswitch extracted, before the clock generator's stack-node capacitor).
 
 ## sampcap layout
 

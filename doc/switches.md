@@ -72,8 +72,8 @@ The bootswitch is drawn by `layout/bootswitch.py` with the kit's PCells and plac
 the top level. Its devices stand in one row with Metal2 tracks above and below, and the boost
 capacitor sits above the tracks. The boosted gate runs only between XMS, XMCH, XMT, XMB and
 XMPR, and the XMT control net (pg) runs between the vdd and vss tracks, away from `mid` and
-`p1`, which both rise at track start. Extraction gives 8.5 fF on the boosted gate and 11.3 fF
-on `top`, against the 10 fF each that the schematic used to estimate. The cell is
+`p1`, which both rise at track start. Extraction (`signoff extract signoff/bootswitch.toml bootswitch`) gives 8.5 fF on the boosted
+gate and 11.3 fF on `top`, against the 10 fF each that the schematic used to estimate. The cell is
 1657 um², and no N+ area is more than 13.4 um from a substrate tie (`make rules`).
 
 ![bootswitch layout, written by layout/bootswitch.py](bootswitch_layout.png)
