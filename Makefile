@@ -63,10 +63,12 @@ signoff: venv layout
 # outside CI: ten mismatch samples of the full-scale run at tt and ss_hot
 mismatch: venv layout
 	signoff sim runs/mismatch.toml fullscale --corner tt,ss_hot --samples 10 -j 4 \
-		--out build/runs/mismatch | tee build/mismatch.txt
+		--out build/runs/mismatch > build/mismatch.txt; \
+		status=$$?; cat build/mismatch.txt; exit $$status
 
 # outside CI: each block's shortest bench at the corner crossings
 crossings: venv layout
 	signoff sim runs/crossings.toml clkgen ronsweep stability startup fullscale \
 		--corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold_low -j 4 \
-		--out build/runs/crossings | tee build/crossings.txt
+		--out build/runs/crossings > build/crossings.txt; \
+		status=$$?; cat build/crossings.txt; exit $$status
