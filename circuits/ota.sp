@@ -41,7 +41,7 @@ XMR d1 track d2 vss sg13_lv_nmos w=2u l=0.13u
 XM6 outp d1 vss vss sg13_lv_nmos w=56u l=1u ng=14
 XM5 outn d2 vss vss sg13_lv_nmos w=56u l=1u ng=14
 * PMOS loads on cmc
-* Half the former width, so their gm/id is lower. These loads led the hold noise: their noise
+* Narrow, for a low gm/id. These loads set most of the hold noise: their noise
 * current is about 1.5 gm against 0.85 gm for the NMOS, and the output sees it through 1/gm6.
 * The common-mode loop gain falls with gm7, but it still crosses near 10 MHz with 120 degrees.
 XM7 outp cmc vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
