@@ -11,7 +11,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # posts and command benches run "python3" from PATH, so the venv goes first
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit layout layout-png rules signoff venv mismatch crossings
+.PHONY: sim test unit layout layout-png rules signoff venv mismatch crossings sweep datasheet
 
 venv: $(VENV)/.installed
 
@@ -72,3 +72,18 @@ crossings: venv layout
 		--corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold_low -j 4 \
 		--out build/runs/crossings > build/crossings.txt; \
 		status=$$?; cat build/crossings.txt; exit $$status
+
+# outside CI: the model over input frequency and amplitude at tt, beside a few transistor points
+sweep: venv layout
+	signoff sim runs/sweep.toml model sweep_points --corner tt --out build/runs/sweep \
+		> build/sweep_runs.txt; status=$$?; cat build/sweep_runs.txt; exit $$status
+	$(PYTHON) model/sweep.py --model-run build/runs/sweep/spec/model/tt \
+		--points-run build/runs/sweep/spec/sweep_points/tt --out doc/sweep.csv
+
+# outside CI: the datasheet's curves, from runs at tt, the last sign-off run and the sweep
+datasheet: venv layout-png
+	signoff sim signoff/azohold.toml fullscale ronsweep stability noise --corner tt \
+		--out build/runs/datasheet -j 4 > build/datasheet_runs.txt; \
+		status=$$?; cat build/datasheet_runs.txt; exit $$status
+	$(PYTHON) doc/plots.py --runs build/runs/datasheet --signoff build/signoff/azohold \
+		--sweep doc/sweep.csv --out doc

@@ -81,6 +81,11 @@ print boot_ron_min_ohm boot_ron_max_ohm boot_ron_max_wide_ohm boot_vgs_min_v
 print boot_dr_ohm boot_hd3_dbc
 print tg_ron_min_ohm tg_ron_max_ohm tg_dr_ohm tg_hd3_dbc
 print flip_ron_min_ohm flip_ron_max_ohm
+
+* waveforms for the datasheet's Ron curves
+set wr_singlescale
+set wr_vecnames
+wrdata ronsweep.dat v(in) boot_ron tg_ron
 .endc
 
 .end

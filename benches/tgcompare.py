@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.fullscale import measure_record  # noqa: E402
-from measure.ngspice import environment, run_deck, write_spiceinit  # noqa: E402
+from measure.ngspice import bench_deck, bench_environment, run_deck, write_spiceinit  # noqa: E402
 
 # Both runs take the fullscale testbench as it is, with only the device under test swapped.
 FULLSCALE = ROOT / "benches/fullscale.sp"
@@ -17,28 +17,17 @@ DUT_LINE = "xdut vdd 0 inp inn outp outn clk iref azohold"
 
 
 def deck(header, netlist, subcircuit):
-    lines = FULLSCALE.read_text().splitlines()
-    body = [line for line in lines[1:] if not line.startswith(".include")]
-    if DUT_LINE not in body:
+    text = bench_deck(FULLSCALE, header, netlist,
+                      f"tgcompare: {subcircuit} sampling a full-scale sine at bin 61 of 128",
+                      [subcircuit], ROOT)
+    if f"\n{DUT_LINE}\n" not in text:
         raise MeasureError(f"{FULLSCALE}: the line {DUT_LINE!r} is missing")
-    body = [line.replace(" azohold", f" {subcircuit}") if line == DUT_LINE else line
-            for line in body]
-    return "\n".join([
-        f"tgcompare: {subcircuit} sampling a full-scale sine at bin 61 of 128",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/circuits/{subcircuit}.sp",
-        *body,
-        "",
-    ])
+    return text.replace(f"\n{DUT_LINE}\n", f"\n{DUT_LINE.replace(' azohold', ' ' + subcircuit)}\n")
 
 
 def main():
     try:
-        run_dir = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
+        run_dir, header, netlist, vdd = bench_environment()
         sfdr = {}
         for subcircuit in ("azohold", "azohold_tg"):
             folder = run_dir / subcircuit

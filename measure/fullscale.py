@@ -28,16 +28,16 @@ def complete_holds(t, clk, threshold):
     return falls[complete], rises[following[complete]]
 
 
-def harmonic_at(spur_bin):
+def harmonic_at(spur_bin, signal_bin=SIGNAL_BIN):
     """Lowest harmonic of the signal that aliases to spur_bin, or 0 if none up to the ninth."""
     for order in range(2, HIGHEST_HARMONIC + 1):
-        if folded_bin(order * SIGNAL_BIN, RECORD) == spur_bin:
+        if folded_bin(order * signal_bin, RECORD) == spur_bin:
             return order
     return 0
 
 
-def measure_record(path, vdd):
-    """Figures of one full-scale record, the problems found, and the held samples.
+def measure_record(path, vdd, signal_bin=SIGNAL_BIN):
+    """Figures of one full-scale record, the problems found, the held samples and their spectrum.
 
     Raises MeasureError when the record cannot be read or timed.
     """
@@ -68,12 +68,12 @@ def measure_record(path, vdd):
     # spectrum
     spectrum = None
     try:
-        spectrum = analyse(held, SIGNAL_BIN, RECORD)
+        spectrum = analyse(held, signal_bin, RECORD)
         figures["sfdr_db"] = spectrum.sfdr_db
         figures["sndr_db"] = spectrum.sndr_db
         figures["amplitude_v"] = spectrum.amplitude
         figures["spur_bin"] = spectrum.spur_bin
-        figures["spur_harmonic"] = harmonic_at(spectrum.spur_bin)
+        figures["spur_harmonic"] = harmonic_at(spectrum.spur_bin, signal_bin)
     except MeasureError as error:
         problems.append(f"held samples: {error}")
 

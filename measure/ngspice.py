@@ -20,6 +20,17 @@ def environment(name):
     return value
 
 
+def bench_environment():
+    """Run folder, corner header, cell netlist and supply that signoff gives a command bench."""
+    vdd = environment("SIGNOFF_VDD")
+    try:
+        vdd = float(vdd)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {vdd!r}") from None
+    return (Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
+            environment("SIGNOFF_NETLIST"), vdd)
+
+
 def write_spiceinit(run_dir):
     """One thread, and the kit's compiled device models."""
     osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -70,3 +81,20 @@ def operating_point_problems(op_check, limit_mv=OP_LIMIT_MV):
     """Hold-phase operating-point errors against the transient that exceed the limit."""
     return [f"{name} is {value:.3g} mV, the operating point is not the transient's "
             f"(limit {limit_mv} mV)" for name, value in op_check.items() if value > limit_mv]
+
+
+def bench_deck(path, header, netlist, title, circuits, root):
+    """A deck of benches/ as a command bench runs it: the corner's header and cells first.
+
+    The deck's own '.include circuits/...' lines give way to the circuits listed, and its
+    other includes are made absolute, since the deck runs in a folder of its own.
+    """
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {Path(root) / 'circuits' / name}.sp" for name in circuits]
+    for line in Path(path).read_text().splitlines()[1:]:
+        if line.startswith(".include circuits/"):
+            continue
+        if line.startswith(".include "):
+            line = f".include {Path(root) / line.split(maxsplit=1)[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -85,3 +85,24 @@ def analyse(samples, signal_bin, length, harmonics=5):
         signal_bin=signal_bin,
         spur_bin=spur_bin,
     )
+
+
+def harmonic_dbc(samples, signal_bin, order):
+    """Power of the order-th harmonic, at the bin it folds to, against the fundamental (dBc).
+
+    A harmonic that folds onto the signal bin or onto DC cannot be told apart, and fails.
+    """
+    samples = np.asarray(samples, dtype=float)
+    length = samples.size
+    if order < 2:
+        raise MeasureError(f"harmonic order {order} is below 2")
+    if not 0 < signal_bin < length / 2:
+        raise MeasureError(f"signal bin {signal_bin} lies outside bins 1 to {length // 2 - 1}")
+    harmonic_bin = folded_bin(order * signal_bin, length)
+    if harmonic_bin in (0, signal_bin):
+        raise MeasureError(f"harmonic {order} of bin {signal_bin} folds onto bin "
+                           f"{harmonic_bin} of {length}")
+    power = power_spectrum(samples)
+    if power[signal_bin] == 0:
+        raise MeasureError(f"the signal bin {signal_bin} is empty")
+    return 10 * math.log10(max(power[harmonic_bin], 1e-300) / power[signal_bin])

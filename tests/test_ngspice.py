@@ -1,7 +1,8 @@
 import pytest
 
 from measure import MeasureError
-from measure.ngspice import OP_ERRORS, operating_point_problems, read_values
+from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment, operating_point_problems,
+                             read_values)
 
 
 def test_op_check_reads_both_errors(tmp_path):
@@ -52,3 +53,37 @@ def test_operating_point_limit_in_both_orders(values):
 
 def test_operating_point_within_limit():
     assert operating_point_problems(dict(zip(OP_ERRORS, (9.9, 0.0)))) == []
+
+
+def test_bench_deck_swaps_circuits_and_anchors_includes(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("bench title\n.include circuits/azohold.sp\n.include benches/hold.inc\n"
+                      "xdut a b azohold\n.end\n")
+    text = bench_deck(source, "/h.spice", "/n.spice", "new title", ["azohold_tg"], "/root")
+    assert text.splitlines() == [
+        "new title", ".include /h.spice", ".include /n.spice",
+        ".include /root/circuits/azohold_tg.sp", ".include /root/benches/hold.inc",
+        "xdut a b azohold", ".end"]
+
+
+BENCH_ENVIRONMENT = {"SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/h.spice",
+                     "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_VDD": "1.08"}
+
+
+def test_bench_environment_reads_signoff_variables(monkeypatch):
+    for name, value in BENCH_ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    run_dir, header, netlist, vdd = bench_environment()
+    assert (str(run_dir), header, netlist, vdd) == ("/run", "/h.spice", "/n.spice", 1.08)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_VDD", "1.2V", "not a number"),
+    ("SIGNOFF_HEADER", "", "SIGNOFF_HEADER is not set"),
+])
+def test_bench_environment_refuses_gaps(monkeypatch, name, value, message):
+    for key, text in BENCH_ENVIRONMENT.items():
+        monkeypatch.setenv(key, text)
+    monkeypatch.setenv(name, value)
+    with pytest.raises(MeasureError, match=message):
+        bench_environment()

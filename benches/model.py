@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""model: the real-number model against the transistors, with its parameters measured here.
+
+At one corner this bench runs, side by side and each ngspice on one thread:
+  model_ron.sp        the bootstrapped switch's Ron against its input
+  model_cs.sp         the capacitance that the switch charges in track
+  model_transfer.sp   held output against a dc input: pedestal, static transfer, slew, timing
+  stability.sp        the hold-phase loop, opened as the stability bench opens it: f_unity
+  noise.py            track and hold noise from .noise, as the noise bench takes them
+  fullscale.sp        the transistors on the bin-61 record, for the comparison
+and meanwhile builds the model with Verilator. It then writes the parameter file, runs the
+model on 128 samples with its noise off and on 4096 samples with its noise on, and once with
+each nonlinear term alone, to show which term sets the model's HD3.
+"""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.fullscale import SIGNAL_BIN, measure_record  # noqa: E402
+from measure.loopgain import phase_margin, read_ac  # noqa: E402
+from measure.model_params import fit_polynomial, track_resistance, transfer_record  # noqa: E402
+from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment,  # noqa: E402
+                             operating_point_problems, read_values, run_deck, write_spiceinit)
+from measure.spectrum import analyse, harmonic_dbc  # noqa: E402
+from measure.waveform import read_wrdata, value_at  # noqa: E402
+from model import driver  # noqa: E402
+
+RECORD = 128
+LONG_RECORD = 4096
+LONG_BIN = 1951            # a prime near 61/128 of 4096, so every sample has its own phase
+AMPLITUDE = 0.6            # peak differential, as in fullscale.sp
+R_SOURCE = 200.0           # per side, as in fullscale.sp
+SEED = 1
+RON_ORDER = 4
+PEDESTAL_ORDER = 5
+TRANSFER_ORDER = 7
+RON_PERIOD = 200e-9
+RON_READ = 195e-9
+RON_LEVELS = 31
+RON_FIRST_BELOW_VCM = 0.36
+RON_STEP = 0.024
+
+
+def simulate(run_dir, name, source, header, netlist):
+    folder = run_dir / name
+    folder.mkdir(exist_ok=True)
+    write_spiceinit(folder)
+    run_deck(folder, name, bench_deck(ROOT / source, header, netlist, f"model bench: {name}",
+                                      ["azohold"], ROOT))
+    return folder
+
+
+def noise_run(run_dir):
+    """benches/noise.py in a folder of its own; returns (track, hold) in volts rms."""
+    folder = run_dir / "noise"
+    folder.mkdir(exist_ok=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches/noise.py")], cwd=ROOT,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                            capture_output=True, text=True)
+    (folder / "noise.out").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise MeasureError(f"the noise runs failed (see {folder / 'noise.out'})")
+    values = {}
+    for line in result.stdout.splitlines():
+        name, separator, value = line.partition("=")
+        if separator:
+            values[name.strip()] = value.strip()
+    try:
+        return float(values["track_uvrms"]) * 1e-6, float(values["hold_uvrms"]) * 1e-6
+    except (KeyError, ValueError):
+        raise MeasureError(f"the noise runs printed no track_uvrms and hold_uvrms "
+                           f"(see {folder / 'noise.out'})") from None
+
+
+def ron_curve(folder, vdd):
+    t, vectors = read_wrdata(folder / "ron.dat", ["v(in)", "i(vboot)"])
+    times = np.arange(RON_LEVELS) * RON_PERIOD + RON_READ
+    levels = value_at(t, vectors["v(in)"], times, name="v(in)")
+    expected = vdd / 2 - RON_FIRST_BELOW_VCM + RON_STEP * np.arange(RON_LEVELS)
+    if np.abs(levels - expected).max() > 1e-3:
+        raise MeasureError(f"{folder / 'ron.dat'}: the input levels are not the staircase "
+                           "of model_ron.sp")
+    current = value_at(t, vectors["i(vboot)"], times, name="i(vboot)")
+    return track_resistance(levels, 0.01 / np.abs(current))
+
+
+DECKS = {"fullscale": "fullscale.sp", "transfer": "model_transfer.sp", "ron": "model_ron.sp",
+         "cs": "model_cs.sp", "stability": "stability.sp"}
+
+
+def simulate_all(run_dir, header, netlist):
+    """Every block run and the model's build, side by side."""
+    with ThreadPoolExecutor(max_workers=len(DECKS) + 2) as pool:
+        jobs = {name: pool.submit(simulate, run_dir, name, f"benches/{deck_name}", header,
+                                  netlist)
+                for name, deck_name in DECKS.items()}
+        jobs["noise"] = pool.submit(noise_run, run_dir)
+        jobs["model"] = pool.submit(driver.build, run_dir / "verilated")
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def evaluate(run_dir, results, vdd):
+    """Parameters from the block runs, the model's records, and the figures to print."""
+    vcm = vdd / 2
+    folders = results
+    noise_track, noise_hold = results["noise"]
+    binary = results["model"]
+
+    # bootstrapped switch and the capacitance it charges
+    levels, ron = ron_curve(folders["ron"], vdd)
+    ron_fit = fit_polynomial(levels - vcm, ron, RON_ORDER)
+    cs = read_values(folders["cs"] / "cs.txt", ["c_p_f", "c_n_f"])
+    c_sample = (cs["c_p_f"] + cs["c_n_f"]) / 2
+
+    # hold phase: pedestal, static transfer, slew and timing
+    t, vectors = read_wrdata(folders["transfer"] / "transfer.dat")
+    record = transfer_record(t, vectors, vdd)
+    pedestal = record.sampled - record.level
+    ped_fit = fit_polynomial(record.level, pedestal, PEDESTAL_ORDER)
+    tf_fit = fit_polynomial(record.sampled, record.settled, TRANSFER_ORDER)
+    read_error = record.at_read - record.settled
+
+    # hold-phase loop, from an operating point that agrees with the transient
+    op_problems = operating_point_problems(
+        read_values(folders["stability"] / "op_check.txt", OP_ERRORS))
+    if op_problems:
+        raise MeasureError("stability: " + "; ".join(op_problems))
+    freq, loops = read_ac(folders["stability"] / "loop_dm.dat", ["loop_dm"])
+    loop = phase_margin(freq, loops["loop_dm"])
+
+    scalars = {"vcm": vcm, "r_source_ohm": R_SOURCE, "c_sample_f": c_sample,
+               "t_sample_s": record.t_sample, "t_hold_s": record.t_hold,
+               "slew_v_per_s": record.slew, "f_unity_hz": loop.f_unity_hz,
+               "noise_track_v": noise_track, "noise_hold_v": noise_hold}
+    polynomials = {"ron": ron_fit.coefficients, "ped": ped_fit.coefficients,
+                   "tf": tf_fit.coefficients}
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    params = run_dir / "params.txt"
+    driver.write_params(params, scalars, polynomials,
+                        f"azohold model parameters at corner {corner}, written by "
+                        "benches/model.py\nfrom its own block simulations")
+
+    def model(path, samples, signal_bin, noise, out):
+        return driver.run(binary, path, run_dir / out, samples, signal_bin, AMPLITUDE, vcm,
+                          noise=noise, seed=SEED)
+
+    # the comparison: 128 samples, noise off; SNDR: 4096 samples, noise on
+    held = model(params, RECORD, SIGNAL_BIN, False, "held_128.txt")
+    model_spectrum = analyse(held, SIGNAL_BIN, RECORD)
+    held_long = model(params, LONG_RECORD, LONG_BIN, True, "held_4096.txt")
+    long_spectrum = analyse(held_long, LONG_BIN, LONG_RECORD)
+
+    # each nonlinear term alone, the others made linear
+    linear_ron = (float(ron_fit(0.0)),)
+    linear_tf = (0.0, tf_fit.coefficients[1])
+    alone = {"track": (ron_fit.coefficients, (0.0,), linear_tf),
+             "pedestal": (linear_ron, ped_fit.coefficients, linear_tf),
+             "transfer": (linear_ron, (0.0,), tf_fit.coefficients)}
+    hd3 = {"model": harmonic_dbc(held, SIGNAL_BIN, 3)}
+    for term, (ron_c, ped_c, tf_c) in alone.items():
+        path = run_dir / f"params_{term}.txt"
+        driver.write_params(path, scalars, {"ron": ron_c, "ped": ped_c, "tf": tf_c},
+                            f"only the {term} term nonlinear")
+        hd3[term] = harmonic_dbc(model(path, RECORD, SIGNAL_BIN, False, f"held_{term}.txt"),
+                                 SIGNAL_BIN, 3)
+
+    # the transistors
+    transistors, problems, transistor_held, _ = measure_record(
+        folders["fullscale"] / "fullscale.dat", vdd)
+    if "sfdr_db" not in transistors:
+        raise MeasureError("transistors: " + "; ".join(problems))
+    hd3["transistors"] = harmonic_dbc(transistor_held, SIGNAL_BIN, 3)
+
+    sfdr_model = model_spectrum.sfdr_db
+    sfdr_transistors = transistors["sfdr_db"]
+    figures = {
+        "sfdr_error_db": abs(sfdr_model - sfdr_transistors),
+        "sfdr_model_db": sfdr_model,
+        "sfdr_transistors_db": sfdr_transistors,
+        "sndr_4096_db": long_spectrum.sndr_db,
+        "sfdr_4096_db": long_spectrum.sfdr_db,
+        "sndr_128_noiseless_db": model_spectrum.sndr_db,
+        "spur_bin_model": model_spectrum.spur_bin,
+        **{f"hd3_{term}_dbc": value for term, value in hd3.items()},
+        # the parameters used
+        "c_sample_pf": c_sample * 1e12,
+        "r_source_ohm": R_SOURCE,
+        "ron_at_vcm_ohm": ron_fit(0.0),
+        "ron_min_ohm": ron.min(),
+        "ron_max_ohm": ron.max(),
+        "ron_fit_rms_ohm": ron_fit.rms_residual,
+        **{f"ron_c{k}": c for k, c in enumerate(ron_fit.coefficients)},
+        "t_sample_ns": record.t_sample * 1e9,
+        "t_hold_ns": record.t_hold * 1e9,
+        "pedestal_mean_uv": pedestal.mean() * 1e6,
+        "pedestal_span_uv": np.ptp(pedestal) * 1e6,
+        "pedestal_fit_rms_uv": ped_fit.rms_residual * 1e6,
+        **{f"ped_c{k}": c for k, c in enumerate(ped_fit.coefficients)},
+        "transfer_gain": tf_fit.coefficients[1],
+        "transfer_fit_rms_uv": tf_fit.rms_residual * 1e6,
+        "transfer_fit_max_uv": tf_fit.max_residual * 1e6,
+        **{f"tf_c{k}": c for k, c in enumerate(tf_fit.coefficients)},
+        "read_minus_settled_max_uv": np.abs(read_error).max() * 1e6,
+        "slew_v_per_us": record.slew * 1e-6,
+        "f_unity_mhz": loop.f_unity_hz * 1e-6,
+        "loop_pm_deg": loop.pm_deg,
+        "loop_gain_dc_db": loop.dc_gain_db,
+        "noise_track_uvrms": noise_track * 1e6,
+        "noise_hold_uvrms": noise_hold * 1e6,
+    }
+    return figures, [f"transistors: {problem}" for problem in problems]
+
+
+def main():
+    try:
+        run_dir, header, netlist, vdd = bench_environment()
+        results = simulate_all(run_dir, header, netlist)
+        figures, problems = evaluate(run_dir, results, vdd)
+    except (MeasureError, FileNotFoundError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+"""Build the azohold model with Verilator, write its parameter file, run it, read its record."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+
+HERE = Path(__file__).resolve().parent
+SOURCES = [HERE / "azohold.sv", HERE / "azohold_tb.sv"]
+BINARY = "azohold_tb"
+
+# every parameter that the model reads, besides its three polynomials
+SCALARS = ["vcm", "r_source_ohm", "c_sample_f", "t_sample_s", "t_hold_s", "slew_v_per_s",
+           "f_unity_hz", "noise_track_v", "noise_hold_v"]
+POLYNOMIALS = ["ron", "ped", "tf"]
+
+
+def build(folder):
+    """Compile the model and its testbench into folder; returns the binary's path.
+
+    Verilator's own make rules compile with -Os and no -march flag.
+    """
+    if shutil.which("verilator") is None:
+        raise MeasureError("verilator is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME",
+               "--build-jobs", "1", "--top-module", "azohold_tb", "--Mdir", str(folder),
+               "-o", BINARY, *map(str, SOURCES)]
+    log = folder / "verilator.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
+    binary = folder / BINARY
+    if result.returncode or not binary.is_file():
+        raise MeasureError(f"Verilator could not build the model (exit {result.returncode}, "
+                           f"see {log})")
+    return binary
+
+
+def write_params(path, scalars, polynomials, comment=""):
+    """The parameter file: one 'name value' a line, each polynomial as its order and c0.. ."""
+    lines = [f"# {line}" for line in comment.splitlines()]
+    for name in SCALARS:
+        if name not in scalars:
+            raise MeasureError(f"model parameter {name} is missing")
+        lines.append(f"{name} {_number(name, scalars[name])}")
+    for name in POLYNOMIALS:
+        coefficients = polynomials.get(name)
+        if coefficients is None or len(coefficients) == 0:
+            raise MeasureError(f"model polynomial {name} is missing")
+        lines.append(f"{name}_order {len(coefficients) - 1}")
+        lines += [f"{name}_c{k} {_number(f'{name}_c{k}', c)}" for k, c in enumerate(coefficients)]
+    unknown = set(scalars) - set(SCALARS)
+    if unknown:
+        raise MeasureError(f"the model has no parameter {sorted(unknown)[0]}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(binary, params, out, samples, signal_bin, amplitude, vcm, noise=False, seed=1,
+        timeout=600):
+    """Run the model on a coherent sine; returns the held differential values."""
+    out = Path(out)
+    if out.exists():
+        out.unlink()
+    command = [str(binary), f"+params={params}", f"+out={out}", f"+samples={samples}",
+               f"+bin={signal_bin}", f"+amplitude={amplitude!r}", f"+vcm={vcm!r}",
+               f"+seed={seed}"]
+    if noise:
+        command.append("+noise")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    if result.returncode:
+        message = [line for line in (result.stdout + result.stderr).splitlines()
+                   if "azohold" in line] or [f"exit {result.returncode}"]
+        raise MeasureError(f"the model stopped: {message[0]}")
+    return read_held(out, samples)
+
+
+def read_held(path, samples):
+    """One held value a line; a missing, short, long or garbled record fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: the model wrote no record")
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            value = float(line)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot read {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {line!r} is not finite")
+        values.append(value)
+    if len(values) != samples:
+        raise MeasureError(f"{path}: {len(values)} held values, expected {samples}")
+    return np.array(values)
+
+
+def _number(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"model parameter {name} is {value}")
+    return repr(value)
