@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""model: the real-number model against the transistors, with its parameters measured here.
-
-At one corner this bench runs, side by side and each ngspice on one thread:
-  model_ron.sp        the bootstrapped switch's Ron against its input
-  model_cs.sp         the capacitance that the switch charges in track
-  model_transfer.sp   held output against a dc input: pedestal, static transfer, slew, timing
-  stability.sp        the hold-phase loop, opened as the stability bench opens it: f_unity
-  noise.py            track and hold noise from .noise, as the noise bench takes them
-  fullscale.sp        the transistors on the bin-61 record, for the comparison
-and meanwhile builds the model with Verilator. It then writes the parameter file, runs the
-model on 128 samples with its noise off and on 4096 samples with its noise on, and once with
-each nonlinear term alone, to show which term sets the model's HD3.
-"""
+"""model: the real-number model against the transistors, its parameters measured here."""
 
 import os
 import subprocess

@@ -55,9 +55,12 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
    * - R5
      - The model had no nonlinear term that could match the transistors.
      - serious
-     - The model takes the OTA static transfer, slew rate and pedestal.
-     - Not built yet: the model and its bench come later and are listed in
-       ``signoff/pending``.
+     - The model takes the OTA static transfer, slew rate and pedestal, and compares
+       SFDR with its noise off.
+     - ``tests/test_model.py``: a known cubic in the OTA transfer gives its third harmonic
+       within 0.02 dB, a flat switch and no pedestal leave every other bin below -180 dBc.
+       The ``model`` bench at tt gives 88.3 dB against 87.7 dB on the transistors, with
+       the OTA transfer setting the third harmonic (-90.5 dBc alone).
    * - R6
      - The hold-phase .ac and .noise runs had no valid operating point.
      - serious
@@ -84,8 +87,9 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
        the Miller cap a decade small.
      - ``fault-protection`` in ``signoff/bootswitch.toml`` (patch of schematic and layout
        script, GDS rebuilt, fails ``hd3``), ``fault-miller`` in ``signoff/azohold.toml``
-       (fails ``pm_dm``) and ``fault-unit-cap`` in ``signoff/sampcap.toml`` (fails
-       ``lvs``), each caught in CI.
+       (fails ``pm_dm``), the same patch as ``fault-miller-model`` (fails
+       ``model_agreement``, the model's f_unity moving from 28.6 to 84.9 MHz) and
+       ``fault-unit-cap`` in ``signoff/sampcap.toml`` (fails ``lvs``), each caught in CI.
    * - R9
      - Refresh caps half the sense caps leave 2/3 of the common-mode error a period.
      - minor
@@ -204,3 +208,8 @@ Changes to the plan
   The stress row caught the same fault on the extracted core only at ss_cold, by 12 mV, so
   it was not chosen.
 - ``clkgen`` has a MOS capacitor on the latch stack node track_x (D4).
+- The model measures its OTA terms from a dc staircase of the whole circuit
+  (``benches/model_transfer.sp``) rather than from the OTA alone, because the held value
+  depends on the charge that the top plates keep, which only the whole circuit has. The
+  pedestal is the change of that charge as p1e opens, and the static transfer maps the
+  sampled charge, as volts, to the output at the end of a 143 ns hold.

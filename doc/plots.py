@@ -40,7 +40,7 @@ SWEEP_COLUMNS = ["source", "bin", "amplitude_dbfs", "sfdr_db", "sndr_db"]
 RUNS = {
     "spectrum": "signoff sim signoff/azohold.toml fullscale --corner tt, extracted core",
     "corners": "signoff run signoff/azohold.toml, row sfdr, extracted core",
-    "sweep": "sweep {name}: model (lines) and transistors (markers)",
+    "sweep": "make sweep at tt (model and sweep_points benches), {name}",
     "ron": "signoff sim signoff/azohold.toml ronsweep --corner tt, extracted bootswitch",
     "loop": "signoff sim signoff/azohold.toml stability --corner tt, extracted core",
     "noise": "signoff sim signoff/azohold.toml noise --corner tt (85 C), extracted core",
@@ -164,10 +164,12 @@ def draw_sweep(rows, position, xlabel, title, run):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for key, label, colour in (("sfdr", "SFDR", "C0"), ("sndr", "SNDR", "C1")):
         model = sorted((position(row), row[key]) for row in rows if row["source"] == "model")
+        # Transistor transients carry no device noise, so only their SFDR is comparable.
         transistors = [(position(row), row[key]) for row in rows
-                       if row["source"] == "transistors" and not math.isnan(row[key])]
+                       if row["source"] == "transistors" and key == "sfdr"]
         if model:
-            axes.plot(*zip(*model), "-", color=colour, label=f"{label}, model")
+            axes.plot(*zip(*model), "-", color=colour,
+                      label=f"{label}, model" + (", 4096 samples with noise" if key == "sndr" else ""))
         if transistors:
             axes.plot(*zip(*transistors), "o", color=colour, label=f"{label}, transistors")
     axes.set_xlabel(xlabel)

@@ -60,7 +60,8 @@ condition were run there only.
 | Start-up to 1 mV | at most 5 us | 3.8 us | ss_cold | met |
 | Held value 60 ns into hold against the end of hold | at most 0.3 mV | 0.139 mV | ss_hot | met |
 | SFDR at typical, extracted core (stretch) | at least 74 dB | 87.7 dB | tt | met |
-| Model SFDR against transistors | at most 3 dB | no model yet | tt | open |
+| Model SFDR against transistors (model_agreement) | at most 3 dB | 0.6 dB (model 88.3, transistors 87.7 dB) | tt | met |
+| Model SNDR over 4096 samples, noise on (stretch) | at least 68 dB | 72.2 dB | tt | met |
 
 The noise row adds the track-phase noise sampled on the capacitors and the hold-phase
 output noise, each integrated from .noise from 1 kHz, with the loops closed at dc only by
@@ -83,9 +84,10 @@ script measures the kit's latch-up rule LU.b and the space beside wide lines on 
 (`make rules`), and both meet them. The layouts are described in `doc/switches.md` and
 `doc/sampcap.md`.
 
-`signoff/pending` lists what is not built yet: the model and its agreement row, and the
-datasheet. `doc/failures.md` has every design failure met so far, and `doc/corners.md` the
-corner crossings and mismatch runs made outside CI. The spectrum at tt below is from
+`signoff/pending` is empty: every row of the specification is met and every part of it is
+built. `doc/failures.md` has every design failure met so far, and `doc/corners.md` the
+corner crossings and mismatch runs made outside CI. `doc/datasheet.md` is the datasheet,
+with the typical performance curves. The spectrum at tt below is from
 `make sim` on the same circuit (copied from `build/` into `doc/`).
 
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
@@ -95,10 +97,59 @@ row and took 16 minutes on this machine's 8 cores. The longest benches are the c
 with the transmission gate (8.1 min) and the stress scan (about 6 min a corner);
 `make test` prints every bench's run time.
 
+## Model
+
+`model/azohold.sv` is a real-number SystemVerilog model of the whole track-and-hold, run in
+Verilator (`model/azohold_tb.sv` drives it with a coherent sine and writes one held value
+a period). It has one equation for each block: the bootstrapped switch's on-resistance
+against input in track, the sample at p1e, the pedestal against input, the OTA's
+closed-loop static transfer with its slew rate and bandwidth up to the read instant, and
+seeded Gaussian track and hold noise. The command bench `model` (`benches/model.py`) takes
+every parameter from block simulations of the extracted core that it runs itself at the
+same corner, side by side, each ngspice on one thread:
+
+| deck | parameters |
+|---|---|
+| `model_ron.sp` | switch on-resistance against input, a 4th-order polynomial (fit within 0.002 ohm rms) |
+| `model_cs.sp` | capacitance charged in track (4.13 pF at tt) |
+| `model_transfer.sp` | a dc staircase through the whole circuit: pedestal (5th order), static transfer (7th order, fit within 0.07 uV rms), slew rate, sample and hold instants |
+| `stability.sp` | unity-gain frequency of the hold loop (28.6 MHz at tt) |
+| `noise.py` | track and hold noise from .noise |
+| `fullscale.sp` | the transistors on the bin-61 record, for the comparison |
+
+It then builds the model, runs it on 128 samples with the noise off and on 4096 samples with
+the noise on (seed 1), and once with each nonlinear term alone. At tt the model's SFDR is
+88.3 dB against 87.7 dB on the transistors, and its third harmonic comes from the OTA's
+static transfer (-90.5 dBc alone), ahead of the pedestal (-101.5 dBc) and the switch
+(-111.4 dBc). These figures are from `signoff sim signoff/azohold.toml model --corner tt`
+on commit a12aa0f. `tests/test_model.py` runs the model on cases with known answers (a
+cubic transfer, an even Ron term, slew and bandwidth limits, the noise rms of a long run,
+and missing or garbled parameter files).
+
+The planted fault `fault-miller-model` applies the same patch as `fault-miller` (the Miller
+caps a decade small) to the model bench. The hold loop then rings, with f_unity 84.9 MHz and
+11 degrees of margin, and the held outputs still move by 1.2 mV at the read instant. The
+first-order model settles, so `model_agreement` fails (18.6 dB apart).
+
+`make sweep` runs the model over input frequency (bins 1 to 63 of 128 at full scale) and
+amplitude (-40 to 0 dBFS at bin 61) at tt, with transistor points at bins 5 and 31 and at
+-6 and -20 dBFS, and writes `doc/sweep.csv`. The model's SFDR stays between 88.3 and
+89.3 dB over frequency at full scale (apart from bin 32, whose third harmonic folds onto
+the signal), and its SNDR over 4096 samples is 72.1 to 72.2 dB. The transistor points lie
+within 0.6 dB of the model's SFDR, except at -20 dBFS where the transistors read 120.0 dB,
+near the numerical floor of a 128-sample transient, against 130.6 dB. The transistors lose
+0.65 dB of SFDR from bin 5 (88.4 dB) to bin 61 (87.7 dB) and the model only 0.05 dB, so a
+small term that grows with frequency in track is not in the model. No point misses the
+66 dB SFDR limit.
+
+azohold has no synthesised logic: the clock generator is transistors, so there is no logic
+testbench, no Icarus reset test and no OpenROAD flow to run.
+
 ## Set-up and tests
 
-The project needs ngspice 45, KLayout with the kit's Python (`$PYTHON_EXE`, which has the
-klayout module), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`,
+The project needs ngspice 45, Verilator 5 with a C++ compiler, KLayout with the kit's
+Python (`$PYTHON_EXE`, which has the klayout module), the IHP SG13G2 kit under `$PDK_ROOT`,
+and the sign-off command `signoff`,
 which runs the benches at every corner and holds each figure to the specification. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
@@ -114,13 +165,15 @@ Both build a venv under `build/` with the pinned Python packages (numpy, pytest,
 and draw the two cells into `build/gds/` first. `.ci/run` checks the machine's tools and
 calls `make test`. No measurement imports scipy, so it is not installed.
 
-Runs outside CI, whose results are recorded in `doc/corners.md`:
+Runs outside CI, whose results are recorded in `doc/corners.md`, `doc/sweep.csv` and `doc/datasheet.md`:
 
 | target | what it runs |
 |---|---|
 | `make mismatch` | `fullscale` with ten fixed-seed mismatch samples at tt and ss_hot (`runs/mismatch.toml`) |
 | `make crossings` | each block's shortest bench at the corner crossings (`runs/crossings.toml`) |
 | `make layout-png` | the layout pictures in `doc/` |
+| `make sweep` | the model over input frequency and amplitude at tt beside four transistor points (`runs/sweep.toml`), into `doc/sweep.csv` |
+| `make datasheet` | runs at tt for the datasheet, then `doc/plots.py` writes its curves into `doc/` (needs `make signoff` and `make sweep` first) |
 
 ## Repository
 
@@ -128,9 +181,10 @@ Runs outside CI, whose results are recorded in `doc/corners.md`:
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on sg13_lv devices (`sampcap.sp` is typed out by `make_sampcap.py`) |
 | layout/ | KLayout scripts that draw `bootswitch` and `sampcap` with the kit's PCells, and `check_rules.py`, our own LU.b and wide-line spacing check |
-| benches/ | ngspice testbenches, and the command benches `noise.py` and `tgcompare.py` |
-| measure/ | the measurements: spectrum, waveform reading, stress scan, loop gain, noise |
+| benches/ | ngspice testbenches, and the command benches `noise.py`, `tgcompare.py`, `model.py` and `sweep_points.py` |
+| model/ | the SystemVerilog model and its testbench, the Python that builds and runs them (`driver.py`) and the sweep (`sweep.py`) |
+| measure/ | the measurements: spectrum, waveform reading, stress scan, loop gain, noise, the model's parameters |
 | tests/ | pytest for the measurements and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | configurations for the runs outside CI |
-| doc/ | design review, failure notes, corner runs, block pages, plots |
+| doc/ | datasheet, design review, failure notes, corner runs, block pages, plots and `plots.py` that writes the datasheet's curves |

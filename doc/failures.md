@@ -218,3 +218,19 @@ which the smaller loads pass on more strongly. Halving the averaging resistors r
 (ready in 3.8 us). Finally the larger gm6 put the nulling resistor near 1.9/gm6 and the loop
 was overdamped at ss_cold, 0.298 mV off 60 ns into hold. An rppd of 1u/1.5u (about 1.5/gm6)
 brought that to 0.027 mV, with 64.8 degrees left at ff_hot.
+
+## Sample instant of the model moving by one step
+
+The first model kept its time as a real number, adding DT at every step, and took the sample
+when the time since clk fell reached t_sample. Rounding moved the sample by one 25 ps step
+from period to period, and a cubic OTA transfer of known size gave a third harmonic 0.18 dB
+below its prediction. Fix: the model counts whole steps since clk fell, and the sample falls
+on the same step in every period. The case is `test_cubic_transfer_gives_its_third_harmonic`
+in `tests/test_model.py`, which now agrees within 0.02 dB.
+
+## Model bench without the hold-phase ties
+
+The first model bench run stopped in its stability deck, because the bench dropped every
+`.include` line of the decks that it reuses, `benches/hold.inc` among them. Fix:
+`bench_deck` in `measure/ngspice.py` drops only the deck's own circuits and makes the other
+includes absolute, and `tests/test_ngspice.py` holds it to that.

@@ -1,0 +1,235 @@
+# azohold: differential bootstrapped track-and-hold, 5 MS/s, 1.2 V, IHP SG13G2
+
+azohold samples a 1.2 Vpp differential signal at 5 MS/s and holds it on the 1 pF inputs of
+a 10-bit SAR converter. Each input switch is a constant-VGS bootstrapped NMOS, so neither its
+on-resistance nor its channel charge follows the input. Sampling is bottom-plate, and a
+flip-around, fully differential two-stage Miller OTA drives the held value. The clock
+generator, bias, common-mode feedback and switches are inside the cell, so it needs only a
+supply, a 10 uA reference current and one clock.
+
+## Features
+
+- SFDR 87.7 dB at 2.38 MHz and full scale, typical, and at least 76.5 dB at every corner,
+  with the drawn core extracted
+- 36 dB more SFDR than the same track-and-hold on transmission gates
+- 1.07 mW from 1.2 V, reference current included
+- 114 uV rms output noise at 85 C, typical, and 119 uV at most (estimate from .noise)
+- offset sigma 0.87 mV, untrimmed
+- held value valid 60 ns after the sampling edge, settled within 0.14 mV
+- every device within 1.40 V at a 1.32 V supply, power-up included
+- a real-number SystemVerilog model that agrees with the transistors within 0.6 dB of SFDR
+
+## Block diagram
+
+```
+                 p1 (boosted)              Cs 4 pF
+  inp --200R--[bootswitch]--+-- botp --||--+-- topp --[ota in-]  [ota out+]--+-- outp --| 1 pF
+                            |              |                                 |
+                            +--[flip p2]------------------------------------+
+                                           +--[p1e]-- vcmi
+  the other side alike (inn, botn, topn, outn); [reset p1] joins outp and outn in track
+  outp, outn --[cmfb]-- cmc (to the ota's second-stage loads), with vcm as reference
+  clk --[clkgen]-- p1 p1b p1e p1eb p2 p2b          iref --[bias]-- vbp vbn vbcm vcmi vcm
+```
+
+In track (clk high) each bottom plate follows its input through the bootstrapped switch
+while the top plates sit at vcmi. When clk falls, p1e opens the top-plate switches and
+fixes the sample, p1 then opens the input switches, and p2 joins each bottom plate to its
+output. The OTA drives the held difference onto the outputs until clk rises, and in track
+the outputs are shorted to each other.
+
+## Pins
+
+The subcircuit is `azohold` in `circuits/azohold.sp`.
+
+| pin | type | description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground, also the substrate of the drawn cells |
+| inp, inn | analog in | differential input, common mode vdd/2 |
+| outp, outn | analog out | held differential output, common mode vdd/2, reset to each other in track |
+| clk | digital in | sample clock, high = track, low = hold |
+| iref | analog in | 10 uA reference current into the pin |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| sample rate | | 5 | | MS/s |
+| clock duty cycle | | 50 | | % |
+| clock edges (10 to 90 %) | 0.2 | | 1 | ns |
+| input common mode | vdd/2 - 0.05 | vdd/2 | vdd/2 + 0.05 | V |
+| input, differential | | | 0.6 | V peak |
+| source resistance, each input | | 200 | | ohm |
+| load, each output to vss | | 1 | | pF |
+| reference current | | 10 | | uA |
+
+The reference current must come from a vdd-referred source (a cascoded PMOS mirror, for
+example), because the pin sits at an NMOS diode voltage of about 0.65 V.
+
+## Electrical characteristics
+
+Conditions are those above, with a full-scale sine (0.6 V peak differential) at bin 61 of a
+128-sample record (2.383 MHz). Minimum and maximum are over the corners tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), each with the
+kit's matching resistor and capacitor corners. "Extracted" means that the two bootstrapped
+switches and the sampling capacitors are simulated from their extracted layout and the other
+blocks from their schematics with estimated wire loads. A dash means that the row is stated
+at typical only.
+
+| parameter | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| SFDR | full scale, 2.383 MHz | 76.5 | 87.7 | 93.3 | dB | extracted | A |
+| largest spur | | | HD3 | | | extracted | A |
+| SFDR gain over transmission gates | same caps, clocks and OTA | | 36.3 | | dB | extracted | A |
+| SNDR, 4096 samples, noise on | full scale, 2.382 MHz | | 72.2 | | dB | model | B |
+| output noise, differential | 85 C, track plus hold | 110.1 | 113.6 | 119.1 | uV rms | extracted, .noise estimate | A |
+| track part of the noise | 85 C | | 48.9 | | uV rms | extracted, .noise estimate | C |
+| hold part of the noise | 85 C | | 102.5 | | uV rms | extracted, .noise estimate | C |
+| offset, differential | sigma of 30 mismatch samples | | 0.87 | | mV | extracted | A |
+| gain, held output over dc input | | | 0.99841 | | V/V | extracted | B |
+| pedestal, input-referred | over full scale | -35.5 | | 35.5 | uV | extracted | B |
+| settling, held value 60 ns after clk falls | against the end of hold | | 0.005 | 0.139 | mV | extracted | A |
+| OTA slew rate in hold, differential | full-scale step | | 29.4 | | V/us | extracted | B |
+| hold loop unity-gain frequency | | | 28.6 | | MHz | extracted | B |
+| phase margin, differential loop | hold | 64.6 | 70.5 | 76.2 | deg | extracted | A |
+| phase margin, common-mode loop | hold | 120.1 | 120.6 | 122.0 | deg | extracted | A |
+| input switch on-resistance | input 0.3 to 0.9 V | 29.9 | | 37.1 | ohm | extracted | C |
+| sampling capacitance, each side | bottom plate to top plate | | 4.13 | | pF | extracted | B |
+| power | reference current included | | 1.067 | | mW | extracted | A |
+| start-up | supply ramp end to held output within 1 mV | 2.8 | 3.4 | 3.8 | us | extracted | A |
+| peak device voltage | vdd 1.32 V, power-up included | 1.368 | | 1.377 | V | extracted | A |
+| model SFDR against transistors | absolute difference | | 0.6 | | dB | model | B |
+
+The noise rows add the track-phase noise sampled on the capacitors to the hold-phase output
+noise, each integrated from 1 kHz from .noise with the loops closed at dc by the testbench.
+ngspice has no periodic noise analysis, so they are estimates. The transistor transients
+carry no device noise, so the transistor SNDR (87.6 dB at tt) is distortion alone, and the
+SNDR with noise comes from the model.
+
+## Timing
+
+| parameter | min | typ | max | unit | run |
+|---|---|---|---|---|---|
+| clk falling (vdd/2) to p1e falling, the sampling instant | | 0.16 | | ns | B |
+| p1e falling to p1 falling | 1.36 | 1.81 | 2.77 | ns | A |
+| p1 falling to p2 rising | 2.37 | 3.02 | 4.29 | ns | A |
+| clk falling to p2 rising | | 4.97 | | ns | B |
+| held output valid after clk falls | 60 | | | ns | A |
+| p2 falling before p1 and p1e rise | 1.19 | 1.55 | 2.30 | ns | A |
+
+The sample is taken when p1e opens the top plates, 0.16 ns after clk falls, and the aperture
+does not depend on the input because p1e switches the top plates at vcmi. The held output is
+valid from 60 ns after clk falls until clk rises, and every bench and the model read it 2 ns
+before clk rises. The converter can therefore sample the held output over the last 40 ns
+of each hold. Only the 50 % duty cycle has been simulated. The clock must run during
+start-up.
+
+## Power-up
+
+From the end of a 10 ns supply ramp, with the clock running, the held output is within
+1 mV of its settled value after 3.8 us at the slowest corner (ss_cold) and 3.4 us at tt.
+The bias starts from iref, and the switched-capacitor common-mode loop halves its error each
+period from whatever charge its capacitors hold. The stress scan starts from the same ramp
+and covers power-up and the first ten holds. No device sees more than 1.377 V on the way.
+
+## Application notes
+
+### Driving the input
+
+Each input charges 4.13 pF through 200 ohm and the 30 to 37 ohm switch, a time constant
+near 1 ns, so the 97 ns track lasts about 100 time constants. The switch's resistance changes by 7 ohm over the input range, but its odd
+part cancels between the two sides and its even part leaves a third harmonic near -111 dBc
+(run B). A driver with more than 200 ohm raises the track time constant and the kickback
+below. At the start of track each bottom plate comes from its held output, so the driver
+sees a step of up to the previous sample's value into 4.13 pF, and must recover within the
+track phase. The input common mode must stay within 50 mV of vdd/2, where the stress scan
+was run.
+
+### Loading the output
+
+The testbenches load each output with 1 pF to vss, and the OTA's phase margin and the
+settling time were set with that load. A larger load lowers the second stage's pole and the
+phase margin, and slows settling. Note that the outputs are shorted to each other in track,
+so the converter must read them only in hold.
+
+### Layout of the drawn core
+
+The bootstrapped switches (`bootswitch`, 1657 um² each) and the sampling capacitors
+(`sampcap`, 30,695 um²) are drawn with the kit's PCells by `layout/bootswitch.py` and
+`layout/sampcap.py`. Both are clean in the kit's DRC, match their schematics in LVS, and
+meet the latch-up rule LU.b and the spacing beside wide lines in our own check
+(`make rules`). The capacitor array is common-centroid with a ring of dummies, and its two
+top plates extract to the same capacitance at every corner. Keep the top-plate wires
+(TopMetal1, the OTA inputs) short and matched between the sides, because capacitance added
+to one side only unbalances the two halves of the differential circuit. The OTA, common-mode feedback,
+clock generator and bias are not drawn yet, so the top-level wiring is an estimate.
+
+![bootswitch layout](bootswitch_layout.png)
+
+![sampcap layout](sampcap_layout.png)
+
+## Typical performance curves
+
+All curves are at tt unless marked. Each plot is written by `doc/plots.py` (`make datasheet`)
+from the run named in its footnote.
+
+![Spectrum of the 128 held samples, tt, extracted core](datasheet_spectrum.png)
+
+![SFDR at each corner](datasheet_sfdr_corners.png)
+
+![SFDR and SNDR against input frequency, model and transistors](datasheet_sweep_frequency.png)
+
+![SFDR and SNDR against input amplitude, model and transistors](datasheet_sweep_amplitude.png)
+
+![On-resistance of the bootstrapped switch and the transmission gate](datasheet_ron.png)
+
+![Loop gain and phase of the differential hold loop](datasheet_loop.png)
+
+![Output noise density in hold and sampled noise density in track, 85 C](datasheet_noise.png)
+
+## Model
+
+`model/azohold.sv` is a real-number SystemVerilog model of azohold that runs in Verilator.
+It has one equation for each block: the bootstrapped switch's on-resistance against input
+into the sampling capacitors in track, the sample at p1e, the pedestal against input, the
+OTA's closed-loop static transfer over full scale with its slew rate and bandwidth up to the
+read instant, and seeded Gaussian track and hold noise. The model bench (`benches/model.py`)
+measures every parameter from block simulations of the extracted core at the same corner,
+then compares the model with the transistors on SFDR. At tt the model gives 88.3 dB against
+87.7 dB on the transistors. The third harmonic of both is set by the OTA's static transfer
+(-90.5 dBc alone in the model), ahead of the pedestal (-101.5 dBc) and the switch
+(-111.4 dBc).
+
+Records too long for a transistor run come from the model. `make sweep` (run D) runs it at
+tt over input frequency, bins 1 to 63 of 128 at full scale, and over amplitude, -40 to
+0 dBFS at bin 61, with transistor points beside it, and writes `doc/sweep.csv`.
+
+| input | model SFDR | model SNDR, 4096 samples | transistor SFDR |
+|---|---|---|---|
+| bin 5 (0.195 MHz), 0 dBFS | 88.4 dB | 72.2 dB | 88.4 dB |
+| bin 31 (1.211 MHz), 0 dBFS | 88.4 dB | 72.2 dB | 88.1 dB |
+| bin 61 (2.383 MHz), 0 dBFS | 88.3 dB | 72.2 dB | 87.7 dB |
+| bin 63 (2.461 MHz), 0 dBFS | 88.3 dB | 72.2 dB | |
+| bin 61, -6 dBFS | 102.8 dB | 66.3 dB | 102.7 dB |
+| bin 61, -20 dBFS | 130.6 dB | 52.3 dB | 120.0 dB |
+| bin 61, -40 dBFS | 170.6 dB | 32.3 dB | |
+
+Over frequency the model's SFDR stays between 88.3 and 89.3 dB, apart from bin 32, whose
+third harmonic folds onto the signal (173.6 dB), and no point misses the 66 dB limit. The
+transistors lose 0.65 dB from bin 5 to bin 61 where the model loses 0.05 dB, so a small
+term that grows with frequency in track is missing from the model. At -20 dBFS the
+transistor figure sits near the numerical floor of a 128-sample transient. The SNDR falls
+1 dB for each dB of amplitude below full scale, because the noise (103 uV rms at tt and 27 C)
+sets it there.
+
+## Runs
+
+| run | what ran |
+|---|---|
+| A | RUN_A |
+| B | `signoff sim signoff/azohold.toml model --corner tt` on commit a12aa0f |
+| C | `signoff sim signoff/azohold.toml fullscale ronsweep stability noise --corner tt` (`make datasheet`) |
+| D | `make sweep` |
