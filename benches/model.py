@@ -180,6 +180,7 @@ def evaluate(run_dir, results, vdd):
         "spur_bin_model": model_spectrum.spur_bin,
         **{f"hd3_{term}_dbc": value for term, value in hd3.items()},
         # the parameters used
+        "vcm_v": vcm,
         "c_sample_pf": c_sample * 1e12,
         "r_source_ohm": R_SOURCE,
         "ron_at_vcm_ohm": ron_fit(0.0),
