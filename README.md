@@ -37,8 +37,8 @@ clk rises.
 
 ## Results
 
-Every figure below comes from one run of `make test` on commit 69708c0 (the circuits and
-benches have not changed since), which ran `signoff run` on `signoff/azohold.toml` at the
+Every figure below comes from `.ci/run` in a fresh clone of commit 02f2a38 with an empty
+HOME, which ran `make test` and so `signoff run` on `signoff/azohold.toml` at the
 four corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
 The drawn core, the two bootstrapped switches (`bootswitch`) and the sampling capacitors
 (`sampcap`), is simulated from its extracted netlist in every row. The OTA, CMFB, clock
@@ -92,10 +92,11 @@ with the typical performance curves. The spectrum at tt below is from
 
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
 
-`.ci/run` from a fresh clone of commit d76265b with an empty HOME gave the same figures in every
-row and took 16 minutes on this machine's 8 cores. The longest benches are the comparison
-with the transmission gate (8.1 min) and the stress scan (about 6 min a corner);
-`make test` prints every bench's run time.
+That run ended `SIGNOFF PASS` on all three configurations (`azohold`, `bootswitch`,
+`sampcap`), with 183 pytest cases passed, and took 21 minutes on this machine's 8 cores.
+The longest benches are the comparison with the transmission gate (7.7 min), the stress
+scan (6.5 min a corner), the model bench (5.4 min) and the full-scale run (4.8 min a
+corner). `make test` prints every bench's run time.
 
 ## Model
 
@@ -121,15 +122,15 @@ It then builds the model, runs it on 128 samples with the noise off and on 4096 
 the noise on (seed 1), and once with each nonlinear term alone. At tt the model's SFDR is
 88.3 dB against 87.7 dB on the transistors, and its third harmonic comes from the OTA's
 static transfer (-90.5 dBc alone), ahead of the pedestal (-101.5 dBc) and the switch
-(-111.4 dBc). These figures are from `signoff sim signoff/azohold.toml model --corner tt`
-on commit a12aa0f. `tests/test_model.py` runs the model on cases with known answers (a
+(-111.4 dBc). These figures are from the model bench in the CI run named under Results,
+whose log (`build/signoff/azohold/spec/model/tt/command.log`) lists every parameter. `tests/test_model.py` runs the model on cases with known answers (a
 cubic transfer, an even Ron term, slew and bandwidth limits, the noise rms of a long run,
 and missing or garbled parameter files).
 
 The planted fault `fault-miller-model` applies the same patch as `fault-miller` (the Miller
 caps a decade small) to the model bench. The hold loop then rings, with f_unity 84.9 MHz and
 11 degrees of margin, and the held outputs still move by 1.2 mV at the read instant. The
-first-order model settles, so `model_agreement` fails (18.6 dB apart).
+first-order model settles, so `model_agreement` fails (18.6 dB apart in the CI run).
 
 `make sweep` runs the model over input frequency (bins 1 to 63 of 128 at full scale) and
 amplitude (-40 to 0 dBFS at bin 61) at tt, with transistor points at bins 5 and 31 and at

@@ -199,7 +199,7 @@ OTA's closed-loop static transfer over full scale with its slew rate and bandwid
 read instant, and seeded Gaussian track and hold noise. The model bench (`benches/model.py`)
 measures every parameter from block simulations of the extracted core at the same corner,
 then compares the model with the transistors on SFDR. At tt the model gives 88.3 dB against
-87.7 dB on the transistors. The third harmonic of both is set by the OTA's static transfer
+87.7 dB on the transistors (run B). The third harmonic of both is set by the OTA's static transfer
 (-90.5 dBc alone in the model), ahead of the pedestal (-101.5 dBc) and the switch
 (-111.4 dBc).
 
@@ -229,7 +229,7 @@ sets it there.
 
 | run | what ran |
 |---|---|
-| A | RUN_A |
-| B | `signoff sim signoff/azohold.toml model --corner tt` on commit a12aa0f |
-| C | `signoff sim signoff/azohold.toml fullscale ronsweep stability noise --corner tt` (`make datasheet`) |
-| D | `make sweep` |
+| A | `.ci/run` in a fresh clone of commit 02f2a38 (`signoff run signoff/azohold.toml`, every corner) |
+| B | the model bench (`benches/model.py`) at tt within run A, whose log prints every parameter |
+| C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
+| D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
