@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.fullscale import SIGNAL_BIN, measure_record  # noqa: E402
+from measure.fullscale import RECORD, SIGNAL_BIN, measure_record  # noqa: E402
 from measure.loopgain import phase_margin, read_ac  # noqa: E402
 from measure.model_params import fit_polynomial, track_resistance, transfer_record  # noqa: E402
 from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment,  # noqa: E402
@@ -22,12 +22,7 @@ from measure.spectrum import analyse, harmonic_dbc  # noqa: E402
 from measure.waveform import read_wrdata, value_at  # noqa: E402
 from model import driver  # noqa: E402
 
-RECORD = 128
-LONG_RECORD = 4096
-LONG_BIN = 1951            # a prime near 61/128 of 4096, so every sample has its own phase
-AMPLITUDE = 0.6            # peak differential, as in fullscale.sp
 R_SOURCE = 200.0           # per side, as in fullscale.sp
-SEED = 1
 RON_ORDER = 4
 PEDESTAL_ORDER = 5
 TRANSFER_ORDER = 7
@@ -51,22 +46,14 @@ def noise_run(run_dir):
     """benches/noise.py in a folder of its own; returns (track, hold) in volts rms."""
     folder = run_dir / "noise"
     folder.mkdir(exist_ok=True)
-    result = subprocess.run([sys.executable, str(ROOT / "benches/noise.py")], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    (folder / "noise.out").write_text(result.stdout + result.stderr)
+    with open(folder / "noise.txt", "w") as out, open(folder / "noise.err", "w") as err:
+        result = subprocess.run([sys.executable, str(ROOT / "benches/noise.py")], cwd=ROOT,
+                                env={**os.environ, "SIGNOFF_DIR": str(folder)}, stdout=out,
+                                stderr=err)
     if result.returncode:
-        raise MeasureError(f"the noise runs failed (see {folder / 'noise.out'})")
-    values = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition("=")
-        if separator:
-            values[name.strip()] = value.strip()
-    try:
-        return float(values["track_uvrms"]) * 1e-6, float(values["hold_uvrms"]) * 1e-6
-    except (KeyError, ValueError):
-        raise MeasureError(f"the noise runs printed no track_uvrms and hold_uvrms "
-                           f"(see {folder / 'noise.out'})") from None
+        raise MeasureError(f"the noise runs failed (see {folder / 'noise.err'})")
+    values = read_values(folder / "noise.txt", ["track_uvrms", "hold_uvrms"])
+    return values["track_uvrms"] * 1e-6, values["hold_uvrms"] * 1e-6
 
 
 def ron_curve(folder, vdd):
@@ -99,18 +86,17 @@ def simulate_all(run_dir, header, netlist):
 def evaluate(run_dir, results, vdd):
     """Parameters from the block runs, the model's records, and the figures to print."""
     vcm = vdd / 2
-    folders = results
     noise_track, noise_hold = results["noise"]
     binary = results["model"]
 
     # bootstrapped switch and the capacitance it charges
-    levels, ron = ron_curve(folders["ron"], vdd)
+    levels, ron = ron_curve(results["ron"], vdd)
     ron_fit = fit_polynomial(levels - vcm, ron, RON_ORDER)
-    cs = read_values(folders["cs"] / "cs.txt", ["c_p_f", "c_n_f"])
+    cs = read_values(results["cs"] / "cs.txt", ["c_p_f", "c_n_f"])
     c_sample = (cs["c_p_f"] + cs["c_n_f"]) / 2
 
     # hold phase: pedestal, static transfer, slew and timing
-    t, vectors = read_wrdata(folders["transfer"] / "transfer.dat")
+    t, vectors = read_wrdata(results["transfer"] / "transfer.dat")
     record = transfer_record(t, vectors, vdd)
     pedestal = record.sampled - record.level
     ped_fit = fit_polynomial(record.level, pedestal, PEDESTAL_ORDER)
@@ -119,10 +105,10 @@ def evaluate(run_dir, results, vdd):
 
     # hold-phase loop, from an operating point that agrees with the transient
     op_problems = operating_point_problems(
-        read_values(folders["stability"] / "op_check.txt", OP_ERRORS))
+        read_values(results["stability"] / "op_check.txt", OP_ERRORS))
     if op_problems:
         raise MeasureError("stability: " + "; ".join(op_problems))
-    freq, loops = read_ac(folders["stability"] / "loop_dm.dat", ["loop_dm"])
+    freq, loops = read_ac(results["stability"] / "loop_dm.dat", ["loop_dm"])
     loop = phase_margin(freq, loops["loop_dm"])
 
     scalars = {"vcm": vcm, "r_source_ohm": R_SOURCE, "c_sample_f": c_sample,
@@ -137,15 +123,10 @@ def evaluate(run_dir, results, vdd):
                         f"azohold model parameters at corner {corner}, written by "
                         "benches/model.py\nfrom its own block simulations")
 
-    def model(path, samples, signal_bin, noise, out):
-        return driver.run(binary, path, run_dir / out, samples, signal_bin, AMPLITUDE, vcm,
-                          noise=noise, seed=SEED)
-
-    # the comparison: 128 samples, noise off; SNDR: 4096 samples, noise on
-    held = model(params, RECORD, SIGNAL_BIN, False, "held_128.txt")
+    # the comparison with noise off, the SNDR with noise on
+    held, noisy = driver.records(binary, params, run_dir, vcm, SIGNAL_BIN)
     model_spectrum = analyse(held, SIGNAL_BIN, RECORD)
-    held_long = model(params, LONG_RECORD, LONG_BIN, True, "held_4096.txt")
-    long_spectrum = analyse(held_long, LONG_BIN, LONG_RECORD)
+    long_spectrum = analyse(noisy, driver.long_bin(SIGNAL_BIN), driver.LONG_RECORD)
 
     # each nonlinear term alone, the others made linear
     linear_ron = (float(ron_fit(0.0)),)
@@ -158,12 +139,13 @@ def evaluate(run_dir, results, vdd):
         path = run_dir / f"params_{term}.txt"
         driver.write_params(path, scalars, {"ron": ron_c, "ped": ped_c, "tf": tf_c},
                             f"only the {term} term nonlinear")
-        hd3[term] = harmonic_dbc(model(path, RECORD, SIGNAL_BIN, False, f"held_{term}.txt"),
-                                 SIGNAL_BIN, 3)
+        alone_held = driver.run(binary, path, run_dir / f"held_{term}.txt", RECORD,
+                                SIGNAL_BIN, driver.FULL_SCALE, vcm)
+        hd3[term] = harmonic_dbc(alone_held, SIGNAL_BIN, 3)
 
     # the transistors
     transistors, problems, transistor_held, _ = measure_record(
-        folders["fullscale"] / "fullscale.dat", vdd)
+        results["fullscale"] / "fullscale.dat", vdd)
     if "sfdr_db" not in transistors:
         raise MeasureError("transistors: " + "; ".join(problems))
     hd3["transistors"] = harmonic_dbc(transistor_held, SIGNAL_BIN, 3)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.ngspice import (OP_ERRORS, environment, operating_point_problems,  # noqa: E402
+from measure.ngspice import (OP_ERRORS, bench_environment, operating_point_problems,  # noqa: E402
                              read_values, run_deck, write_spiceinit)
 from measure.noise import combine, integrate  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
@@ -169,9 +169,8 @@ def grouped(parts):
 
 def main():
     try:
-        run_dir = Path(environment("SIGNOFF_DIR"))
-        fields = dict(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                      root=ROOT, f_low=F_LOW)
+        run_dir, header, netlist, vdd = bench_environment()
+        fields = dict(header=header, netlist=netlist, root=ROOT, f_low=F_LOW)
         write_spiceinit(run_dir)
 
         # hold
@@ -197,7 +196,6 @@ def main():
         return 1
 
     problems = []
-    vdd = float(environment("SIGNOFF_VDD"))
     for side in ("p", "n"):
         boost = gate[f"gate_{side}"]
         if not 0.5 * vdd < boost < 1.1 * vdd:

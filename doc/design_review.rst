@@ -59,8 +59,9 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
        SFDR with its noise off.
      - ``tests/test_model.py``: a known cubic in the OTA transfer gives its third harmonic
        within 0.02 dB, a flat switch and no pedestal leave every other bin below -180 dBc.
-       The ``model`` bench at tt gives 88.3 dB against 87.7 dB on the transistors, with
-       the OTA transfer setting the third harmonic (-90.5 dBc alone).
+       The ``model`` bench at tt, in the clean-clone CI run named in the README, gives
+       88.3 dB against 87.7 dB on the transistors, with the OTA transfer setting the third
+       harmonic (-90.5 dBc alone).
    * - R6
      - The hold-phase .ac and .noise runs had no valid operating point.
      - serious
@@ -88,7 +89,7 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
      - ``fault-protection`` in ``signoff/bootswitch.toml`` (patch of schematic and layout
        script, GDS rebuilt, fails ``hd3``), ``fault-miller`` in ``signoff/azohold.toml``
        (fails ``pm_dm``), the same patch as ``fault-miller-model`` (fails
-       ``model_agreement``, the model's f_unity moving from 28.6 to 84.9 MHz) and
+       ``model_agreement``, the model's f_unity moving from 28.6 to 84.9 MHz in that CI run) and
        ``fault-unit-cap`` in ``signoff/sampcap.toml`` (fails ``lvs``), each caught in CI.
    * - R9
      - Refresh caps half the sense caps leave 2/3 of the common-mode error a period.

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+from measure.ngspice import environment, supply_voltage
 from measure.spectrum import analyse, folded_bin, power_spectrum
 from measure.waveform import crossings, read_wrdata, value_at
 
@@ -93,14 +94,8 @@ def measure_record(path, vdd, signal_bin=SIGNAL_BIN):
 
 def main():
     try:
-        run_dir = Path(_environment("SIGNOFF_DIR"))
-        vdd_text = _environment("SIGNOFF_VDD")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
-        if not vdd > 0:
-            raise MeasureError(f"SIGNOFF_VDD must be positive, not {vdd_text}")
+        run_dir = Path(environment("SIGNOFF_DIR"))
+        vdd = supply_voltage()
         figures, problems, held, spectrum = measure_record(run_dir / "fullscale.dat", vdd)
     except (MeasureError, FileNotFoundError) as error:
         print(f"fullscale: {error}", file=sys.stderr)
@@ -119,13 +114,6 @@ def main():
     for problem in problems:
         print(f"fullscale: {problem}", file=sys.stderr)
     return 1 if problems else 0
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def _plot(path, held, spectrum):

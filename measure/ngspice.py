@@ -20,15 +20,22 @@ def environment(name):
     return value
 
 
+def supply_voltage():
+    """The corner's supply from SIGNOFF_VDD, a positive number of volts."""
+    text = environment("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not vdd > 0:
+        raise MeasureError(f"SIGNOFF_VDD must be positive, not {text}")
+    return vdd
+
+
 def bench_environment():
     """Run folder, corner header, cell netlist and supply that signoff gives a command bench."""
-    vdd = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(vdd)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {vdd!r}") from None
     return (Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
-            environment("SIGNOFF_NETLIST"), vdd)
+            environment("SIGNOFF_NETLIST"), supply_voltage())
 
 
 def write_spiceinit(run_dir):

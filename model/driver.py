@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+from measure.fullscale import RECORD
 
 HERE = Path(__file__).resolve().parent
 SOURCES = [HERE / "azohold.sv", HERE / "azohold_tb.sv"]
@@ -17,6 +18,16 @@ BINARY = "azohold_tb"
 SCALARS = ["vcm", "r_source_ohm", "c_sample_f", "t_sample_s", "t_hold_s", "slew_v_per_s",
            "f_unity_hz", "noise_track_v", "noise_hold_v"]
 POLYNOMIALS = ["ron", "ped", "tf"]
+
+# the SFDR record matches the transistor run, the SNDR record is long and noisy
+LONG_RECORD = 4096
+FULL_SCALE = 0.6            # peak differential, as in fullscale.sp
+SEED = 1
+
+
+def long_bin(signal_bin):
+    """A bin of the 4096-sample record near the same frequency, odd so no sample repeats."""
+    return 32 * signal_bin - 1
 
 
 def build(folder):
@@ -77,6 +88,15 @@ def run(binary, params, out, samples, signal_bin, amplitude, vcm, noise=False, s
                    if "azohold" in line] or [f"exit {result.returncode}"]
         raise MeasureError(f"the model stopped: {message[0]}")
     return read_held(out, samples)
+
+
+def records(binary, params, folder, vcm, signal_bin, amplitude=FULL_SCALE, tag=""):
+    """The SFDR record (RECORD samples, noise off) and the SNDR record (LONG_RECORD, noise on)."""
+    held = run(binary, params, Path(folder) / f"held{tag}.txt", RECORD, signal_bin, amplitude,
+               vcm)
+    noisy = run(binary, params, Path(folder) / f"noisy{tag}.txt", LONG_RECORD,
+                long_bin(signal_bin), amplitude, vcm, noise=True, seed=SEED)
+    return held, noisy
 
 
 def read_held(path, samples):

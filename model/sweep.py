@@ -11,33 +11,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.fullscale import SIGNAL_BIN, measure_record  # noqa: E402
+from measure.fullscale import RECORD, SIGNAL_BIN, measure_record  # noqa: E402
 from measure.spectrum import analyse  # noqa: E402
 from model import driver  # noqa: E402
 
-RECORD = 128
-LONG_RECORD = 4096
-FULL_SCALE = 0.6            # peak differential at 0 dBFS
 SFDR_LIMIT_DB = 66.0
-SEED = 1
 BINS = range(1, 64)
 AMPLITUDES = [float(dbfs) for dbfs in range(-40, 1, 2)]
 
 
-def long_bin(signal_bin):
-    """A bin of the 4096-sample record near the same frequency, odd so no sample repeats."""
-    return 32 * signal_bin - 1
-
-
 def model_point(binary, params, folder, vcm, signal_bin, dbfs):
-    amplitude = FULL_SCALE * 10 ** (dbfs / 20)
-    tag = f"{signal_bin}_{dbfs:g}"
-    held = driver.run(binary, params, folder / f"held_{tag}.txt", RECORD, signal_bin,
-                      amplitude, vcm)
-    noisy = driver.run(binary, params, folder / f"noisy_{tag}.txt", LONG_RECORD,
-                       long_bin(signal_bin), amplitude, vcm, noise=True, seed=SEED)
+    held, noisy = driver.records(binary, params, folder, vcm, signal_bin,
+                                 driver.FULL_SCALE * 10 ** (dbfs / 20), f"_{signal_bin}_{dbfs:g}")
     return (analyse(held, signal_bin, RECORD).sfdr_db,
-            analyse(noisy, long_bin(signal_bin), LONG_RECORD).sndr_db)
+            analyse(noisy, driver.long_bin(signal_bin), driver.LONG_RECORD).sndr_db)
 
 
 def read_points(path):

@@ -223,3 +223,12 @@ def test_held_record_must_be_whole(tmp_path, text, message):
         driver.read_held(path, 3)
     with pytest.raises(MeasureError, match="wrote no record"):
         driver.read_held(tmp_path / "absent.txt", 3)
+
+
+def test_records_pair_a_quiet_short_record_with_a_noisy_long_one(binary, tmp_path):
+    params = good_params(tmp_path)
+    held, noisy = driver.records(binary, params, tmp_path, VCM, BIN)
+    assert held.size == RECORD and noisy.size == driver.LONG_RECORD
+    assert driver.long_bin(BIN) == 1951
+    assert np.abs(sine_residual(held, BIN)).max() < 1e-9
+    assert np.sqrt(np.mean(sine_residual(noisy, 1951) ** 2)) > 50e-6
