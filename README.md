@@ -37,7 +37,7 @@ clk rises.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 02f2a38 with an empty
+Every figure below comes from `.ci/run` in a fresh clone of commit 903eaa4 with an empty
 HOME, which ran `make test` and so `signoff run` on `signoff/azohold.toml` at the
 four corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
 The drawn core, the two bootstrapped switches (`bootswitch`) and the sampling capacitors
@@ -93,8 +93,11 @@ with the typical performance curves. The spectrum at tt below is from
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
 
 That run ended `SIGNOFF PASS` on all three configurations (`azohold`, `bootswitch`,
-`sampcap`), with 183 pytest cases passed, and took 21 minutes on this machine's 8 cores.
-The longest benches are the comparison with the transmission gate (7.7 min), the stress
+`sampcap`), with 184 pytest cases passed. It took 31 minutes on this machine's 8 cores
+because `make sim` and `make test` ran beside it in a second fresh clone (same figures in
+every row). Run alone on commit 02f2a38, with the same circuits and benches, `.ci/run` took
+21 minutes.
+In the run alone the longest benches are the comparison with the transmission gate (7.7 min), the stress
 scan (6.5 min a corner), the model bench (5.4 min) and the full-scale run (4.8 min a
 corner). `make test` prints every bench's run time.
 

@@ -229,7 +229,7 @@ sets it there.
 
 | run | what ran |
 |---|---|
-| A | `.ci/run` in a fresh clone of commit 02f2a38 (`signoff run signoff/azohold.toml`, every corner) |
+| A | `.ci/run` in a fresh clone of commit 903eaa4 (`signoff run signoff/azohold.toml`, every corner) |
 | B | the model bench (`benches/model.py`) at tt within run A, whose log prints every parameter |
 | C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
