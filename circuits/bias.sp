@@ -2,20 +2,21 @@
 .subckt bias vdd vss iref vbp vbn vbcm vcmi vcm
 
 * reference diode
-* 10 uA in a 1u/2u diode sits near 0.58 V, high enough to bias the first-stage cascodes directly
-XMN0 iref iref vss vss sg13_lv_nmos w=1u l=3u
+* Its node biases the first-stage cascodes directly. At 1.3 um it sits 65 mV lower than at
+* 1 um (0.67 V at ss_hot), which gives the cascodes more drain voltage at the hot corners.
+XMN0 iref iref vss vss sg13_lv_nmos w=1.3u l=3u
 
 * NMOS mirrors, 10 uA each
-XMN1 pbp iref vss vss sg13_lv_nmos w=1u l=3u
-XMN2 pbcm iref vss vss sg13_lv_nmos w=1u l=3u
+XMN1 pbp iref vss vss sg13_lv_nmos w=1.3u l=3u
+XMN2 pbcm iref vss vss sg13_lv_nmos w=1.3u l=3u
 
 * tail reference, two fingers of the OTA tail at the same density
 XMP1 pbp pbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-* second-stage load replica at 1/38 of the load width
+* second-stage load replica at 1/38 of the load width (128 um)
 * The loads then sit about 10 % above the mirrored second-stage current, so the output common
 * mode settles a few mV above vcm. Below vcm, the hold benches' operating point can fall into a
 * false state with the top plates and vcmi near -0.7 V.
-XMP2 pbcm pbcm vdd vdd sg13_lv_pmos w=1.7u l=0.5u
+XMP2 pbcm pbcm vdd vdd sg13_lv_pmos w=3.4u l=0.5u
 XRBN iref vbn vss rppd w=0.5u l=4u
 XRBP pbp vbp vss rppd w=0.5u l=4u
 XRBC pbcm vbcm vss rppd w=0.5u l=4u

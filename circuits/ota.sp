@@ -14,10 +14,13 @@ XM2 d2 inn tail tail sg13_lv_pmos w=91u l=0.5u ng=13
 * first-stage loads with local common-mode control
 * the gates take the average of the first-stage outputs, so the loads need no bias of their own
 * Width follows the tail current, so lcm and the second-stage mirror keep their density.
-XM3 s3 lcm vss vss sg13_lv_nmos w=18u l=1u ng=4
-XM4 s4 lcm vss vss sg13_lv_nmos w=18u l=1u ng=4
-XM3C d1 vbn s3 vss sg13_lv_nmos w=18u l=0.5u ng=4
-XM4C d2 vbn s4 vss sg13_lv_nmos w=18u l=0.5u ng=4
+* Twice the width the noise alone needs, so that the mirror into the 112 um second stage
+* keeps its density. The cascodes still run in triode at the hot corners, where d1 sits only
+* one load VGS above ground.
+XM3 s3 lcm vss vss sg13_lv_nmos w=36u l=1u ng=8
+XM4 s4 lcm vss vss sg13_lv_nmos w=36u l=1u ng=8
+XM3C d1 vbn s3 vss sg13_lv_nmos w=36u l=0.5u ng=8
+XM4C d2 vbn s4 vss sg13_lv_nmos w=36u l=0.5u ng=8
 * the average resistors must stay well above the 75 kohm at d1, d2
 * About 0.46 Mohm each. At twice that, the slow resistive tail of this loop (near 2 us at
 * ss_cold) still moved the held output common mode by 0.14 mV over the last holds of startup.
@@ -38,14 +41,16 @@ XMR d1 track d2 vss sg13_lv_nmos w=2u l=0.13u
 * It must carry more than the tail current times (1 + CL/Cc), about 300 uA, or a large step
 * slews one output on the load current alone. The outputs then slew unevenly, the common mode
 * dips by 20 mV and is not back within 0.3 mV at the end of hold.
-XM6 outp d1 vss vss sg13_lv_nmos w=56u l=1u ng=14
-XM5 outn d2 vss vss sg13_lv_nmos w=56u l=1u ng=14
+* 112 um for a low saturation voltage at the bottom of the swing (0.26 V at 1.08 V).
+XM6 outp d1 vss vss sg13_lv_nmos w=112u l=1u ng=28
+XM5 outn d2 vss vss sg13_lv_nmos w=112u l=1u ng=28
 * PMOS loads on cmc
-* Narrow, for a low gm/id. These loads set most of the hold noise: their noise
-* current is about 1.5 gm against 0.85 gm for the NMOS, and the output sees it through 1/gm6.
-* The common-mode loop gain falls with gm7, but it still crosses near 10 MHz with 120 degrees.
-XM7 outp cmc vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
-XM8 outn cmc vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+* These loads set much of the hold noise, so they were narrow once (64 um). At 1.08 V the top
+* of the swing then drove them into triode and the OTA's static transfer set HD3 near
+* -77 dBc. At 128 um they keep 14 mV of saturation at full scale, and the wider M6 lowers
+* their noise at the output again. The bias replica scales with them.
+XM7 outp cmc vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
+XM8 outn cmc vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
 
 * Miller compensation, 5.6 pF with nulling resistor near 1.5/gm6
 * The first stage's noise goes as kT/Cc, so Cc and the input pair's current grew together.

@@ -234,3 +234,43 @@ The first model bench run stopped in its stability deck, because the bench dropp
 `.include` line of the decks that it reuses, `benches/hold.inc` among them. Fix:
 `bench_deck` in `measure/ngspice.py` drops only the deck's own circuits and makes the other
 includes absolute, and `tests/test_ngspice.py` holds it to that.
+
+## OTA static transfer at low supply
+
+SFDR was lowest at ss_hot (76.5 dB) and at the ff_hot_low crossing (74.0 dB), with the
+third harmonic from the OTA's static transfer. We swept the OTA alone in its hold loop
+(feedback and cmc from controlled sources, a dc sweep of the held difference over
++/-0.64 V) and read the gain error against the output. At ss_hot the loop gain fell from
+57 dB at mid-scale to 50 dB at full scale, because each output swings 0.26 to 0.86 V on
+1.08 V and both second-stage devices reach the edge of saturation there: the PMOS load
+32 mV into triode (gm/gds 6) at the top, the NMOS 32 mV from it at the bottom. The
+first-stage cascodes are in triode at the hot corners as well (18 mV at ss_hot, 95 mV at
+ff_hot_low), because the first-stage output sits one load VGS above ground. That window
+cannot open at ff, so the attempts below work on the second stage. The sweep's third
+harmonic read 2.9 to 3.4 dB better than the full-scale run at those two corners.
+Three attempts were allowed, aiming at 80 dB at both.
+
+1. Second-stage loads twice as wide (128 um, with the bias replica at 3.4 um so the load
+   current ratio holds) and the input pair at 1 um for more first-stage gain. SFDR rose to
+   81.8 dB at ss_hot and 78.2 dB at ff_hot_low, but `settled_early` read 0.77 mV at ss_hot
+   against 0.3 mV. The longer pair has a lower gm/id and twice the gate capacitance on the
+   top plates, so the hold loop's unity-gain frequency fell to 16.6 MHz at ss_hot. The
+   pair went back to 0.5 um.
+2. Loads at 128 um as in the first attempt, the first-stage loads and cascodes at 36 um
+   and the second-stage NMOS at 112 um, so the mirror between them keeps its density and
+   the currents stay. The reference diode and its two mirrors went to 1.3 um, which takes
+   vbn from 0.73 to 0.67 V at ss_hot and puts the cascodes nearer saturation. On the
+   schematic SFDR read 84.5 dB at ss_hot, 80.5 dB at ff_hot_low and 92.7 dB at tt,
+   `settled_early` 0.015 mV at ss_hot, `pm_dm` 72.4 degrees at ff_hot (the worst of four
+   corners), noise 121.0 uV at ff_hot and 85 C, start-up 4.2 us at ss_cold and power
+   1.104 mW at tt. This circuit was kept, and the third attempt was not needed.
+
+The `model` bench, run once at ss_hot on the second attempt, split the third harmonic as
+-86.6 dBc from the OTA's static transfer, -103.2 dBc from the track phase and -102.5 dBc
+from the pedestal. The OTA still leads, about 9 dB cleaner than before (-77.1 dBc), and
+the model read 85.4 dB against 84.4 dB on the transistors.
+
+Runs: `signoff sim signoff/azohold.toml fullscale --corner ss_hot` and `--corner tt`,
+`signoff sim runs/crossings.toml fullscale --corner ff_hot_low`, and `stability`,
+`startup` and `noise --at temp=85` at their corners, all with the OTA, CMFB and flip
+switches still schematics; the `model` run had the CMFB and flip switches extracted.
