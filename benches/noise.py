@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.ngspice import (OP_ERRORS, bench_environment, operating_point_problems,  # noqa: E402
                              read_values, run_deck, write_spiceinit)
-from measure.noise import combine, integrate  # noqa: E402
+from measure.noise import combine, integrate, ota_groups  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 F_LOW = 1e3
@@ -19,12 +19,7 @@ F_HIGH_HOLD = 1e9
 F_HIGH_TRACK = 1e10
 GATE_LIMIT_MV = 20.0
 
-HOLD_PARTS = {
-    "input pair": r"xota\.xm[12]$",
-    "first-stage loads": r"xota\.(xm[34]c?|xrl[12])$",
-    "second stage": r"xota\.(xm[5-8]|xrz[12]|xmr)$",
-    "flip switch": r"xfl[pn]\.",
-}
+HOLD_PARTS = ("input pair", "first-stage loads", "second stage", "flip switch")
 
 HOLD_DECK = """noise_hold: azohold output noise in hold
 .include {header}
@@ -154,16 +149,19 @@ def device_parts(path):
     return {device: power ** 0.5 for device, power in parts.items()}
 
 
-def grouped(parts):
+def grouped(parts, ota):
+    """Hold noise by group. OTA devices go by their nets, the flip switches by instance."""
     groups = {group: 0.0 for group in HOLD_PARTS}
     groups["rest"] = 0.0
     for device, rms in parts.items():
-        for group, pattern in HOLD_PARTS.items():
-            if re.search(pattern, device):
-                groups[group] += rms ** 2
-                break
+        path = device.split(".")
+        if len(path) == 3 and path[:2] == ["xdut", "xota"] and path[2] in ota:
+            group = ota[path[2]]
+        elif len(path) > 2 and path[1] in ("xflp", "xfln"):
+            group = "flip switch"
         else:
-            groups["rest"] += rms ** 2
+            group = "rest"
+        groups[group] += rms ** 2
     return {group: power ** 0.5 for group, power in groups.items()}
 
 
@@ -178,7 +176,8 @@ def main():
         op_check = read_values(run_dir / "op_check.txt", OP_ERRORS)
         freq, vectors = read_wrdata(run_dir / "hold_noise.dat", ["onoise_spectrum"])
         hold = integrate(freq, vectors["onoise_spectrum"], F_LOW, F_HIGH_HOLD)
-        parts = grouped(device_parts(run_dir / "hold_parts.txt"))
+        ota = ota_groups(Path(netlist).read_text())
+        parts = grouped(device_parts(run_dir / "hold_parts.txt"), ota)
 
         # track, boosted gates set from the transient
         run_deck(run_dir, "track_tran", TRACK_DECK.format(

@@ -2,6 +2,7 @@
 """tgcompare: SFDR of azohold against the same track-and-hold on transmission gates."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,19 +26,27 @@ def deck(header, netlist, subcircuit):
     return text.replace(f"\n{DUT_LINE}\n", f"\n{DUT_LINE.replace(' azohold', ' ' + subcircuit)}\n")
 
 
+def run(run_dir, header, netlist, vdd, subcircuit):
+    folder = run_dir / subcircuit
+    folder.mkdir(exist_ok=True)
+    write_spiceinit(folder)
+    run_deck(folder, "fullscale", deck(header, netlist, subcircuit))
+    figures, problems, _, _ = measure_record(folder / "fullscale.dat", vdd)
+    if "sfdr_db" not in figures:
+        raise MeasureError(f"{subcircuit}: {'; '.join(problems)}")
+    return figures["sfdr_db"]
+
+
 def main():
     try:
         run_dir, header, netlist, vdd = bench_environment()
-        sfdr = {}
-        for subcircuit in ("azohold", "azohold_tg"):
-            folder = run_dir / subcircuit
-            folder.mkdir(exist_ok=True)
-            write_spiceinit(folder)
-            run_deck(folder, "fullscale", deck(header, netlist, subcircuit))
-            figures, problems, _, _ = measure_record(folder / "fullscale.dat", vdd)
-            if "sfdr_db" not in figures:
-                raise MeasureError(f"{subcircuit}: {'; '.join(problems)}")
-            sfdr[subcircuit] = figures["sfdr_db"]
+
+        # the two runs side by side, one ngspice thread each
+        samplers = ("azohold", "azohold_tg")
+        with ThreadPoolExecutor(max_workers=len(samplers)) as pool:
+            futures = {name: pool.submit(run, run_dir, header, netlist, vdd, name)
+                       for name in samplers}
+        sfdr = {name: future.result() for name, future in futures.items()}
     except (MeasureError, FileNotFoundError, ValueError) as error:
         print(f"tgcompare: {error}", file=sys.stderr)
         return 1

@@ -193,6 +193,88 @@ more findings came out of that reading (D1 to D7).
      - ``noise`` at every corner at 85 C, printing the track and hold parts and the hold
        contributions.
 
+The signed-off IP was read again as netlists and run, and the plan for the work beyond the
+specification (the whole IP drawn, power-down and rate-scaled operation) was read against
+the netlists. Four findings came from the first reading (E1 to E4) and five from the second
+(P1 to P5). Those that belong to later work are marked as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - E1
+     - The bootswitch overstresses a device once p1b crosses more than about 40 ps away
+       from p1, and nothing measures that skew, which the clock generator's drivers and
+       wires set.
+     - serious
+     - Planned with the drawn clock generator: its own row, the p1 to p1b crossing skew
+       with the real loads, at most 20 ps at every corner.
+     - Planned: the clkgen configuration's row, and ``vstress`` on the whole extracted IP.
+   * - E2
+     - SFDR was lowest at ss_hot (76.5 dB) and at the ff_hot_low crossing (74.0 dB), from
+       the OTA's static transfer at low supply, and drawing the OTA can only take margin
+       away.
+     - minor
+     - Second-stage loads twice as wide, first-stage loads, cascodes and second-stage NMOS
+       twice as wide, a lower cascode bias. Two recorded attempts in
+       ``doc/failures.md``; the second reached 84.5 dB at ss_hot and 80.5 dB at
+       ff_hot_low on the schematic.
+     - ``fullscale`` at ss_hot in CI with the OTA extracted; ``fullscale`` at ff_hot_low
+       and the ``model`` bench at ss_hot once, recorded in ``doc/corners.md``.
+   * - E3
+     - The model misses a term that grows with input frequency (0.65 dB lost by the
+       transistors from bin 5 to bin 61, 0.05 dB by the model).
+     - minor
+     - Planned with the model's power-down work.
+     - Planned: the ``model`` bench at ss_hot and the sweep.
+   * - E4
+     - CI took 21 minutes with only the core extracted, and ``tgcompare`` ran its two
+       full-scale decks one after the other.
+     - minor
+     - ``tgcompare`` runs its two decks side by side, one ngspice thread each.
+     - The CI time printed by ``.ci/run``, given in the README.
+   * - P1
+     - Outputs pulled to vss with cmc at vdd in power-down would leave -vdd on the sense
+       caps and push the top plates below vss in the first holds after wake-up.
+     - serious
+     - Planned: no charge-defined node floats in power-down, and the outputs and cmc are
+       pulled to vdd together.
+     - Planned: ``stress`` through pd edges and the first ten holds after wake-up, every
+       corner.
+   * - P2
+     - An asynchronous pd edge can cut p1 into a runt pulse and part-boost the gate.
+     - serious
+     - Planned: the clock generator times entry and exit, and the first track after
+       power-down starts at a rising clk edge.
+     - Planned: ``make pdsweep`` outside CI, its worst cases in ``stress``.
+   * - P3
+     - At a quarter of the current the fixed nulling resistor puts the zero in the right
+       half plane and ``pm_dm`` near 50 degrees.
+     - serious
+     - Planned: the nulling resistor follows 1/gm6 unless the scaled points meet 55
+       degrees without it.
+     - Planned: ``pm_dm`` and ``pm_cm`` at 2.5 and 1.25 MS/s at every corner (``make rates``).
+   * - P4
+     - Wake-up from -vdd on the sense caps would take about 11 CMFB periods on top of the
+       bias restart.
+     - serious
+     - Planned: the power-down state of P1 keeps the sense caps near their charge.
+     - Planned: the wake-up row at every corner and at each scaled rate.
+   * - P5
+     - The clock generator already holds the worst device (1.377 V), and pd gating goes
+       into its small stack nodes.
+     - serious
+     - Planned: a keeper on every new stack node, about 1.34 V on the schematic before
+       the clock generator is drawn.
+     - Planned: the clock generator's schematic stress recorded, then ``vstress`` on the
+       whole extracted IP with the pd cases.
+
+
 Changes to the plan
 -------------------
 

@@ -48,3 +48,54 @@ def combine(*rms):
     if not np.isfinite(values).all() or (values < 0).any():
         raise MeasureError(f"cannot combine {list(rms)}: every value must be finite and not negative")
     return math.sqrt(float(np.sum(values**2)))
+
+
+# OTA devices by their nets, so the split holds for the schematic and the extracted cell,
+# whose devices are renumbered
+OTA_GROUPS = (
+    ("input pair", {"inp", "inn"}),
+    ("first-stage loads", {"lcm", "vbn"}),
+    ("second stage", {"outp", "outn", "track"}),
+)
+
+
+def ota_groups(netlist_text, subcircuit="ota"):
+    """Group of every device in the OTA subcircuit, by the nets it touches.
+
+    The input pair has its gate on inp or inn and the first-stage loads on lcm or vbn (a
+    resistor counts by its two ends). The second stage is the rest that touches an output
+    or track. Capacitors make no noise and are left out, and the tail falls in no group.
+    """
+    devices = {}
+    inside = False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subcircuit:
+            inside = True
+            continue
+        if keyword == ".ends" and inside:
+            break
+        if not inside or keyword[0] not in "xr":
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        model = nets.pop() if keyword[0] == "x" else ""
+        if "cap" in model:
+            continue
+        if model.startswith("sg13_lv_"):
+            if len(nets) != 4:
+                raise MeasureError(f"{subcircuit}: {words[0]} has {len(nets)} nets, not four")
+            gate, terminals = {nets[1]}, set(nets[:3])
+        else:
+            gate = terminals = set(nets[:2])
+        for group, marks in OTA_GROUPS:
+            if (terminals if group == "second stage" else gate) & marks:
+                devices[keyword] = group
+                break
+    if not inside:
+        raise MeasureError(f"no subcircuit {subcircuit} in the netlist")
+    if not devices:
+        raise MeasureError(f"subcircuit {subcircuit} holds no device with noise")
+    return devices

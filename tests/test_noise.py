@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.noise import combine, integrate
+from measure.noise import combine, integrate, ota_groups
 
 
 def test_white_density():
@@ -68,3 +68,44 @@ def test_combine_rejects_bad_values():
         combine()
     with pytest.raises(MeasureError):
         combine(1e-6, math.nan)
+
+
+OTA_SCHEMATIC = """* a cut-down OTA with one device of every kind
+.subckt ota vdd vss inp inn outp outn cmc vbp vbn track
+XM0 tail vbp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=36
+XM1 d1 inp tail tail sg13_lv_pmos w=91u l=0.5u ng=13
+XM3 s3 lcm vss vss sg13_lv_nmos w=36u l=1u ng=8
+XM3C d1 vbn s3 vss sg13_lv_nmos w=36u l=0.5u ng=8
+XRL1 d1 lcm vss rhigh w=0.5u l=170u
+XMR d1 track d2 vss sg13_lv_nmos w=2u l=0.13u
+XM6 outp d1 vss vss sg13_lv_nmos w=112u l=1u ng=28
+XM7 outp cmc vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
+XRZ1 outp z1 vss rppd w=1u l=1.5u
+XCC1 z1 d1 cap_cmim w=61.1u l=61.1u
+.ends ota
+"""
+
+
+def test_ota_groups_by_nets():
+    groups = ota_groups(OTA_SCHEMATIC)
+    assert groups == {"xm1": "input pair", "xm3": "first-stage loads",
+                      "xm3c": "first-stage loads", "xrl1": "first-stage loads",
+                      "xmr": "second stage", "xm6": "second stage", "xm7": "second stage",
+                      "xrz1": "second stage"}
+
+
+def test_ota_groups_of_renumbered_devices():
+    # an extraction renumbers the devices and splits the fingers
+    extracted = OTA_SCHEMATIC.replace("XM1 ", "X7 ").replace("XM6 ", "X0 ").replace("XM3C ", "X12 ")
+    extracted = extracted.replace(".ends ota", "X13 d2 inn tail tail sg13_lv_pmos w=7u l=0.5u\n.ends ota")
+    groups = ota_groups(extracted)
+    assert groups["x7"] == groups["x13"] == "input pair"
+    assert groups["x12"] == "first-stage loads"
+    assert groups["x0"] == "second stage"
+
+
+def test_ota_groups_fail_on_a_missing_or_garbled_cell():
+    with pytest.raises(MeasureError, match="no subcircuit ota"):
+        ota_groups(OTA_SCHEMATIC.replace(".subckt ota", ".subckt amp"))
+    with pytest.raises(MeasureError, match="not four"):
+        ota_groups(OTA_SCHEMATIC.replace("XM1 d1 inp tail tail", "XM1 d1 inp tail"))
