@@ -4,7 +4,7 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := bootswitch sampcap
+DRAWN := bootswitch sampcap passgate cmfb ota
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -31,7 +31,7 @@ test: unit rules signoff
 # drawn cells, from their KLayout scripts
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd gds=$@
 
