@@ -6,12 +6,14 @@ PACKAGES := numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := bootswitch sampcap passgate cmfb ota
 GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := bootswitch passgate ota
+NETLISTS := $(MERGED:%=build/merged/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # posts and command benches run "python3" from PATH, so the venv goes first
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit layout layout-png rules signoff venv mismatch crossings sweep datasheet
+.PHONY: sim test unit layout netlists layout-png rules signoff venv mismatch crossings sweep datasheet
 
 venv: $(VENV)/.installed
 
@@ -21,7 +23,7 @@ $(VENV)/.installed:
 	touch $@
 
 # full-scale run at the typical corner, figures on the terminal, spectrum in build/
-sim: venv layout
+sim: venv netlists
 	AZOHOLD_PLOT=$(CURDIR)/build/fullscale_tt.png signoff sim signoff/azohold.toml fullscale --corner tt
 	@echo "spectrum: build/fullscale_tt.png"
 
@@ -34,6 +36,15 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd gds=$@
+
+# Extracted netlists with each device's fingers joined, for the whole circuit. Magic lists
+# every finger as a device of its own, which made the full-scale run four times slower.
+netlists: layout $(NETLISTS)
+
+build/merged/%.spice: build/gds/%.gds layout/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	mkdir -p build/merged
+	python3 layout/merge_parallel.py build/extracted/$*.spice --out $@
 
 # layout pictures for the documents
 layout-png: $(GDS)
@@ -48,7 +59,7 @@ rules: $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv layout
+signoff: venv netlists
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -61,27 +72,27 @@ signoff: venv layout
 	exit $$status
 
 # outside CI: ten mismatch samples of the full-scale run at tt and ss_hot
-mismatch: venv layout
+mismatch: venv netlists
 	signoff sim runs/mismatch.toml fullscale --corner tt,ss_hot --samples 10 -j 4 \
 		--out build/runs/mismatch > build/mismatch.txt; \
 		status=$$?; cat build/mismatch.txt; exit $$status
 
 # outside CI: each block's shortest bench at the corner crossings
-crossings: venv layout
+crossings: venv netlists
 	signoff sim runs/crossings.toml clkgen ronsweep stability startup fullscale \
 		--corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ff_cold_low -j 4 \
 		--out build/runs/crossings > build/crossings.txt; \
 		status=$$?; cat build/crossings.txt; exit $$status
 
 # outside CI: the model over input frequency and amplitude at tt, beside a few transistor points
-sweep: venv layout
+sweep: venv netlists
 	signoff sim runs/sweep.toml model sweep_points --corner tt --out build/runs/sweep \
 		> build/sweep_runs.txt; status=$$?; cat build/sweep_runs.txt; exit $$status
 	$(PYTHON) model/sweep.py --model-run build/runs/sweep/spec/model/tt \
 		--points-run build/runs/sweep/spec/sweep_points/tt --out doc/sweep.csv
 
 # outside CI: the datasheet's curves, from runs at tt, the last sign-off run and the sweep
-datasheet: venv layout-png
+datasheet: venv netlists layout-png
 	signoff sim signoff/azohold.toml fullscale ronsweep stability noise --corner tt \
 		--out build/runs/datasheet -j 4 > build/datasheet_runs.txt; \
 		status=$$?; cat build/datasheet_runs.txt; exit $$status

@@ -274,3 +274,60 @@ Runs: `signoff sim signoff/azohold.toml fullscale --corner ss_hot` and `--corner
 `signoff sim runs/crossings.toml fullscale --corner ff_hot_low`, and `stability`,
 `startup` and `noise --at temp=85` at their corners, all with the OTA, CMFB and flip
 switches still schematics; the `model` run had the CMFB and flip switches extracted.
+
+## passgate layout
+
+The PMOS gate strap first ended at the outer edges of the 0.2 um end fingers, which left
+0.02 um of poly beside the end contacts against the 0.07 um that Cnt.d asks (two DRC
+errors). The strap now runs at least 0.15 um past the first and last finger centres.
+
+## cmfb sense bench without an operating point
+
+With every switch off the refresh plates hang on leakage alone, and ngspice reached an
+operating point only through its transient fallback at tt and ss_cold, with or without
+`.nodeset`. `benches/cmfb_sense.sp` gives every node 100 Gohm to ground (`rshunt`), which
+moves the readings by about 1 aF.
+
+## ota layout
+
+The first script placed tracks at fractions of a finger, and the kit's DRC reported 596
+shapes off the 5 nm grid. A rhigh stripe length of 170/7 um made the PCell draw off-grid
+poly and contacts too. Every coordinate and the stripe length are now snapped.
+
+LVS read the bent averaging resistors at 177.07 um against 170 um. The kit's LVS counts
+1.179 um for each bend and its model 0.677 um, so no bent resistor can match both within
+1 %. The stripes now split the difference, and both views read 0.9 % from 170 um.
+
+Four drawing slips came up in DRC and LVS. Via pads of 0.29 um on a 0.26 um gate bar left a
+0.015 um Metal1 notch (M1.b), so the bar is 0.29 um tall. A TopMetal1 tab from the outp via
+stack overhung an output cap's plate by 0.72 um (TM1.a), so the cap moved under it. XRL1's
+lcm via landed on a Metal2 piece of its own half instead of the shared lcm track. And after
+the middle rows moved down, XCL1 was still placed from XM6 while its via stack followed the
+middle column, so lcm landed on an output cap's vss plate. XCL1 is now placed from the lcm
+track.
+
+The first extraction gave 22.07 fF on inp against 23.79 fF on inn, and 0.50 fF from the
+Miller reset clock `track` to inp alone. The two pair rows now swap their inner and outer
+tracks, the input tracks span the block symmetrically and `track` stands 2.5 um from the
+outer input track. The inputs then read 27.26 and 27.36 fF, and `track` 0.075 fF.
+
+## Resistor bodies left floating by the extraction
+
+With the OTA extracted, `stability` at ss_cold lost its operating point, fell back to a
+transient one and read the common-mode loop as positive feedback. Magic leaves the body of
+each drawn rhigh and rppd as a node of its own, held only by capacitors (12.5 fF to vss on
+each averaging resistor), so the dc matrix has four floating nodes. `signoff/azohold.toml`
+now gives every node 1 Tohm to ground (`rshunt=1e12`). That is 4 s of time constant on a
+4 pF plate, far beyond a hold.
+
+## Whole-circuit runs four times slower with the OTA extracted
+
+With ota, cmfb and passgate extracted, one full-scale run took 20 minutes against 4.8
+before, and a `make test` would have run near an hour. Magic lists every finger as a device
+of its own, so the OTA went from 15 devices to 219 and each flip switch from 2 to 30.
+`layout/merge_parallel.py` joins the fingers of each device again (same nets, model and
+length), adding up widths and junction areas, and keeps every wiring capacitance. The
+whole circuit is simulated from those netlists, which signoff checks against the schematic
+like its own extraction. A 3 us piece of the full-scale run took 49 s against 140 s, and
+`pm_dm` at tt read 78.4 degrees against 77.9 degrees from the finger-by-finger netlist. The
+analog configurations of the cells keep Magic's netlist as it is.
