@@ -222,10 +222,10 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - minor
      - Second-stage loads twice as wide, first-stage loads, cascodes and second-stage NMOS
        twice as wide, a lower cascode bias. Two recorded attempts in
-       ``doc/failures.md``; the second reached 84.5 dB at ss_hot and 80.5 dB at
-       ff_hot_low on the schematic.
-     - ``fullscale`` at ss_hot in CI with the OTA extracted; ``fullscale`` at ff_hot_low
-       and the ``model`` bench at ss_hot once, recorded in ``doc/corners.md``.
+       ``doc/failures.md``. The second reached 84.5 dB at ss_hot and 80.5 dB at
+       ff_hot_low on the schematic, and 85.0 and 81.0 dB with the OTA drawn and extracted.
+     - ``fullscale`` at ss_hot in CI with the OTA extracted; ``make crossings`` for
+       ff_hot_low and the ``model`` bench at ss_hot once, recorded in ``doc/corners.md``.
    * - E3
      - The model misses a term that grows with input frequency (0.65 dB lost by the
        transistors from bin 5 to bin 61, 0.05 dB by the model).
@@ -291,6 +291,11 @@ Changes to the plan
   The stress row caught the same fault on the extracted core only at ss_cold, by 12 mV, so
   it was not chosen.
 - ``clkgen`` has a MOS capacitor on the latch stack node track_x (D4).
+- The whole circuit is simulated from the extracted netlists of ``bootswitch``, ``passgate``
+  and ``ota`` with each device's fingers joined (``layout/merge_parallel.py``), because
+  Magic lists every finger as a device and the full-scale run took four times as long.
+- ``signoff/azohold.toml`` gives every node 1 Tohm to ground, because the extraction leaves
+  each drawn resistor's body as a node held only by capacitors.
 - The model measures its OTA terms from a dc staircase of the whole circuit
   (``benches/model_transfer.sp``) rather than from the OTA alone, because the held value
   depends on the charge that the top plates keep, which only the whole circuit has. The

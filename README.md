@@ -37,52 +37,85 @@ clk rises.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 903eaa4 with an empty
+Every figure below comes from `.ci/run` in a fresh clone of commit CICOMMIT with an empty
 HOME, which ran `make test` and so `signoff run` on `signoff/azohold.toml` at the
 four corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
-The drawn core, the two bootstrapped switches (`bootswitch`) and the sampling capacitors
-(`sampcap`), is simulated from its extracted netlist in every row. The OTA, CMFB, clock
-generator, bias and flip switches are schematics with estimated wire loads, which signoff
-reports as "met on the schematic". Rows that the specification states at one corner or
+Five cells are drawn and simulated from their extracted netlists in every row: the two
+bootstrapped switches (`bootswitch`), the sampling capacitors (`sampcap`), the OTA (`ota`),
+the common-mode feedback (`cmfb`) and the flip and output reset switches (`passgate`). The
+clock generator and the bias are still schematics, and so are the wires between blocks,
+which `circuits/azohold.sp` estimates. Because two cells are schematics, signoff reports
+every row as "met on the schematic". Rows that the specification states at one corner or
 condition were run there only.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| SFDR, full-scale sine at bin 61 of 128 (function_tt) | at least 66 dB | 87.7 dB | tt | met |
-| SFDR at every corner (sfdr) | at least 66 dB | 76.5 dB (ss_hot); 87.7 tt, 93.3 ss_cold, 86.6 ff_hot | every corner | met |
-| SFDR gain over the transmission-gate sampler | at least 10 dB | 36.3 dB (87.7 against 51.4 dB) | tt | met |
-| Output noise at 85 C, track plus hold (estimate from .noise) | at most 130 uV | 119.1 uV | ff_hot | met |
-| Offset sigma, 30 mismatch samples | at most 3 mV | 0.87 mV | tt | met |
-| Phase margin, differential loop in hold | at least 55 deg | 64.6 deg | ff_hot | met |
-| Phase margin, common-mode loop in hold | at least 55 deg | 120.1 deg | ff_hot | met |
+| SFDR, full-scale sine at bin 61 of 128 (function_tt) | at least 66 dB | 93.6 dB | tt | met |
+| SFDR at every corner (sfdr) | at least 66 dB | 85.0 dB (ss_hot); 93.6 tt, 93.1 ss_cold, 90.3 ff_hot | every corner | met |
+| SFDR gain over the transmission-gate sampler | at least 10 dB | 42.2 dB (93.6 against 51.4 dB) | tt | met |
+| Output noise at 85 C, track plus hold (estimate from .noise) | at most 130 uV | 121.2 uV | ff_hot | met |
+| Offset sigma, 30 mismatch samples | at most 3 mV | 1.28 mV | tt | met |
+| Phase margin, differential loop in hold | at least 55 deg | 72.4 deg | ff_hot | met |
+| Phase margin, common-mode loop in hold | at least 55 deg | 119.6 deg | ff_hot | met |
 | Peak VGS, VGD, VDS at 1.32 V, power-up included | at most 1.40 V | 1.377 V | ss_cold | met |
-| Power, reference current included | at most 1.3 mW | 1.067 mW | tt | met |
-| Start-up to 1 mV | at most 5 us | 3.8 us | ss_cold | met |
-| Held value 60 ns into hold against the end of hold | at most 0.3 mV | 0.139 mV | ss_hot | met |
-| SFDR at typical, extracted core (stretch) | at least 74 dB | 87.7 dB | tt | met |
-| Model SFDR against transistors (model_agreement) | at most 3 dB | 0.6 dB (model 88.3, transistors 87.7 dB) | tt | met |
-| Model SNDR over 4096 samples, noise on (stretch) | at least 68 dB | 72.2 dB | tt | met |
+| Power, reference current included | at most 1.3 mW | 1.103 mW | tt | met |
+| Start-up to 1 mV | at most 5 us | 4.2 us | ss_cold | met |
+| Held value 60 ns into hold against the end of hold | at most 0.3 mV | 0.170 mV | ss_cold | met |
+| SFDR at typical, extracted (stretch) | at least 74 dB | 93.6 dB | tt | met |
+| Model SFDR against transistors (model_agreement) | at most 3 dB | 1.3 dB (model 94.9, transistors 93.6 dB) | tt | met |
+| Model SNDR over 4096 samples, noise on (stretch) | at least 68 dB | 72.0 dB | tt | met |
+
+The OTA's second stage and its loads were widened before it was drawn, because at 1.08 V
+the top and bottom of the output swing pushed them out of saturation and the OTA's static
+transfer set the third harmonic. SFDR at ss_hot rose from 76.5 to 85.0 dB, and at the
+ff_hot_low crossing (fast, hot, 1.08 V) from 74.0 to 80.5 dB on the schematic. The attempts
+are in `doc/failures.md` and the crossings in `doc/corners.md`.
 
 The noise row adds the track-phase noise sampled on the capacitors and the hold-phase
 output noise, each integrated from .noise from 1 kHz, with the loops closed at dc only by
 the bench. ngspice has no periodic noise analysis, so this is an estimate. The 200 ohm
 source resistors are noisy in the track phase, so the track part sits at the 2kT/Cs floor
-(51.3 uV at ff_hot). The hold part is 107.5 uV there, from the second stage (69.8 uV), the
-input pair (59.5 uV), the first-stage loads (35.6 uV) and the flip switches (13.9 uV).
+(51.3 uV at ff_hot). The hold part is 109.7 uV there, from the second stage (71.5 uV), the
+input pair (58.0 uV), the first-stage loads (38.6 uV) and the flip switches (13.4 uV). The
+OTA's devices are grouped by the nets they touch, so the split holds for the extracted cell.
 
 The stress row scans power-up from a 10 ns supply ramp and the first ten holds, then three
 fine-step windows after 25 lead-in periods. Its worst device is in the clock generator
-(XME2N, drain to source, at track start). The worst device inside the extracted bootswitch reads
-1.358 V (ss_cold, gate to source at track start).
+(XME2N, drain to source, at track start, ss_cold). Read from the same records by block, the
+extracted bootswitch reaches 1.360 V (ss_cold, gate to source), the CMFB 1.271 V, the
+top-plate switches 1.115 V, the OTA 1.120 V and the flip switches 1.115 V.
 
-Both drawn cells sign off on their own (`signoff/bootswitch.toml`, `signoff/sampcap.toml`):
-zero errors in the kit's DRC, an LVS match, extraction, and one row each. The bootswitch's
-predicted differential HD3 is -98.7 dBc at its worst corner (ss_cold) against the -85 dBc
-budget, and the two extracted top plates of the capacitor array print the same
-capacitance at every corner (0.0 fF apart). Our own
-script measures the kit's latch-up rule LU.b and the space beside wide lines on both cells
-(`make rules`), and both meet them. The layouts are described in `doc/switches.md` and
-`doc/sampcap.md`.
+Each drawn cell signs off on its own in a configuration of kind analog (`signoff/bootswitch.toml`,
+`sampcap.toml`, `ota.toml`, `cmfb.toml`, `passgate.toml`): zero errors in the kit's DRC, an
+LVS match, extraction, and one row on the cell alone.
+
+| cell | row | limit | worst | area |
+|---|---|---|---|---|
+| bootswitch | predicted differential HD3 | at most -85 dBc | -98.7 dBc (ss_cold) | 1,657 um² |
+| sampcap | top-plate capacitance mismatch | at most 1 fF | 0.0 fF | 30,695 um² |
+| ota | systematic offset at unity gain | at most 0.2 mV | below 1 nV | 22,380 um² |
+| cmfb | sense-cap mismatch, outp against outn to cmc | at most 1 fF | below 1 aF | 5,105 um² |
+| passgate | largest Ron over 0.2 to 0.9 V | at most 300 ohm | 285.8 ohm (ss_cold) | 179 um² |
+
+Planted faults, each a patch in `tests/faults/` applied to a copy, are caught in every run:
+`fault-protection` (the bootswitch's protection gate on the boosted gate, schematic and
+layout, fails `hd3`), `fault-unit-cap` (one unit capacitor on the other side, fails LVS),
+`fault-pair-cross` (one input-pair finger's drain on the other first-stage output, fails
+LVS in `signoff/ota.toml`), and `fault-miller` and `fault-miller-model` (the Miller caps a
+decade small in the OTA's schematic and layout, fail `pm_dm` and `model_agreement`).
+
+Our own script measures the kit's latch-up rule LU.b and the space beside wide lines on all
+five cells (`make rules`), and each meets them. The layouts are described in
+`doc/switches.md`, `doc/sampcap.md` and `doc/signal_path.md`. Magic lists every finger of a
+device as a device of its own, so the OTA's extraction has 219 devices against 15 in the
+schematic, and a full-scale run took four times as long. The whole circuit is therefore
+simulated from the same extractions with each device's fingers joined
+(`layout/merge_parallel.py`), which signoff checks against the schematic. A `make test`
+run on the same circuits with the finger-by-finger netlists, stopped after its full-scale
+and stability benches, read 92.8 dB SFDR and 77.9 degrees of differential margin at tt
+against 93.6 dB and 78.4 degrees from the joined ones (84.5 against 85.0 dB at ss_hot).
+
+![OTA layout](doc/ota_layout.png)
 
 `signoff/pending` is empty: every row of the specification is met and every part of it is
 built. `doc/failures.md` has every design failure met so far, and `doc/corners.md` the
@@ -92,14 +125,7 @@ with the typical performance curves. The spectrum at tt below is from
 
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
 
-That run ended `SIGNOFF PASS` on all three configurations (`azohold`, `bootswitch`,
-`sampcap`), with 184 pytest cases passed. It took 31 minutes on this machine's 8 cores
-because `make sim` and `make test` ran beside it in a second fresh clone (same figures in
-every row). Run alone on commit 02f2a38, with the same circuits and benches, `.ci/run` took
-21 minutes.
-In the run alone the longest benches are the comparison with the transmission gate (7.7 min), the stress
-scan (6.5 min a corner), the model bench (5.4 min) and the full-scale run (4.8 min a
-corner). `make test` prints every bench's run time.
+CIRUNTIME
 
 ## Model
 
@@ -109,42 +135,44 @@ a period). It has one equation for each block: the bootstrapped switch's on-resi
 against input in track, the sample at p1e, the pedestal against input, the OTA's
 closed-loop static transfer with its slew rate and bandwidth up to the read instant, and
 seeded Gaussian track and hold noise. The command bench `model` (`benches/model.py`) takes
-every parameter from block simulations of the extracted core that it runs itself at the
+every parameter from block simulations of the extracted cells that it runs itself at the
 same corner, side by side, each ngspice on one thread:
 
 | deck | parameters |
 |---|---|
 | `model_ron.sp` | switch on-resistance against input, a 4th-order polynomial (fit within 0.002 ohm rms) |
 | `model_cs.sp` | capacitance charged in track (4.13 pF at tt) |
-| `model_transfer.sp` | a dc staircase through the whole circuit: pedestal (5th order), static transfer (7th order, fit within 0.07 uV rms), slew rate, sample and hold instants |
-| `stability.sp` | unity-gain frequency of the hold loop (28.6 MHz at tt) |
+| `model_transfer.sp` | a dc staircase through the whole circuit: pedestal (5th order), static transfer (7th order, fit within 0.17 uV rms), slew rate, sample and hold instants |
+| `stability.sp` | unity-gain frequency of the hold loop (30.5 MHz at tt) |
 | `noise.py` | track and hold noise from .noise |
 | `fullscale.sp` | the transistors on the bin-61 record, for the comparison |
 
 It then builds the model, runs it on 128 samples with the noise off and on 4096 samples with
 the noise on (seed 1), and once with each nonlinear term alone. At tt the model's SFDR is
-88.3 dB against 87.7 dB on the transistors, and its third harmonic comes from the OTA's
-static transfer (-90.5 dBc alone), ahead of the pedestal (-101.5 dBc) and the switch
-(-111.4 dBc). These figures are from the model bench in the CI run named under Results,
+94.9 dB against 93.6 dB on the transistors. Alone, the pedestal gives a third harmonic of
+-99.6 dBc, the OTA's static transfer -102.6 dBc and the switch -114.9 dBc, so the OTA no
+longer leads at tt since its second stage was widened. These figures are from the model bench in the CI run named under Results,
 whose log (`build/signoff/azohold/spec/model/tt/command.log`) lists every parameter. `tests/test_model.py` runs the model on cases with known answers (a
 cubic transfer, an even Ron term, slew and bandwidth limits, the noise rms of a long run,
 and missing or garbled parameter files).
 
 The planted fault `fault-miller-model` applies the same patch as `fault-miller` (the Miller
-caps a decade small) to the model bench. The hold loop then rings, with f_unity 84.9 MHz and
-11 degrees of margin, and the held outputs still move by 1.2 mV at the read instant. The
-first-order model settles, so `model_agreement` fails (18.6 dB apart in the CI run).
+caps a decade small, in the schematic and in the OTA's layout script) to the model bench.
+The hold loop then rings, with f_unity 90.6 MHz and 12.8 degrees of margin, and the held
+outputs still move by 0.45 mV at the read instant. The first-order model settles, so
+`model_agreement` fails (22.8 dB apart in the CI run).
 
 `make sweep` runs the model over input frequency (bins 1 to 63 of 128 at full scale) and
 amplitude (-40 to 0 dBFS at bin 61) at tt, with transistor points at bins 5 and 31 and at
--6 and -20 dBFS, and writes `doc/sweep.csv`. The model's SFDR stays between 88.3 and
-89.3 dB over frequency at full scale (apart from bin 32, whose third harmonic folds onto
-the signal), and its SNDR over 4096 samples is 72.1 to 72.2 dB. The transistor points lie
-within 0.6 dB of the model's SFDR, except at -20 dBFS where the transistors read 120.0 dB,
-near the numerical floor of a 128-sample transient, against 130.6 dB. The transistors lose
-0.65 dB of SFDR from bin 5 (88.4 dB) to bin 61 (87.7 dB) and the model only 0.05 dB, so a
-small term that grows with frequency in track is not in the model. No point misses the
-66 dB SFDR limit.
+-6 and -20 dBFS, and writes `doc/sweep.csv`. Run on commit 8606ee6, the model's SFDR stays
+between 94.9 and 95.4 dB over frequency at full scale (apart from bin 32, whose third
+harmonic folds onto the signal), and its SNDR over 4096 samples is 72.0 dB. The transistor
+points lie within 1.3 dB of the model's SFDR, except at -20 dBFS where the transistors read
+121.1 dB, near the numerical floor of a 128-sample transient, against 133.6 dB. The
+transistors lose 1.3 dB of SFDR from bin 5 (94.9 dB) to bin 61 (93.6 dB) and the model only
+0.1 dB, so a term that grows with frequency in track is not in the model. It sets most of
+the model's error at tt now that the OTA's part is smaller. No point misses the 66 dB SFDR
+limit.
 
 azohold has no synthesised logic: the clock generator is transistors, so there is no logic
 testbench, no Icarus reset test and no OpenROAD flow to run.
@@ -165,8 +193,9 @@ make sim     # full-scale run at tt, figures on the terminal, spectrum in build/
 make test    # what CI runs: pytest, the drawn cells and our rule checks, then signoff run on every configuration
 ```
 
-Both build a venv under `build/` with the pinned Python packages (numpy, pytest, matplotlib)
-and draw the two cells into `build/gds/` first. `.ci/run` checks the machine's tools and
+Both build a venv under `build/` with the pinned Python packages (numpy, pytest, matplotlib),
+draw the five cells into `build/gds/` and write the extracted netlists with joined fingers
+into `build/merged/` first. `.ci/run` checks the machine's tools and
 calls `make test`. No measurement imports scipy, so it is not installed.
 
 Runs outside CI, whose results are recorded in `doc/corners.md`, `doc/sweep.csv` and `doc/datasheet.md`:
@@ -184,11 +213,11 @@ Runs outside CI, whose results are recorded in `doc/corners.md`, `doc/sweep.csv`
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on sg13_lv devices (`sampcap.sp` is typed out by `make_sampcap.py`) |
-| layout/ | KLayout scripts that draw `bootswitch` and `sampcap` with the kit's PCells, and `check_rules.py`, our own LU.b and wide-line spacing check |
+| layout/ | one KLayout script a drawn cell (`bootswitch`, `sampcap`, `ota`, `cmfb`, `passgate`) with the kit's PCells, their shared primitives (`draw.py`), `merge_parallel.py`, which joins the fingers of an extracted netlist, and `check_rules.py`, our own LU.b and wide-line spacing check |
 | benches/ | ngspice testbenches, and the command benches `noise.py`, `tgcompare.py`, `model.py` and `sweep_points.py` |
 | model/ | the SystemVerilog model and its testbench, the Python that builds and runs them (`driver.py`) and the sweep (`sweep.py`) |
 | measure/ | the measurements: spectrum, waveform reading, stress scan, loop gain, noise, the model's parameters |
-| tests/ | pytest for the measurements and the rule check, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| tests/ | pytest for the measurements, the rule check and the finger merge, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | configurations for the runs outside CI |
 | doc/ | datasheet, design review, failure notes, corner runs, block pages, plots and `plots.py` that writes the datasheet's curves |

@@ -3,8 +3,9 @@
 CI runs every row at the four corners of the specification (tt, ss_cold, ss_hot, ff_hot).
 The ranges also allow other crossings of process, supply, temperature and passives, so each
 block's shortest bench and the full-scale run were run once at those, outside CI, with
-`make crossings` (`runs/crossings.toml`). The drawn core was extracted and the other blocks
-were schematics, as in CI. The figures below are from that run, made on commit 69708c0.
+`make crossings` (`runs/crossings.toml`). The bootswitch, sampcap, OTA, CMFB and flip switches
+were extracted and the clock generator and bias were schematics, as in CI. The figures below
+are from that run, made on commit 8606ee6, after the OTA was widened and drawn.
 
 | corner | process | vdd | temp | R and C |
 |---|---|---|---|---|
@@ -18,27 +19,34 @@ were schematics, as in CI. The figures below are from that run, made on commit 6
 
 | figure | limit | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs | ff_cold_low |
 |---|---|---|---|---|---|---|
-| SFDR (dB) | at least 66 | 94.4 | 74.0 | 95.9 | 87.2 | 85.1 |
-| early error (mV) | at most 0.3 | 0.006 | 0.022 | 0.010 | 0.052 | 0.003 |
-| power (mW) | | 1.22 | 0.94 | 0.94 | 1.23 | 0.97 |
-| pm_dm (deg) | at least 55 | 79.2 | 63.9 | 70.6 | 69.3 | 73.7 |
-| pm_cm (deg) | at least 55 | 122.0 | 119.7 | 118.3 | 122.8 | 118.5 |
-| differential unity gain (MHz) | | 32.2 | 27.1 | 34.9 | 24.2 | 36.9 |
-| start-up (us) | at most 5 | 4.2 | 2.6 | 2.8 | 4.0 | 2.8 |
+| SFDR (dB) | at least 66 | 98.6 | 81.0 | 91.3 | 90.8 | 91.2 |
+| early error (mV) | at most 0.3 | 0.068 | 0.004 | 0.010 | 0.024 | 0.003 |
+| power (mW) | | 1.28 | 0.97 | 0.96 | 1.28 | 1.00 |
+| pm_dm (deg) | at least 55 | 87.8 | 71.3 | 78.2 | 77.6 | 81.2 |
+| pm_cm (deg) | at least 55 | 122.8 | 119.2 | 118.9 | 122.6 | 119.2 |
+| differential unity gain (MHz) | | 34.9 | 28.6 | 37.0 | 25.8 | 39.4 |
+| start-up (us) | at most 5 | 4.4 | 2.6 | 3.0 | 4.0 | 3.0 |
 | p1e lead (ns) | at least 0.8 | 2.07 | 1.58 | 2.18 | 1.81 | 1.63 |
 | p2 wait (ns) | 2 to 5 | 3.51 | 2.56 | 3.17 | 3.35 | 2.59 |
 | p2 lead (ns) | at least 0.8 | 1.78 | 1.34 | 1.77 | 1.62 | 1.37 |
-| bootswitch HD3, predicted (dBc) | at most -85 | -116.2 | -107.9 | -96.1 | -127.6 | -103.5 |
-| bootswitch Ron, largest (ohm) | | 30.0 | 46.7 | 57.8 | 31.9 | 43.5 |
+| bootswitch HD3, predicted (dBc) | at most -85 | -119.9 | -111.5 | -99.5 | -135.5 | -106.8 |
+| bootswitch Ron, largest (ohm) | | 28.9 | 44.8 | 53.4 | 31.3 | 41.2 |
 | flip switch Ron, largest (ohm) | at most 300 | 86 | 88 | 284 | 59 | 88 |
 | transmission gate HD3, predicted (dBc) | | -54.0 | -59.9 | -33.4 | -72.6 | -53.2 |
 
-Every block kept working and every row held at these crossings. The lowest SFDR is at
-ff_hot_low (fast devices, hot, low supply), 74.0 dB against 76.5 dB at ss_hot in CI, so the
-margin of the main row is set there and not at a corner that CI runs. The worst flip-switch
-resistance is at ss_cold_bcs, 284 ohm against the 300 ohm it was sized for. That is the
-ss_cold figure, since no passive enters the switch.
-The common-mode loop was negative at dc at every crossing.
+Every block kept working and every row held at these crossings. The lowest SFDR is still at
+ff_hot_low (fast devices, hot, low supply), 81.0 dB against 85.0 dB at ss_hot in CI. Before
+the OTA's second stage was widened it read 74.0 dB there (on commit 69708c0, with only the
+core extracted), and the change aimed at 80 dB at ss_hot and ff_hot_low (`doc/failures.md`).
+The third harmonic is the largest spur at every crossing. The worst flip-switch resistance is
+at ss_cold_bcs, 284 ohm against the 300 ohm it was sized for. That is the ss_cold figure,
+since no passive enters the switch. The common-mode loop was negative at dc at every crossing.
+
+The `model` bench was run once at ss_hot on the widened OTA (schematic, with the CMFB and flip
+switches extracted), to read how the third harmonic splits there: -86.6 dBc from the OTA's
+static transfer, -103.2 dBc from the track phase and -102.5 dBc from the pedestal, with the
+model at 85.4 dB against 84.4 dB on the transistors (`signoff sim signoff/azohold.toml model
+--corner ss_hot`). Before the change the OTA's part was -77.1 dBc.
 
 ## Power-up
 

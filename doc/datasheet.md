@@ -9,15 +9,15 @@ supply, a 10 uA reference current and one clock.
 
 ## Features
 
-- SFDR 87.7 dB at 2.38 MHz and full scale, typical, and at least 76.5 dB at every corner,
-  with the drawn core extracted
-- 36 dB more SFDR than the same track-and-hold on transmission gates
-- 1.07 mW from 1.2 V, reference current included
-- 114 uV rms output noise at 85 C, typical, and 119 uV at most (estimate from .noise)
-- offset sigma 0.87 mV, untrimmed
-- held value valid 60 ns after the sampling edge, settled within 0.14 mV
+- SFDR 93.6 dB at 2.38 MHz and full scale, typical, and at least 85.0 dB at every corner,
+  with the switches, sampling capacitors, OTA and common-mode feedback extracted
+- 42 dB more SFDR than the same track-and-hold on transmission gates
+- 1.10 mW from 1.2 V, reference current included
+- 116 uV rms output noise at 85 C, typical, and 121 uV at most (estimate from .noise)
+- offset sigma 1.28 mV, untrimmed
+- held value valid 60 ns after the sampling edge, settled within 0.17 mV
 - every device within 1.40 V at a 1.32 V supply, power-up included
-- a real-number SystemVerilog model that agrees with the transistors within 0.6 dB of SFDR
+- a real-number SystemVerilog model that agrees with the transistors within 1.3 dB of SFDR
 
 ## Block diagram
 
@@ -74,39 +74,40 @@ example), because the pin sits at an NMOS diode voltage of about 0.65 V.
 Conditions are those above, with a full-scale sine (0.6 V peak differential) at bin 61 of a
 128-sample record (2.383 MHz). Minimum and maximum are over the corners tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), each with the
-kit's matching resistor and capacitor corners. "Extracted" means that the two bootstrapped
-switches and the sampling capacitors are simulated from their extracted layout and the other
-blocks from their schematics with estimated wire loads. A dash means that the row is stated
-at typical only.
+kit's matching resistor and capacitor corners. "Extracted" means that the bootstrapped
+switches, the sampling capacitors, the OTA, the common-mode feedback and the flip and reset
+switches are simulated from their extracted layout, and the clock generator, the bias and
+the wires between blocks from their schematics with estimated wire loads. An empty minimum
+and maximum means that the row is stated at typical only.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SFDR | full scale, 2.383 MHz | 76.5 | 87.7 | 93.3 | dB | extracted | A |
+| SFDR | full scale, 2.383 MHz | 85.0 | 93.6 | 93.6 | dB | extracted | A |
 | largest spur | | | HD3 | | | extracted | A |
-| SFDR gain over transmission gates | same caps, clocks and OTA | | 36.3 | | dB | extracted | A |
-| SNDR, 4096 samples, noise on | full scale, 2.382 MHz | | 72.2 | | dB | model | B |
-| output noise, differential | 85 C, track plus hold | 110.1 | 113.6 | 119.1 | uV rms | extracted, .noise estimate | A |
+| SFDR gain over transmission gates | same caps, clocks and OTA | | 42.2 | | dB | extracted | A |
+| SNDR, 4096 samples, noise on | full scale, 2.382 MHz | | 72.0 | | dB | model | B |
+| output noise, differential | 85 C, track plus hold | 112.1 | 115.8 | 121.2 | uV rms | extracted, .noise estimate | A |
 | track part of the noise | 85 C | | 48.9 | | uV rms | extracted, .noise estimate | C |
-| hold part of the noise | 85 C | | 102.5 | | uV rms | extracted, .noise estimate | C |
-| offset, differential | sigma of 30 mismatch samples | | 0.87 | | mV | extracted | A |
-| gain, held output over dc input | | | 0.99841 | | V/V | extracted | B |
-| pedestal, input-referred | over full scale | -35.5 | | 35.5 | uV | extracted | B |
-| settling, held value 60 ns after clk falls | against the end of hold | | 0.005 | 0.139 | mV | extracted | A |
-| OTA slew rate in hold, differential | full-scale step | | 29.4 | | V/us | extracted | B |
-| hold loop unity-gain frequency | | | 28.6 | | MHz | extracted | B |
-| phase margin, differential loop | hold | 64.6 | 70.5 | 76.2 | deg | extracted | A |
-| phase margin, common-mode loop | hold | 120.1 | 120.6 | 122.0 | deg | extracted | A |
-| input switch on-resistance | input 0.3 to 0.9 V | 29.9 | | 37.1 | ohm | extracted | C |
+| hold part of the noise | 85 C | | 104.9 | | uV rms | extracted, .noise estimate | C |
+| offset, differential | sigma of 30 mismatch samples | | 1.28 | | mV | extracted | A |
+| gain, held output over dc input | | | 0.99875 | | V/V | extracted | B |
+| pedestal, input-referred | span over full scale | | 46.0 | | uV | extracted | B |
+| settling, held value 60 ns after clk falls | against the end of hold | | 0.006 | 0.170 | mV | extracted | A |
+| OTA slew rate in hold, differential | full-scale step | | 29.2 | | V/us | extracted | B |
+| hold loop unity-gain frequency | | 23.3 | 30.5 | 32.3 | MHz | extracted | A |
+| phase margin, differential loop | hold | 72.4 | 78.4 | 84.3 | deg | extracted | A |
+| phase margin, common-mode loop | hold | 119.6 | 121.1 | 122.2 | deg | extracted | A |
+| input switch on-resistance | input 0.3 to 0.9 V | 29.4 | | 35.7 | ohm | extracted | C |
 | sampling capacitance, each side | bottom plate to top plate | | 4.13 | | pF | extracted | B |
-| power | reference current included | | 1.067 | | mW | extracted | A |
-| start-up | supply ramp end to held output within 1 mV | 2.8 | 3.4 | 3.8 | us | extracted | A |
+| power | reference current included | | 1.103 | | mW | extracted | A |
+| start-up | supply ramp end to held output within 1 mV | 2.8 | 3.6 | 4.2 | us | extracted | A |
 | peak device voltage | vdd 1.32 V, power-up included | 1.368 | | 1.377 | V | extracted | A |
-| model SFDR against transistors | absolute difference | | 0.6 | | dB | model | B |
+| model SFDR against transistors | absolute difference | | 1.3 | | dB | model | B |
 
 The noise rows add the track-phase noise sampled on the capacitors to the hold-phase output
 noise, each integrated from 1 kHz from .noise with the loops closed at dc by the testbench.
 ngspice has no periodic noise analysis, so they are estimates. The transistor transients
-carry no device noise, so the transistor SNDR (87.6 dB at tt) is distortion alone, and the
+carry no device noise, so the transistor SNDR (93.5 dB at tt) is distortion alone, and the
 SNDR with noise comes from the model.
 
 ## Timing
@@ -130,7 +131,7 @@ start-up.
 ## Power-up
 
 From the end of a 10 ns supply ramp, with the clock running, the held output is within
-1 mV of its settled value after 3.8 us at the slowest corner (ss_cold) and 3.4 us at tt.
+1 mV of its settled value after 4.2 us at the slowest corner (ss_cold) and 3.6 us at tt.
 The bias starts from iref, and the switched-capacitor common-mode loop halves its error each
 period from whatever charge its capacitors hold. The stress scan starts from the same ramp
 and covers power-up and the first ten holds. No device sees more than 1.377 V on the way.
@@ -139,10 +140,10 @@ and covers power-up and the first ten holds. No device sees more than 1.377 V on
 
 ### Driving the input
 
-Each input charges 4.13 pF through 200 ohm and the 30 to 37 ohm switch, a time constant
-near 1 ns, so the 97 ns track lasts about 100 time constants. The switch's resistance changes by 7 ohm over the input range, but its odd
-part cancels between the two sides and its even part leaves a third harmonic near -111 dBc
-(run B). A driver with more than 200 ohm raises the track time constant and the kickback
+Each input charges 4.13 pF through 200 ohm and the 29 to 36 ohm switch, a time constant
+near 1 ns, so the 97 ns track lasts about 100 time constants. The switch's resistance
+changes by 6 ohm over the input range, but its odd part cancels between the two sides and
+its even part leaves a third harmonic near -115 dBc (run B). A driver with more than 200 ohm raises the track time constant and the kickback
 below. At the start of track each bottom plate comes from its held output, so the driver
 sees a step of up to the previous sample's value into 4.13 pF, and must recover within the
 track phase. The input common mode must stay within 50 mV of vdd/2, where the stress scan
@@ -155,21 +156,30 @@ settling time were set with that load. A larger load lowers the second stage's p
 phase margin, and slows settling. Note that the outputs are shorted to each other in track,
 so the converter must read them only in hold.
 
-### Layout of the drawn core
+### Layout of the drawn cells
 
-The bootstrapped switches (`bootswitch`, 1657 um² each) and the sampling capacitors
-(`sampcap`, 30,695 um²) are drawn with the kit's PCells by `layout/bootswitch.py` and
-`layout/sampcap.py`. Both are clean in the kit's DRC, match their schematics in LVS, and
-meet the latch-up rule LU.b and the spacing beside wide lines in our own check
-(`make rules`). The capacitor array is common-centroid with a ring of dummies, and its two
-top plates extract to the same capacitance at every corner. Keep the top-plate wires
+The bootstrapped switches (`bootswitch`, 1,657 um² each), the sampling capacitors
+(`sampcap`, 30,695 um²), the OTA (`ota`, 22,380 um²), the common-mode feedback (`cmfb`,
+5,105 um²) and the flip and reset switch (`passgate`, 179 um², placed three times) are
+drawn with the kit's PCells by one script each in `layout/`. Each is clean in the kit's DRC,
+matches its schematic in LVS, and meets the latch-up rule LU.b and the spacing beside wide
+lines in our own check (`make rules`). The capacitor array is common-centroid with a ring
+of dummies, and its two top plates extract to the same capacitance at every corner. The
+OTA's input pair is a common centroid with dummies at both row ends, and the OTA and the
+common-mode feedback are each drawn as two mirrored halves. Keep the top-plate wires
 (TopMetal1, the OTA inputs) short and matched between the sides, because capacitance added
-to one side only unbalances the two halves of the differential circuit. The OTA, common-mode feedback,
-clock generator and bias are not drawn yet, so the top-level wiring is an estimate.
+to one side only unbalances the two halves of the differential circuit. The clock generator
+and bias are not drawn yet, so the wiring between blocks is an estimate.
 
 ![bootswitch layout](bootswitch_layout.png)
 
 ![sampcap layout](sampcap_layout.png)
+
+![ota layout](ota_layout.png)
+
+![cmfb layout](cmfb_layout.png)
+
+![passgate layout](passgate_layout.png)
 
 ## Typical performance curves
 
@@ -197,11 +207,10 @@ It has one equation for each block: the bootstrapped switch's on-resistance agai
 into the sampling capacitors in track, the sample at p1e, the pedestal against input, the
 OTA's closed-loop static transfer over full scale with its slew rate and bandwidth up to the
 read instant, and seeded Gaussian track and hold noise. The model bench (`benches/model.py`)
-measures every parameter from block simulations of the extracted core at the same corner,
-then compares the model with the transistors on SFDR. At tt the model gives 88.3 dB against
-87.7 dB on the transistors (run B). The third harmonic of both is set by the OTA's static transfer
-(-90.5 dBc alone in the model), ahead of the pedestal (-101.5 dBc) and the switch
-(-111.4 dBc).
+measures every parameter from block simulations of the extracted cells at the same corner,
+then compares the model with the transistors on SFDR. At tt the model gives 94.9 dB against
+93.6 dB on the transistors (run B). Alone in the model, the pedestal gives a third harmonic
+of -99.6 dBc, the OTA's static transfer -102.6 dBc and the switch -114.9 dBc.
 
 Records too long for a transistor run come from the model. `make sweep` (run D) runs it at
 tt over input frequency, bins 1 to 63 of 128 at full scale, and over amplitude, -40 to
@@ -209,27 +218,27 @@ tt over input frequency, bins 1 to 63 of 128 at full scale, and over amplitude, 
 
 | input | model SFDR | model SNDR, 4096 samples | transistor SFDR |
 |---|---|---|---|
-| bin 5 (0.195 MHz), 0 dBFS | 88.4 dB | 72.2 dB | 88.4 dB |
-| bin 31 (1.211 MHz), 0 dBFS | 88.4 dB | 72.2 dB | 88.1 dB |
-| bin 61 (2.383 MHz), 0 dBFS | 88.3 dB | 72.2 dB | 87.7 dB |
-| bin 63 (2.461 MHz), 0 dBFS | 88.3 dB | 72.2 dB | |
-| bin 61, -6 dBFS | 102.8 dB | 66.3 dB | 102.7 dB |
-| bin 61, -20 dBFS | 130.6 dB | 52.3 dB | 120.0 dB |
-| bin 61, -40 dBFS | 170.6 dB | 32.3 dB | |
+| bin 5 (0.195 MHz), 0 dBFS | 95.0 dB | 72.0 dB | 94.9 dB |
+| bin 31 (1.211 MHz), 0 dBFS | 94.9 dB | 72.0 dB | 94.6 dB |
+| bin 61 (2.383 MHz), 0 dBFS | 94.9 dB | 72.0 dB | 93.6 dB |
+| bin 63 (2.461 MHz), 0 dBFS | 94.9 dB | 72.0 dB | |
+| bin 61, -6 dBFS | 107.9 dB | 66.0 dB | 107.7 dB |
+| bin 61, -20 dBFS | 133.6 dB | 52.0 dB | 121.1 dB |
+| bin 61, -40 dBFS | 153.3 dB | 32.0 dB | |
 
-Over frequency the model's SFDR stays between 88.3 and 89.3 dB, apart from bin 32, whose
-third harmonic folds onto the signal (173.6 dB), and no point misses the 66 dB limit. The
-transistors lose 0.65 dB from bin 5 to bin 61 where the model loses 0.05 dB, so a small
-term that grows with frequency in track is missing from the model. At -20 dBFS the
-transistor figure sits near the numerical floor of a 128-sample transient. The SNDR falls
-1 dB for each dB of amplitude below full scale, because the noise (103 uV rms at tt and 27 C)
-sets it there.
+Over frequency the model's SFDR stays between 94.9 and 95.4 dB, apart from bin 32, whose
+third harmonic folds onto the signal (160.5 dB), and no point misses the 66 dB limit. The
+transistors lose 1.3 dB from bin 5 to bin 61 where the model loses 0.1 dB, so a term that
+grows with frequency in track is missing from the model, and it sets most of the model's
+1.3 dB error at tt. At -20 dBFS the transistor figure sits near the numerical floor of a
+128-sample transient. The SNDR falls 1 dB for each dB of amplitude below full scale,
+because the noise (107 uV rms at tt and 27 C) sets it there.
 
 ## Runs
 
 | run | what ran |
 |---|---|
-| A | `.ci/run` in a fresh clone of commit 903eaa4 (`signoff run signoff/azohold.toml`, every corner) |
+| A | `.ci/run` in a fresh clone of commit CICOMMIT (`signoff run signoff/azohold.toml`, every corner) |
 | B | the model bench (`benches/model.py`) at tt within run A, whose log prints every parameter |
 | C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
