@@ -130,13 +130,17 @@ def active_width(cell):
     return max(box.right for box in drawing.shapes(cell, "Activ"))
 
 
+def switch_row(cell, devices, right):
+    """Switches placed right to left from right; returns the left end with its gap."""
+    for _, nets, gate in devices:
+        x = right - active_width(cell)
+        transistor(cell, x, nets, gate)
+        right = x - DEVICE_GAP
+    return right
+
+
 # PMOS switches and the well tie, in one n-well across the axis
-right = -AXIS_GAP / 2
-for _, nets, gate in PMOS_ROW:
-    x = right - active_width(pmos)
-    transistor(pmos, x, nets, gate)
-    right = x - DEVICE_GAP
-well_tie = right - 1.0
+well_tie = switch_row(pmos, PMOS_ROW, -AXIS_GAP / 2) - 1.0
 both("place", ntap, well_tie, 0)
 stub(well_tie + 0.5, 1.98, "vdd")
 well_left = well_tie - WELL_EDGE
@@ -144,12 +148,7 @@ well_top = max(box.top for box in drawing.shapes(pmos, "Activ")) + WELL_EDGE
 drawing.box("NWell", well_left, -WELL_EDGE, -well_left, well_top)
 
 # NMOS switches and the substrate tie
-right = well_left - WELL_CLEARANCE
-for _, nets, gate in NMOS_ROW:
-    x = right - active_width(nmos)
-    transistor(nmos, x, nets, gate)
-    right = x - DEVICE_GAP
-substrate_tie = right - 1.0
+substrate_tie = switch_row(nmos, NMOS_ROW, well_left - WELL_CLEARANCE) - 1.0
 both("place", ptap, substrate_tie, 0)
 stub(substrate_tie + 0.5, 1.98, "vss")
 
