@@ -8,6 +8,10 @@ the output files) are in `layout/draw.py`. Each cell signs off on its own in a c
 of kind analog (the kit's DRC, LVS against its schematic, extraction, one row), and our own
 rule check (`make rules`) measures LU.b and the spacing beside wide lines on it.
 
+The areas and row figures below are from `signoff run` on each cell's configuration in the
+CI run named in the README, and the net capacitances from `signoff extract` of the same
+layouts, all extracted.
+
 ## OTA
 
 The N half is the mirror image of the P half about the cell's vertical axis, Miller caps and
