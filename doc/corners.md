@@ -61,14 +61,16 @@ with the clock running is part of the `stress` bench in CI.
 
 The differential SFDR relies on the two halves matching, so `make mismatch`
 (`runs/mismatch.toml`) runs the full-scale bench with ten fixed-seed mismatch samples at tt
-and at ss_hot, the CI corner with the lowest SFDR. It was run once on commit 69708c0, with
-the drawn core extracted. The harmonic of each record was read afterwards by running the
-`fullscale` post again on the records that run left.
+and at ss_hot, the CI corner with the lowest SFDR. It was run once on commit 8606ee6, with
+the bootswitch, sampcap, OTA, CMFB and flip switches extracted. The harmonic of each record
+is read by the `fullscale` post of that run.
 
 | corner | nominal SFDR (dB) | worst of 10 samples (dB) | best (dB) | sigma (dB) | largest spur |
 |---|---|---|---|---|---|
-| tt | 87.7 | 87.2 (sample 7) | 87.9 | 0.21 | HD3 in every sample |
-| ss_hot | 76.5 | 76.0 (sample 7) | 76.8 | 0.25 | HD3 in every sample |
+| tt | 93.6 | 93.2 (sample 7) | 93.6 | 0.12 | HD3 in every sample |
+| ss_hot | 85.0 | 84.5 (sample 7) | 85.2 | 0.21 | HD3 in every sample |
 
 Mismatch moves the SFDR by less than 1 dB, and no even harmonic rises above the third in any
 sample, so the differential cancellation of HD2 holds. Every sample meets the 66 dB row.
+Before the OTA was widened and drawn (commit 69708c0, core extracted) the same run read
+87.2 dB worst at tt and 76.0 dB at ss_hot.
