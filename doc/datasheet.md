@@ -238,7 +238,7 @@ because the noise (107 uV rms at tt and 27 C) sets it there.
 
 | run | what ran |
 |---|---|
-| A | `.ci/run` in a fresh clone of commit CICOMMIT (`signoff run signoff/azohold.toml`, every corner) |
+| A | `.ci/run` in a fresh clone of commit 0dba0ac (`signoff run signoff/azohold.toml`, every corner) |
 | B | the model bench (`benches/model.py`) at tt within run A, whose log prints every parameter |
 | C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
