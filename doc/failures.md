@@ -328,6 +328,7 @@ of its own, so the OTA went from 15 devices to 219 and each flip switch from 2 t
 `layout/merge_parallel.py` joins the fingers of each device again (same nets, model and
 length), adding up widths and junction areas, and keeps every wiring capacitance. The
 whole circuit is simulated from those netlists, which signoff checks against the schematic
-like its own extraction. A 3 us piece of the full-scale run took 49 s against 140 s, and
-`pm_dm` at tt read 78.4 degrees against 77.9 degrees from the finger-by-finger netlist. The
-analog configurations of the cells keep Magic's netlist as it is.
+like its own extraction. A full-scale run now takes 5.3 minutes a corner in CI, and a 3 us
+piece of it took 49 s against 140 s on a loaded machine. `pm_dm` at tt read 78.4 degrees
+against 77.9 degrees from the finger-by-finger netlist. The analog configurations of the
+cells keep Magic's netlist as it is.
