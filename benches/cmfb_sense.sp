@@ -12,22 +12,22 @@ vmid mid 0 {vdd/2}
 
 * every switch off: outp alone, then outn alone
 vsa outa 0 dc {vdd/2} ac 1
-xa vdd 0 outa mid cmca mid mid 0 vdd 0 vdd cmfb
+xa vdd 0 outa mid cmca mid mid 0 vdd 0 vdd vdd cmfb
 vca cmca 0 {vdd/2}
 
 vsb outb 0 dc {vdd/2} ac 1
-xb vdd 0 mid outb cmcb mid mid 0 vdd 0 vdd cmfb
+xb vdd 0 mid outb cmcb mid mid 0 vdd 0 vdd vdd cmfb
 vcb cmcb 0 {vdd/2}
 
 * track, p1 high: the refresh caps join the outputs and cmc
 * The two on switches in series lower the refresh reading by well under 1 fF, alike on both
 * sides.
 vsc outc 0 dc {vdd/2} ac 1
-xc vdd 0 outc mid cmcc mid mid vdd 0 0 vdd cmfb
+xc vdd 0 outc mid cmcc mid mid vdd 0 0 vdd vdd cmfb
 vcc cmcc 0 {vdd/2}
 
 vsd outd 0 dc {vdd/2} ac 1
-xd vdd 0 mid outd cmcd mid mid vdd 0 0 vdd cmfb
+xd vdd 0 mid outd cmcd mid mid vdd 0 0 vdd vdd cmfb
 vcd cmcd 0 {vdd/2}
 
 .control

@@ -22,19 +22,19 @@ rinn sinn inn 200
 vclk sclk 0 pulse({vdd} 0 {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk sclk clk 100
 
-xdut vdd 0 inp inn outp outn clk iref azohold
+xdut vdd 0 inp inn outp outn clk iref 0 azohold
 
 * converter input, 1 pF each
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
-save v(clk) v(outp) v(outn) v(vdd) i(vdd)
+save v(clk) v(outp) v(outn) v(vdd) i(vdd) v(xdut.xloop.p1) v(xdut.xloop.p1b)
 * 154 periods of 200 ns
 tran 0.2n 30.8u 0 1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata fullscale.dat v(clk) v(outp) v(outn)
+wrdata fullscale.dat v(clk) v(outp) v(outn) v(xdut.xloop.p1) v(xdut.xloop.p1b)
 
 * supply power over the 128 held periods, reference current included
 let supply_power = -v(vdd)*i(vdd)

@@ -11,7 +11,7 @@ rinn sinn inn 200
 vclk sclk 0 dc 0 pulse(0 {vdd} 0.5n 0.5n 0.5n 99.5n 200n)
 rclk sclk clk 100
 
-xdut vdd 0 inp inn outp outn clk iref topp topn gtopp gtopn cmcs cmco azohold_loop
+xdut vdd 0 inp inn outp outn clk iref 0 topp topn gtopp gtopn cmcs cmco azohold_loop
 * hints for the operating point, which gmin and source stepping miss at ss_cold
 .nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1e)=0 v(xdut.p1eb)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(topp)={vdd/5} v(topn)={vdd/5} v(gtopp)={vdd/5} v(gtopn)={vdd/5}

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.fullscale import RECORD, SIGNAL_BIN, measure_record  # noqa: E402
 from measure.loopgain import phase_margin, read_ac  # noqa: E402
+from measure import powerdown  # noqa: E402
 from measure.model_params import fit_polynomial, track_resistance, transfer_record  # noqa: E402
 from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment,  # noqa: E402
                              operating_point_problems, read_values, run_deck, write_spiceinit)
@@ -69,7 +70,9 @@ def ron_curve(folder, vdd):
 
 
 DECKS = {"fullscale": "fullscale.sp", "transfer": "model_transfer.sp", "ron": "model_ron.sp",
-         "cs": "model_cs.sp", "stability": "stability.sp"}
+         "cs": "model_cs.sp", "stability": "stability.sp", "powerdown": "powerdown.sp"}
+# the model's own power-down check: pd over periods 10 to 20 of 40
+PD_FROM, PD_TO, PD_PERIODS = 10, 20, 40
 
 
 def simulate_all(run_dir, header, netlist):
@@ -111,10 +114,16 @@ def evaluate(run_dir, results, vdd):
     freq, loops = read_ac(results["stability"] / "loop_dm.dat", ["loop_dm"])
     loop = phase_margin(freq, loops["loop_dm"])
 
+    # power-down and wake-up
+    t, vectors = read_wrdata(results["powerdown"] / "powerdown.dat",
+                             ["v(clk)", "v(pd)", "v(outp)", "v(outn)", "i(vdd)"])
+    wake = powerdown.measure(t, vectors, vdd)
+
     scalars = {"vcm": vcm, "r_source_ohm": R_SOURCE, "c_sample_f": c_sample,
                "t_sample_s": record.t_sample, "t_hold_s": record.t_hold,
                "slew_v_per_s": record.slew, "f_unity_hz": loop.f_unity_hz,
-               "noise_track_v": noise_track, "noise_hold_v": noise_hold}
+               "noise_track_v": noise_track, "noise_hold_v": noise_hold, "vdd_v": vdd,
+               "wake_s": wake["wake_us"] * 1e-6}
     polynomials = {"ron": ron_fit.coefficients, "ped": ped_fit.coefficients,
                    "tf": tf_fit.coefficients}
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
@@ -142,6 +151,18 @@ def evaluate(run_dir, results, vdd):
         alone_held = driver.run(binary, path, run_dir / f"held_{term}.txt", RECORD,
                                 SIGNAL_BIN, driver.FULL_SCALE, vcm)
         hd3[term] = harmonic_dbc(alone_held, SIGNAL_BIN, 3)
+
+    # the model in and out of power-down
+    pd_folder = run_dir / "model_pd"
+    pd_folder.mkdir(exist_ok=True)
+    outp, outn, valid = driver.power_down_run(binary, params, pd_folder, vcm, SIGNAL_BIN,
+                                              PD_FROM, PD_TO, PD_PERIODS)
+    down = slice(PD_FROM + 1, PD_TO + 2)
+    if valid[down].any():
+        raise MeasureError("the model gives a valid held value in power-down")
+    first_valid = PD_TO + 1 + int(np.argmax(valid[PD_TO + 1:]))
+    if not valid[first_valid:].all():
+        raise MeasureError("the model loses its valid flag after wake-up")
 
     # the transistors
     transistors, problems, transistor_held, _ = measure_record(
@@ -187,6 +208,9 @@ def evaluate(run_dir, results, vdd):
         "loop_gain_dc_db": loop.dc_gain_db,
         "noise_track_uvrms": noise_track * 1e6,
         "noise_hold_uvrms": noise_hold * 1e6,
+        "wake_us": wake["wake_us"],
+        "model_pd_out_v": float(np.mean((outp[down] + outn[down]) / 2)),
+        "model_first_valid_period": first_valid,
     }
     return figures, [f"transistors: {problem}" for problem in problems]
 

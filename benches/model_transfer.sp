@@ -31,7 +31,7 @@ rinn sinn inn 200
 vclk sclk 0 pulse({vdd} 0 {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk sclk clk 100
 
-xdut vdd 0 inp inn outp outn clk iref topp topn topp topn cmc cmc azohold_loop
+xdut vdd 0 inp inn outp outn clk iref 0 topp topn topp topn cmc cmc azohold_loop
 
 * converter input, 1 pF each
 xlp outp 0 cap_cmim w=25.8u l=25.8u

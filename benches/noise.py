@@ -72,7 +72,7 @@ rinn sinn inn 200
 vclk sclk 0 dc {clock_dc} pulse(0 {{vdd}} 0.5n 0.5n 0.5n 99.5n 200n)
 rclk sclk clk 100
 
-xdut vdd 0 inp inn outp outn clk iref topp topn topp topn cmc cmc azohold_loop
+xdut vdd 0 inp inn outp outn clk iref 0 topp topn topp topn cmc cmc azohold_loop
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 

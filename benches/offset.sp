@@ -13,7 +13,7 @@ rinn sin inn 200
 vclk sclk 0 pulse({vdd} 0 100n 0.5n 0.5n 99.5n 200n)
 rclk sclk clk 100
 
-xdut vdd 0 inp inn outp outn clk iref azohold
+xdut vdd 0 inp inn outp outn clk iref 0 azohold
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 

@@ -7,9 +7,9 @@ ota_offset: systematic output offset of the OTA at unity gain
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref vbp vbn vbcm vcmi vcm bias
+xbias vdd 0 iref vbp vbn vbcm vcmi vcm 0 vdd bias
 
-xdut vdd 0 inp inn outp outn cmc vbp vbn 0 ota
+xdut vdd 0 inp inn outp outn cmc vbp vbn 0 0 vdd ota
 cop outp 0 1p
 con outn 0 1p
 

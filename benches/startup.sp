@@ -17,7 +17,7 @@ vphase phase 0 pulse(0 1 0 0.5n 0.5n 99.5n 200n)
 bclk sclk 0 v='v(vdd)*v(phase)'
 rclk sclk clk 100
 
-xdut vdd 0 inp inn outp outn clk iref azohold
+xdut vdd 0 inp inn outp outn clk iref 0 azohold
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 

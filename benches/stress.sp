@@ -17,11 +17,20 @@ binn sinn 0 v='v(vdd)/{vdd}*({vdd/2+0.05}-0.3*sin(2*pi*fin*time+phase*pi/180))'
 rinp sinp inp 200
 rinn sinn inn 200
 
+* clk rises at every multiple of 200 ns. stop_high holds it high and stop_low holds it low;
+* each switches only while clk already sits at that level, so a stop adds no edge.
 vphase phase 0 pulse(1 0 {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-bclk sclk 0 v='v(vdd)*v(phase)'
+vstophigh stop_high 0 pwl(0 0 1 0 2 0 3 0 4 0)
+vstoplow stop_low 0 pwl(0 0 1 0 2 0 3 0 4 0)
+bclk sclk 0 v='v(vdd)*min(max(v(phase), v(stop_high)), 1-v(stop_low))'
 rclk sclk clk 100
 
-xdut vdd 0 inp inn outp outn clk iref azohold
+* power-down, low unless a run sets its edges
+vpdlevel pdlevel 0 pwl(0 0 1 0 2 0 3 0 4 0)
+bpd spd 0 v='v(vdd)*v(pdlevel)'
+rpd spd pd 100
+
+xdut vdd 0 inp inn outp outn clk iref pd azohold
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
@@ -51,5 +60,32 @@ destroy all
 alter @vstep[pulse] = [ 0 1 5.3u 2.5p 2.5p 2.5p 10p ]
 tran 0.2n 5.308u 5.299u uic
 wrdata stress_3.dat allv
+destroy all
+
+* Power-down runs, each from the ramp at the normal step. pd is taken at rising clk edges, so
+* every entry and exit happens at a rise; the 0.2 ns sweep outside CI (make pdsweep) found
+* no dependence on where in the period pd itself switches.
+alter @vstep[pulse] = [ 0 1 1 2.5p 2.5p 2.5p 10p ]
+
+* pd rises in a track and falls in a hold: entry at 1.2 us, the bias wakes at 2.0 us and
+* the first track starts at 2.2 us, near the positive input peak, then ten holds
+alter @vpdlevel[pwl] = [ 0 0 1.05u 0 1.0502u 1 1.95u 1 1.9502u 0 ]
+tran 0.2n 4.2u 1.0u uic
+wrdata stress_4.dat allv
+destroy all
+
+* pd rises in a hold and falls in a track
+alter @vpdlevel[pwl] = [ 0 0 1.13u 0 1.1302u 1 1.65u 1 1.6502u 0 ]
+tran 0.2n 2.6u 1.1u uic
+wrdata stress_5.dat allv
+destroy all
+
+* pd rises with clk stopped high and falls with clk stopped low: entry at the first rise after
+* the restart (1.6 us), exit at the two rises after the next restart (2.2 and 2.4 us)
+alter @vstophigh[pwl] = [ 0 0 1.05u 0 1.0502u 1 1.45u 1 1.4502u 0 ]
+alter @vstoplow[pwl] = [ 0 0 1.75u 0 1.7502u 1 2.15u 1 2.1502u 0 ]
+alter @vpdlevel[pwl] = [ 0 0 1.2u 0 1.2002u 1 1.9u 1 1.9002u 0 ]
+tran 0.2n 3.0u 1.0u uic
+wrdata stress_6.dat allv
 .endc
 .end

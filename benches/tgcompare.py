@@ -14,7 +14,7 @@ from measure.ngspice import bench_deck, bench_environment, run_deck, write_spice
 
 # Both runs take the fullscale testbench as it is, with only the device under test swapped.
 FULLSCALE = ROOT / "benches/fullscale.sp"
-DUT_LINE = "xdut vdd 0 inp inn outp outn clk iref azohold"
+DUT_LINE = "xdut vdd 0 inp inn outp outn clk iref 0 azohold"
 
 
 def deck(header, netlist, subcircuit):

@@ -1,16 +1,16 @@
 * azohold: differential bootstrapped track-and-hold, flip-around, bottom-plate sampled
-.subckt azohold vdd vss inp inn outp outn clk iref
-xloop vdd vss inp inn outp outn clk iref topp topn topp topn cmc cmc azohold_loop
+.subckt azohold vdd vss inp inn outp outn clk iref pd
+xloop vdd vss inp inn outp outn clk iref pd topp topn topp topn cmc cmc azohold_loop
 .ends azohold
 
 * the whole circuit with its two loops brought out
 * azohold joins topp to gtopp, topn to gtopn and cmc to cmco. A testbench opens them there to
 * probe the differential and common-mode loops in hold.
-.subckt azohold_loop vdd vss inp inn outp outn clk iref topp topn gtopp gtopn cmc cmco
+.subckt azohold_loop vdd vss inp inn outp outn clk iref pd topp topn gtopp gtopn cmc cmco
 
 * clocks and bias
-xclk vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
-xbias vdd vss iref vbp vbn vbcm vcmi vcm bias
+xclk vdd vss clk pd p1 p1b p1e p1eb p2 p2b pdi pdib pdp pdpb clkgen
+xbias vdd vss iref vbp vbn vbcm vcmi vcm pdi pdib bias
 
 * bootstrapped input switches
 xswp vdd vss inp botp p1 p1b bootswitch
@@ -24,6 +24,13 @@ xcs topp botp topn botn vss sampcap
 xmtp topp p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xmtn topn p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 
+* bottom plates to vss in power-down
+* Weak on purpose: a bottom plate falls only millivolts in the nanosecond that the boosted
+* gate takes to discharge onto it, so the protection device never sees the gate over a
+* collapsed plate.
+xmbp botp pdp vss vss sg13_lv_nmos w=0.3u l=1u
+xmbn botn pdp vss vss sg13_lv_nmos w=0.3u l=1u
+
 * flip switches in hold
 xflp vdd vss botp outp p2 p2b passgate
 xfln vdd vss botn outn p2 p2b passgate
@@ -33,8 +40,8 @@ xrst vdd vss outp outn p1 p1b passgate
 
 * amplifier and its common-mode loop
 * topp feeds back from outp, so it takes the inverting input
-xota vdd vss gtopn gtopp outp outn cmco vbp vbn p1 ota
-xcm vdd vss outp outn cmc vcm vbcm p1 p1b p2 p2b cmfb
+xota vdd vss gtopn gtopp outp outn cmco vbp vbn p1 pdi pdpb ota
+xcm vdd vss outp outn cmc vcm vbcm p1 p1b p2 p2b pdpb cmfb
 
 * estimated wire loads, 0.2 fF/um on Metal2 to Metal4
 XWBP botp vss cparasitic c=20f
@@ -50,4 +57,8 @@ XWP1E p1e vss cparasitic c=20f
 XWP2 p2 vss cparasitic c=30f
 XWP2B p2b vss cparasitic c=30f
 XWCI vcmi vss cparasitic c=20f
+XWPD pdi vss cparasitic c=30f
+XWPDB pdib vss cparasitic c=30f
+XWPP pdp vss cparasitic c=30f
+XWPPB pdpb vss cparasitic c=40f
 .ends azohold_loop

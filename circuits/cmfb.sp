@@ -1,5 +1,5 @@
 * cmfb: switched-capacitor common-mode feedback
-.subckt cmfb vdd vss outp outn cmc vcm vbcm p1 p1b p2 p2b
+.subckt cmfb vdd vss outp outn cmc vcm vbcm p1 p1b p2 p2b pdib
 
 * sense caps, 0.8 pF from each output to cmc
 XCSP outp cmc cap_cmim w=23u l=23u
@@ -31,4 +31,14 @@ XS7N rtn p1 outn vss sg13_lv_nmos w=2u l=0.5u
 XS7P rtn p1b outn vdd sg13_lv_pmos w=4u l=0.5u
 XS8N rbn p1 cmc vss sg13_lv_nmos w=2u l=0.5u
 XS8P rbn p1b cmc vdd sg13_lv_pmos w=4u l=0.5u
+
+* power-down
+* cmc and every refresh-cap plate go to vdd with the outputs, so no cap floats
+* The cmc-side plates sit at vbcm, above the vcm side, and must rise first. Pulled up as
+* fast as the vcm side, they were lifted 80 mV over vdd through the cap at ff_hot.
+XSU1 cmc pdib vdd vdd sg13_lv_pmos w=1u l=0.13u
+XSU2 rtp pdib vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XSU3 rbp pdib vdd vdd sg13_lv_pmos w=2u l=0.13u
+XSU4 rtn pdib vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XSU5 rbn pdib vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends cmfb

@@ -1,5 +1,5 @@
 * ota: fully differential two-stage Miller OTA, PMOS input pair
-.subckt ota vdd vss inp inn outp outn cmc vbp vbn track
+.subckt ota vdd vss inp inn outp outn cmc vbp vbn track pdi pdib
 
 * tail, 180 uA from eighteen times the bias replica
 * Wide for a low saturation voltage. At ss_cold a tail near triode lets the input common
@@ -66,5 +66,15 @@ XRZ2 outn z2 vss rppd w=1u l=1.5u
 * pole, so the differential margin stays near 70 degrees at ff_hot.
 XCO1 outp vss cap_cmim w=40.8u l=40.8u
 XCO2 outn vss cap_cmim w=40.8u l=40.8u
+
+* power-down
+* d1 and d2 low turn the second stage and the first-stage loads off, and the outputs go to
+* vdd with cmc, so the CMFB's sense caps keep about their charge. pdib comes one period
+* after pdi on wake-up. The first stage then wakes under the Miller caps while the outputs
+* are still held, and 4 um keeps that push within 40 mV of vdd.
+XMQ1 d1 pdi vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMQ2 d2 pdi vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMQ3 outp pdib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMQ4 outn pdib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 .ends ota

@@ -212,9 +212,11 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
        from p1, and nothing measures that skew, which the clock generator's drivers and
        wires set.
      - serious
-     - Planned with the drawn clock generator: its own row, the p1 to p1b crossing skew
-       with the real loads, at most 20 ps at every corner.
-     - Planned: the clkgen configuration's row, and ``vstress`` on the whole extracted IP.
+     - The p1 and p1b drivers were rebalanced on their real loads (G1). The drawn clock
+       generator's own row follows with its layout.
+     - The project row ``clock_p1_skew``, at most 20 ps at both edges, read by the
+       ``fullscale`` post in the whole circuit at every corner; the clkgen configuration's
+       row comes with the drawn clock generator.
    * - E2
      - SFDR was lowest at ss_hot (76.5 dB) and at the ff_hot_low crossing (74.0 dB), from
        the OTA's static transfer at low supply, and drawing the OTA can only take margin
@@ -230,7 +232,7 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - The model misses a term that grows with input frequency (0.65 dB lost by the
        transistors from bin 5 to bin 61, 0.05 dB by the model).
      - minor
-     - Planned with the model's power-down work.
+     - Planned with the rate-scaled work, which adds the model's frequency term.
      - Planned: the ``model`` bench at ss_hot and the sweep.
    * - E4
      - CI took 21 minutes with only the core extracted, and ``tgcompare`` ran its two
@@ -242,16 +244,16 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - Outputs pulled to vss with cmc at vdd in power-down would leave -vdd on the sense
        caps and push the top plates below vss in the first holds after wake-up.
      - serious
-     - Planned: no charge-defined node floats in power-down, and the outputs and cmc are
-       pulled to vdd together.
-     - Planned: ``stress`` through pd edges and the first ten holds after wake-up, every
-       corner.
+     - In power-down the top plates sit at vss through p1e and vcmi, the bottom plates go
+       to vss, d1 and d2 low, and the outputs, cmc and every refresh-cap plate to vdd.
+     - ``stress`` runs pd edges in both clock phases, with clk stopped high and low, and
+       the first ten holds after wake-up, at 1.32 V and every corner.
    * - P2
      - An asynchronous pd edge can cut p1 into a runt pulse and part-boost the gate.
      - serious
-     - Planned: the clock generator times entry and exit, and the first track after
-       power-down starts at a rising clk edge.
-     - Planned: ``make pdsweep`` outside CI, its worst cases in ``stress``.
+     - pd is taken at rising clk edges by two flip-flops (Q1), so no pd edge cuts a phase,
+       and the first track after power-down starts at a rising clk edge.
+     - ``make pdsweep`` outside CI (``doc/corners.md``), and the pd runs of ``stress``.
    * - P3
      - At a quarter of the current the fixed nulling resistor puts the zero in the right
        half plane and ``pm_dm`` near 50 degrees.
@@ -263,17 +265,104 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - Wake-up from -vdd on the sense caps would take about 11 CMFB periods on top of the
        bias restart.
      - serious
-     - Planned: the power-down state of P1 keeps the sense caps near their charge.
-     - Planned: the wake-up row at every corner and at each scaled rate.
+     - The sense and refresh caps hold 0 V in power-down against about 0.1 V in operation,
+       and the bias wakes one period before the first track.
+     - The project row ``wakeup``, at most 5 us at every corner, from the ``powerdown``
+       bench; the scaled rates come with the rate-scaled work.
    * - P5
      - The clock generator already holds the worst device (1.377 V), and pd gating goes
        into its small stack nodes.
      - serious
-     - Planned: a keeper on every new stack node, about 1.34 V on the schematic before
-       the clock generator is drawn.
-     - Planned: the clock generator's schematic stress recorded, then ``vstress`` on the
-       whole extracted IP with the pd cases.
+     - A keeper on every new stack node, and MOS caps on the flip-flop nodes and on
+       early_x (``doc/failures.md``). The schematic figure is in the README.
+     - ``vstress`` with the pd runs at every corner; ``vstress`` on the whole extracted IP
+       comes with the drawn clock generator.
 
+
+The drawn signal path was read again as netlists and run, and one finding came out (G1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - G1
+     - The clock generator's bench loaded p1 and p1b with lumped capacitors and read 2 to
+       11 ps of crossing skew, while in the whole circuit p1b rose 38 to 41 ps before p1
+       fell at ss_cold.
+     - serious
+     - The clkgen bench times the phases in the whole circuit, so every phase drives the
+       blocks it drives in the circuit. The p1b inverter went from 3u/6u to 2u/5u.
+     - ``clock_p1_skew`` from ``fullscale`` at every corner, and the clkgen bench's own
+       ``p1_skew_ps`` beside it (README).
+
+The concrete power-down change (the pd pin, the clock generator logic that times it and the
+power-down devices of each block) was read by one reviewer against the specification and
+the architecture before it was built. It found six faults (Q1 to Q6), each worked through a
+unit-delay model of the logic or by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - Q1
+     - The first plan set power-down asynchronously once no phase was starting. The check
+       ran on the gated enables, so a pd edge within about six gate delays of hold_en rising
+       still cut p2 to a 230 to 590 ps runt, and a pdt latch left at mid-rail could pass a
+       runt p1.
+     - serious
+     - pd is taken at rising clk edges by two flip-flops. Entry comes at the rise after pd
+       rises, 1.5 ns before track_en could rise, and exit one rise after the bias wakes.
+       With clk stopped the IP enters power-down at the first rise after it restarts
+       (datasheet).
+     - ``make pdsweep`` at ss_cold and ff_hot at 1.32 V, pd in 0.2 ns steps around each clk
+       edge; the pd runs of ``stress``.
+   * - Q2
+     - The sense caps hold 0 V in power-down, but the second-stage load gates on cmc hold
+       0 V against VSG, so the first hold after wake-up starts with the output common mode
+       near vdd - VSG (1 + r).
+     - serious
+     - The refresh caps hold 0 V too and join cmc in the first track, so r is the load-gate
+       capacitance over all four caps (about 0.18, not 0.5). The common mode then starts
+       about 0.1 V low and the top plates stay above vss. No reset phase was added.
+     - ``wakeup`` at every corner; the first ten holds after wake-up in ``stress``.
+   * - Q3
+     - At wake-up each bottom plate charges from vss in the first track, so at the positive
+       input peak (1.01 V at 1.32 V) the bootstrapped gate sees up to 1.37 V to the plate.
+     - minor
+     - Kept at vss. Bottom plates at vdd would instead push the top plates and vcmi about
+       0.5 V below vss at wake-up. The first track after wake-up in ``stress`` starts near
+       the positive input peak.
+     - ``stress``, run with pd rising in a track.
+   * - Q4
+     - The change said the boosted gate is pulled to the bottom plate in hold.
+     - minor
+     - Wording only: XMPD ends on the boost cap's lower plate, which XMBG holds at vss in
+       hold.
+     - none needed
+   * - Q5
+     - When pd rises in a track, p1e dips for 120 to 300 ps before its power-down term
+       takes over.
+     - minor
+     - Entry now comes at a clk rise, when p1e is low, so it rises once. On exit pde lets go
+       three inverters after pdt, after track_en has taken p1e over (``doc/failures.md``).
+     - clkgen bench; the pd runs of ``stress``.
+   * - Q6
+     - In azohold_tg during power-down the transmission gate conducts and p1eb is deeper than
+       p1e.
+     - minor
+     - azohold_tg is the comparison sampler and is never powered down; ``tgcompare`` ties its
+       pd low. p1eb stays one complex gate from clk, as p1e is two.
+     - ``tgcompare`` at tt.
 
 Changes to the plan
 -------------------
@@ -291,6 +380,11 @@ Changes to the plan
   The stress row caught the same fault on the extracted core only at ss_cold, by 12 mV, so
   it was not chosen.
 - ``clkgen`` has a MOS capacitor on the latch stack node track_x (D4).
+- The power-down pin pd reaches only the clock generator. It gives the analog blocks pdi
+  (bias and the OTA's first stage, from the first flip-flop) and pdp (the OTA's outputs,
+  cmc, the refresh caps and the bottom plates, one period later on wake-up), each with
+  its complement. The bottom-plate pull-downs are two small NMOS in the top level.
+- The clkgen bench times the phases in the whole circuit (G1).
 - The whole circuit is simulated from the extracted netlists of ``bootswitch``, ``passgate``
   and ``ota`` with each device's fingers joined (``layout/merge_parallel.py``), because
   Magic lists every finger as a device and the full-scale run took four times as long.

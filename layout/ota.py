@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing  # noqa: E402
 
 # device sizes from the schematic (kind, total width, length and fingers, in um)
-# The twin of each device (XM2, XM4, XM4C, XM5, XM8) takes the same entry.
+# The twin of each device (XM2, XM4, XM4C, XM5, XM8, XMQ2, XMQ4) takes the same entry.
 MOS = {
     "XM0": ("pmos", 144, 0.5, 36),
     "XM1": ("pmos", 91, 0.5, 13),
@@ -15,6 +15,8 @@ MOS = {
     "XMR": ("nmos", 2, 0.13, 1),
     "XM6": ("nmos", 112, 1.0, 28),
     "XM7": ("pmos", 128, 0.5, 32),
+    "XMQ1": ("nmos", 0.5, 0.13, 1),
+    "XMQ3": ("pmos", 4, 0.13, 2),
 }
 RHIGH = (0.5, 170.0)        # XRL1 and XRL2, width and length
 RPPD = (1.0, 1.5)           # XRZ1 and XRZ2
@@ -78,9 +80,9 @@ def both_box(layer, x1, y1, x2, y2):
     box(layer, -x1, y1, -x2, y2)
 
 
-def both_place(cell, x, y):
-    place(cell, x, y)
-    place(cell, -x, y, rotation=180, mirror=True)
+def both_place(cell, x, y, rotation=0):
+    place(cell, x, y, rotation=rotation)
+    place(cell, -x, y, rotation=(180 - rotation) % 360, mirror=True)
 
 
 # Metal2 tracks grow over every point landed on them and are drawn at the end. A shared
@@ -370,6 +372,15 @@ for side, x in zip(load_order, load_xs):
     drop("lcm", (fingers[0] + fingers[-1]) / 2, bar, sided=False)
 Y_LCM = row4_bottom - 0.39
 
+
+def gate_top(x, head, y):
+    """Poly head from `head` up over a finger end at x, with Metal1 on to y."""
+    box("GatPoly", x - 0.15, head, x + 0.15, head + 0.42)
+    box("Cont", x - 0.08, head + 0.13, x + 0.08, head + 0.29)
+    box("Metal1", x - 0.145, head + 0.065, x + 0.145, head + 0.355)
+    box("Metal1", x - 0.08, head + 0.2, x + 0.08, y)
+
+
 # Miller reset on the axis, between the d1 and d2 tracks
 switch_x = snap(-width(switch) / 2)
 switch_bottom = cascode_levels["d2"] - 0.5
@@ -378,11 +389,7 @@ left_strip, right_strip = columns(switch, "Metal1", switch_x)
 drop("d1", left_strip, cascode_levels["d1"], sided=False)
 drop("d2", right_strip, cascode_levels["d2"], sided=False)
 gate = columns(switch, "GatPoly", switch_x)[0]
-head = switch_bottom + switch_finger + 0.18
-box("GatPoly", gate - 0.15, head, gate + 0.15, head + 0.42)
-box("Cont", gate - 0.08, head + 0.13, gate + 0.08, head + 0.29)
-box("Metal1", gate - 0.145, head + 0.065, gate + 0.145, head + 0.355)
-box("Metal1", gate - 0.08, head + 0.2, gate + 0.08, Y_TRACK)
+gate_top(gate, switch_bottom + switch_finger + 0.18, Y_TRACK)
 drop("track", gate, Y_TRACK, sided=False)
 land("track", Y_TRACK, gate - 1.5)
 land("track", Y_TRACK, gate + 1.5)
@@ -503,6 +510,69 @@ both_place(to_metal5, x_cc_stack, Y_GATE2)
 land("d1", Y_GATE2, x_cc_stack)
 land("d2", Y_GATE2, -x_cc_stack)
 
+# Power-down pull-downs beside the cascode row, each across its own first-stage track
+# XMQ2 sits lower than the mirror image of XMQ1 because the d2 track is below the d1
+# track. pdi runs in Metal3 over vbn, which screens it from d1.
+_, pull_finger, _, _ = mos("XMQ1")
+pull_down = device("XMQ1")
+pull_x = snap(cascode_xs[0] - UNIT_GAP - width(pull_down))
+for sign, net in ((1, "d1"), (-1, "d2")):
+    bottom = snap(cascode_levels[net] - pull_finger / 2)
+    if sign > 0:
+        place(pull_down, pull_x, bottom)
+    else:
+        place(pull_down, -pull_x, bottom, rotation=180, mirror=True)
+    source, drain = (sign * x for x in columns(pull_down, "Metal1", pull_x))
+    drop(net, drain, cascode_levels[net], sided=False)
+    box("Metal1", source - 0.08, bottom + 0.1, source + 0.08, load_ptap_top - 0.5)
+    gate = sign * columns(pull_down, "GatPoly", pull_x)[0]
+    head = bottom + pull_finger + 0.18
+    gate_top(gate, head, Y_VBN)
+    # full pad width up to the via, or the gap above XMQ1's head is an M1.b notch
+    box("Metal1", gate - 0.145, head + 0.065, gate + 0.145, Y_VBN)
+    via1(gate, Y_VBN)
+    via2(gate, Y_VBN)
+    box("Metal2", gate - 0.18, Y_VBN - 0.25, gate + 0.18, Y_VBN + 0.25)
+X_PDI = abs(gate)
+box("Metal3", -X_PDI - 0.2, Y_VBN - TRACK / 2, X_PDI + 0.2, Y_VBN + TRACK / 2)
+
+# Output pull-ups left of XM7 in the vdd well, turned so that the fingers lie along the
+# outp track
+# The drain is the middle strip, right under the track, and both sources join XM7's outer
+# strip (vdd). That keeps outp to one 2 um strip and one via.
+pull_up = device("XMQ3")
+_, up_finger, _, _ = mos("XMQ3")
+up_length = width(pull_up)
+up_right = snap(load_left - UNIT_GAP)
+up_left = up_right - up_finger
+up_bottom = snap(Y_OUT1 - columns(pull_up, "Metal1", 0)[1])
+both_place(pull_up, up_right, up_bottom, rotation=90)
+# pSD filled across to XM7, whose implant would otherwise be too close (pSD.b)
+both_box("pSD", up_right, up_bottom - 0.18, load_left, up_bottom + up_length + 0.18)
+both_box("NWell", up_left - 0.6 - WELL, vdd_well_bottom, load_left - 1.0,
+         ntap_bottom + TAP + WELL)
+low_source, up_drain, high_source = columns(pull_up, "Metal1", up_bottom)
+drop("outp", up_left + up_finger / 2, up_drain)
+load_source = columns(load, "Metal1", load_left)[0]
+for y in (low_source, high_source):
+    both_box("Metal1", up_right - 0.16, y - 0.08, load_source + 0.08, y + 0.08)
+
+# pdib from a head on the outer side to its own track above cmc
+# The contact sits level with the upper source, so that pdib's Metal1 never passes the
+# drain or runs under the outp track. The track keeps 3 um from cmc. At 2 um it took
+# 2.6 fF of cmc's capacitance in extraction, against 1.6 fF here.
+up_gates = columns(pull_up, "GatPoly", up_bottom)
+X_PDIB = snap(up_left - 0.39)
+Y_PDIB = Y_CMC + 3.0
+both_box("GatPoly", up_left - 0.6, up_gates[0] - 0.065, up_left - 0.18, high_source + 0.21)
+both_box("Cont", X_PDIB - 0.08, high_source - 0.08, X_PDIB + 0.08, high_source + 0.08)
+both_box("Metal1", X_PDIB - 0.145, high_source - 0.145, X_PDIB + 0.145, high_source + 0.145)
+both_box("Metal1", X_PDIB - 0.08, high_source, X_PDIB + 0.08, Y_PDIB)
+via1(X_PDIB, Y_PDIB)
+via1(-X_PDIB, Y_PDIB)
+land("pdib", Y_PDIB, X_PDIB)
+land("pdib", Y_PDIB, -X_PDIB)
+
 # tracks, then port and inner-net labels
 for (net, y, _), (x1, x2) in tracks.items():
     box("Metal2", x1 - TRACK_END, y - TRACK / 2, x2 + TRACK_END, y + TRACK / 2)
@@ -511,6 +581,7 @@ LABELS = [("Metal1", "vdd", 0, Y_VDD), ("Metal2", "vss", 0, Y_RAIL),
           ("Metal2", "cmc", 0, Y_CMC), ("Metal2", "vbp", 0, Y_GATE1),
           ("Metal2", "vbn", 0, Y_VBN), ("Metal2", "track", 0, Y_TRACK),
           ("Metal2", "lcm", 0, Y_LCM), ("Metal2", "tail", 0, Y_TAIL1),
+          ("Metal3", "pdi", 0, Y_VBN), ("Metal2", "pdib", 0, Y_PDIB),
           ("Metal2", "inp", X_INP, pair_tracks[0]["inp"]),
           ("Metal2", "inn", -X_INP, pair_tracks[0]["inn"]),
           ("Metal2", "outp", X_OUTP, Y_DRAIN2), ("Metal2", "outn", -X_OUTP, Y_DRAIN2),

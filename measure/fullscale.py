@@ -9,6 +9,7 @@ import numpy as np
 from measure import MeasureError
 from measure.ngspice import environment, supply_voltage
 from measure.spectrum import analyse, folded_bin, power_spectrum
+from measure.clock import paired_skews, worst
 from measure.waveform import crossings, read_wrdata, value_at
 
 RECORD = 128
@@ -18,6 +19,7 @@ HELD_BEFORE_RISE = 2e-9
 EARLY_AFTER_FALL = 60e-9
 CM_DRIFT_LIMIT_MV = 0.3
 HIGHEST_HARMONIC = 9
+PHASE_VECTORS = ("v(xdut.xloop.p1)", "v(xdut.xloop.p1b)")
 
 
 def complete_holds(t, clk, threshold):
@@ -92,11 +94,29 @@ def measure_record(path, vdd, signal_bin=SIGNAL_BIN):
     return figures, problems, held, spectrum
 
 
+def phase_skew(path, vdd):
+    """p1 to p1b crossing skew over the measured holds and the tracks between them, in ps.
+
+    Each skew is p1b's crossing less p1's, at track start (p1 rising) and at hold start.
+    """
+    t, vectors = read_wrdata(path, ["v(clk)", *PHASE_VECTORS])
+    falls, _ = complete_holds(t, vectors["v(clk)"], vdd / 2)
+    if falls.size < RECORD:
+        raise MeasureError(f"{path}: {falls.size} complete holds, the skew needs {RECORD}")
+    start = falls[-RECORD] - 1e-9
+    track, hold = paired_skews(t, *(vectors[name] for name in PHASE_VECTORS), vdd / 2,
+                               start, name="p1")
+    track_ps, hold_ps = worst(track) * 1e12, worst(hold) * 1e12
+    return {"p1_skew_ps": max(abs(track_ps), abs(hold_ps)), "p1_skew_track_ps": track_ps,
+            "p1_skew_hold_ps": hold_ps}
+
+
 def main():
     try:
         run_dir = Path(environment("SIGNOFF_DIR"))
         vdd = supply_voltage()
         figures, problems, held, spectrum = measure_record(run_dir / "fullscale.dat", vdd)
+        figures.update(phase_skew(run_dir / "fullscale.dat", vdd))
     except (MeasureError, FileNotFoundError) as error:
         print(f"fullscale: {error}", file=sys.stderr)
         return 1

@@ -16,10 +16,11 @@ SETTLED_MV = 0.1
 SETTLED_HOLDS = 5
 
 
-def ready_time(held_times, held, ramp_end):
-    """First held instant from which every later held value is within READY_MV of the last.
+def ready_time(held_times, held, ramp_end, ready_mv=READY_MV, settled_mv=SETTLED_MV):
+    """First held instant from which every later held value is within ready_mv of the last.
 
-    held is a dict name -> held values; every output must settle.
+    held is a dict name -> held values; every output must settle, its last SETTLED_HOLDS
+    values within settled_mv of each other. The time is counted from ramp_end.
     """
     count = held_times.size
     if count < SETTLED_HOLDS + 1:
@@ -28,10 +29,10 @@ def ready_time(held_times, held, ramp_end):
     for name, values in held.items():
         final = values[-1]
         tail = values[-SETTLED_HOLDS:]
-        if np.ptp(tail) * 1e3 > SETTLED_MV:
+        if np.ptp(tail) * 1e3 > settled_mv:
             raise MeasureError(f"{name} still moves by {np.ptp(tail) * 1e3:.3f} mV over the "
                                f"last {SETTLED_HOLDS} holds, so it has not settled")
-        outside = np.flatnonzero(np.abs(values - final) * 1e3 > READY_MV)
+        outside = np.flatnonzero(np.abs(values - final) * 1e3 > ready_mv)
         if outside.size:
             first = max(first, outside[-1] + 1)
     return max(held_times[first] - ramp_end, 0.0)

@@ -2,18 +2,23 @@
 // In track each bottom plate follows its input through the source and the bootstrapped
 // switch, the sample is taken t_sample after clk falls, and from t_hold after clk falls the
 // OTA drives the held value, pedestal and static transfer applied, from the reset output with
-// its slew rate and bandwidth. The parameters are measured by the model bench at one corner
-// and read from the file named by +params; +noise adds seeded track and hold noise.
+// its slew rate and bandwidth. pd is taken at rising clk edges by two flip-flops, as in the
+// clock generator: in power-down both outputs sit at vdd, and after pd falls valid stays low
+// until wake_s has passed and a held value is out. The parameters are measured by the model
+// bench at one corner and read from the file named by +params; +noise adds seeded track and
+// hold noise.
 
 module azohold_model #(
     parameter real DT = 25e-12      // model time step (s), one step per rising edge of tick
 ) (
     input  logic tick,
     input  logic clk,               // high = track, low = hold
+    input  logic pd,                // high = powered down
     input  real  inp,
     input  real  inn,
     output real  outp,
-    output real  outn
+    output real  outn,
+    output logic valid              // the held value is valid
 );
     localparam int MAX_ORDER = 9;
     localparam real PI = 3.14159265358979323846;
@@ -21,6 +26,7 @@ module azohold_model #(
     // parameters
     real par[string];
     real vcm, r_source, c_sample, t_sample, t_hold, slew, f_unity, noise_track, noise_hold;
+    real vdd, t_wake;
     real ron_c[MAX_ORDER + 1], ped_c[MAX_ORDER + 1], tf_c[MAX_ORDER + 1];
     int ron_order, ped_order, tf_order;
     bit noise_on;
@@ -49,7 +55,7 @@ module azohold_model #(
     function automatic bit known(input string name);
         string names[$] = '{"vcm", "r_source_ohm", "c_sample_f", "t_sample_s", "t_hold_s",
                             "slew_v_per_s", "f_unity_hz", "noise_track_v", "noise_hold_v",
-                            "ron_order", "ped_order", "tf_order"};
+                            "vdd_v", "wake_s", "ron_order", "ped_order", "tf_order"};
         foreach (names[i]) if (name == names[i]) return 1;
         // polynomial coefficients: ron_c3, ped_c0, tf_c7 ...
         for (int k = 0; k <= MAX_ORDER; k++)
@@ -116,12 +122,14 @@ module azohold_model #(
         f_unity = need(path, "f_unity_hz");
         noise_track = need(path, "noise_track_v");
         noise_hold = need(path, "noise_hold_v");
+        vdd = need(path, "vdd_v");
+        t_wake = need(path, "wake_s");
         read_polynomial(path, "ron", ron_order, ron_c);
         read_polynomial(path, "ped", ped_order, ped_c);
         read_polynomial(path, "tf", tf_order, tf_c);
         if (c_sample <= 0 || slew <= 0 || f_unity <= 0 || noise_track < 0 || noise_hold < 0
-            || t_sample < 0 || t_hold <= t_sample)
-            $fatal(1, "azohold model: %s: c_sample_f, slew_v_per_s and f_unity_hz must be positive, the noise not negative, and 0 <= t_sample_s < t_hold_s",
+            || t_sample < 0 || t_hold <= t_sample || vdd <= 0 || t_wake < 0)
+            $fatal(1, "azohold model: %s: c_sample_f, slew_v_per_s, f_unity_hz and vdd_v must be positive, the noise and wake_s not negative, and 0 <= t_sample_s < t_hold_s",
                    path);
     endtask
 
@@ -182,12 +190,12 @@ module azohold_model #(
     endfunction
 
     // time
-    typedef enum logic [1:0] {TRACK, SAMPLED, HOLD} phase_t;
+    typedef enum logic [1:0] {TRACK, SAMPLED, HOLD, DOWN} phase_t;
     phase_t phase;
     // time is counted in whole steps since clk last fell, so every sample falls on the same step
-    longint since_fall, sample_step;
+    longint since_fall, sample_step, since_wake, wake_step;
     real vp, vn, inp_last, inn_last, y, y_inf, n_hold;
-    logic clk_last;
+    logic clk_last, pd_last, pd_first, pd_second, awake;
 
     initial begin
         string path;
@@ -209,18 +217,58 @@ module azohold_model #(
         inn_last = vcm;
         y = 0.0;
         clk_last = 1'b1;
+        pd_last = 1'b0;
+        pd_first = 1'b0;
+        pd_second = 1'b0;
+        awake = 1'b1;
+        wake_step = longint'($ceil(t_wake / DT - 1e-6));
+        since_wake = 0;
         outp = vcm;
         outn = vcm;
+        valid = 1'b1;
     end
 
     // one model step of DT, with the clock and inputs at its end
     task automatic advance();
         real kp1, kn1, kp2, kn2, vs;
+        // pd falling starts the wake-up count, which the first held value must outlast
+        if (!pd && pd_last) begin
+            since_wake = 0;
+            awake = 1'b0;
+        end
+        if (!awake) begin
+            since_wake++;
+            if (since_wake >= wake_step) awake = 1'b1;
+        end
+        pd_last = pd;
+
         if (clk && !clk_last) begin
-            // p2 opens, then p1 joins each bottom plate, still at its output, to its input
+            pd_second = pd_first;
+            pd_first = pd;
+        end
+        if (pd_first || pd_second) begin
+            // power-down: phases stopped, bottom plates at vss, outputs at vdd
+            phase = DOWN;
+            vp = 0.0;
+            vn = 0.0;
+            y = 0.0;
+            clk_last = clk;
+            inp_last = inp;
+            inn_last = inn;
+            outp = vdd;
+            outn = vdd;
+            valid = 1'b0;
+            return;
+        end
+
+        if (clk && !clk_last) begin
+            // p2 opens, then p1 joins each bottom plate to its input: from its output, or
+            // from vss after power-down
+            if (phase != DOWN) begin
+                vp = vcm + y / 2;
+                vn = vcm - y / 2;
+            end
             phase = TRACK;
-            vp = vcm + y / 2;
-            vn = vcm - y / 2;
             y = 0.0;
         end else if (!clk && clk_last) begin
             since_fall = -1;
@@ -244,7 +292,8 @@ module azohold_model #(
                 phase = SAMPLED;
             end
         end
-        if (phase != TRACK && real'(since_fall) * DT >= t_hold) phase = HOLD;
+        if (phase == SAMPLED && real'(since_fall) * DT >= t_hold) phase = HOLD;
+        valid = phase == HOLD && awake;
         y = phase == HOLD ? settle(y_inf, real'(since_fall) * DT - t_hold) + n_hold : 0.0;
         inp_last = inp;
         inn_last = inn;

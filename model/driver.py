@@ -16,7 +16,7 @@ BINARY = "azohold_tb"
 
 # every parameter that the model reads, besides its three polynomials
 SCALARS = ["vcm", "r_source_ohm", "c_sample_f", "t_sample_s", "t_hold_s", "slew_v_per_s",
-           "f_unity_hz", "noise_track_v", "noise_hold_v"]
+           "f_unity_hz", "noise_track_v", "noise_hold_v", "vdd_v", "wake_s"]
 POLYNOMIALS = ["ron", "ped", "tf"]
 
 # the SFDR record matches the transistor run, the SNDR record is long and noisy
@@ -72,14 +72,14 @@ def write_params(path, scalars, polynomials, comment=""):
 
 
 def run(binary, params, out, samples, signal_bin, amplitude, vcm, noise=False, seed=1,
-        timeout=600):
+        timeout=600, extra=()):
     """Run the model on a coherent sine; returns the held differential values."""
     out = Path(out)
     if out.exists():
         out.unlink()
     command = [str(binary), f"+params={params}", f"+out={out}", f"+samples={samples}",
                f"+bin={signal_bin}", f"+amplitude={amplitude!r}", f"+vcm={vcm!r}",
-               f"+seed={seed}"]
+               f"+seed={seed}", *extra]
     if noise:
         command.append("+noise")
     result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
@@ -97,6 +97,25 @@ def records(binary, params, folder, vcm, signal_bin, amplitude=FULL_SCALE, tag="
     noisy = run(binary, params, Path(folder) / f"noisy{tag}.txt", LONG_RECORD,
                 long_bin(signal_bin), amplitude, vcm, noise=True, seed=SEED)
     return held, noisy
+
+
+def power_down_run(binary, params, folder, vcm, signal_bin, pd_from, pd_to, periods,
+                   amplitude=FULL_SCALE):
+    """Run with pd high from 30 ns into the track of period pd_from to 30 ns into the hold
+    of period pd_to; returns outp, outn and valid at each period's read instant."""
+    folder = Path(folder)
+    states = folder / "states.txt"
+    if states.exists():
+        states.unlink()
+    run(binary, params, folder / "held_pd.txt", periods, signal_bin, amplitude, vcm,
+        extra=(f"+pd_from={pd_from}", f"+pd_to={pd_to}", "+lead=0", f"+states={states}"))
+    if not states.is_file():
+        raise MeasureError(f"{states}: the model wrote no states")
+    rows = [line.split() for line in states.read_text().splitlines()]
+    if len(rows) != periods or any(len(row) != 3 for row in rows):
+        raise MeasureError(f"{states}: expected {periods} lines of outp, outn and valid")
+    values = np.array([[float(a), float(b), float(c)] for a, b, c in rows])
+    return values[:, 0], values[:, 1], values[:, 2].astype(bool)
 
 
 def read_held(path, samples):

@@ -13,7 +13,7 @@ PERIOD = 200e-9
 VDD = 1.2
 AMPLITUDE = 0.9
 LEAD_IN = 25
-NAMES = ["time", "v(clk)", "v(outp)", "v(outn)"]
+NAMES = ["time", "v(clk)", "v(outp)", "v(outn)", "v(xdut.xloop.p1)", "v(xdut.xloop.p1b)"]
 # Harmonic 3 of bin 61 aliases to bin 55 of 128.
 THIRD_DBC = -70.0
 
@@ -51,11 +51,13 @@ def hold_columns(periods=LEAD_IN + 128, held=None, common=None, early=None):
         ]
         for time, clk, extra in points:
             difference = held[k] + extra
-            rows.append((time, clk, common[k] + difference / 2, common[k] - difference / 2))
+            # p1 follows clk and p1b crosses with it
+            rows.append((time, clk, common[k] + difference / 2, common[k] - difference / 2,
+                         clk, VDD - clk))
     end = periods * PERIOD
     last = held[-1]
-    rows += [(end, 0.0, common[-1] + last / 2, common[-1] - last / 2),
-             (end + 1e-9, VDD, common[-1] + last / 2, common[-1] - last / 2)]
+    rows += [(end, 0.0, common[-1] + last / 2, common[-1] - last / 2, 0.0, VDD),
+             (end + 1e-9, VDD, common[-1] + last / 2, common[-1] - last / 2, VDD, 0.0)]
     return np.array(rows).T
 
 
@@ -80,7 +82,9 @@ def test_known_spectrum(tmp_path, monkeypatch, capsys, write_wrdata):
     status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0, errors
     assert list(figures) == ["sfdr_db", "sndr_db", "amplitude_v", "spur_bin", "spur_harmonic",
-                             "cm_drift_mv", "early_error_mv"]
+                             "cm_drift_mv", "early_error_mv", "p1_skew_ps", "p1_skew_track_ps",
+                             "p1_skew_hold_ps"]
+    assert figures["p1_skew_ps"] == pytest.approx(0.0, abs=1e-3)
     assert figures["spur_bin"] == 55 and figures["spur_harmonic"] == 3
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.1)
     assert figures["sndr_db"] == pytest.approx(70.0, abs=0.1)
@@ -100,7 +104,8 @@ def test_common_mode_drift(tmp_path, monkeypatch, capsys, write_wrdata, drift_mv
     assert (status != 0) == failing, errors
     assert figures["cm_drift_mv"] == pytest.approx(abs(drift_mv), abs=0.001)
     assert set(figures) == {"sfdr_db", "sndr_db", "amplitude_v", "spur_bin", "spur_harmonic",
-                            "cm_drift_mv", "early_error_mv"}
+                            "cm_drift_mv", "early_error_mv", "p1_skew_ps", "p1_skew_track_ps",
+                            "p1_skew_hold_ps"}
     assert ("common-mode drift" in errors) == failing
 
 
@@ -152,6 +157,15 @@ def test_too_few_holds(tmp_path, monkeypatch, capsys, write_wrdata):
     assert "128 complete holds, at least 129" in errors
 
 
+def test_record_without_phases_fails(tmp_path, monkeypatch, capsys, write_wrdata):
+    columns = hold_columns()
+    write_wrdata("fullscale.dat", NAMES[:4], columns[:4])
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert "no vector v(xdut.xloop.p1)" in errors
+
+
 def test_truncated_record(tmp_path, monkeypatch, capsys, write_wrdata):
     path = write_wrdata("fullscale.dat", NAMES, hold_columns())
     text = path.read_text()
@@ -175,7 +189,8 @@ def test_non_coherent_held_samples(tmp_path, monkeypatch, capsys, write_wrdata):
     write_wrdata("fullscale.dat", NAMES, hold_columns(held=held))
     status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
     assert status != 0
-    assert set(figures) == {"cm_drift_mv", "early_error_mv"}
+    assert set(figures) == {"cm_drift_mv", "early_error_mv", "p1_skew_ps", "p1_skew_track_ps",
+                            "p1_skew_hold_ps"}
     assert "not coherent" in errors
 
 

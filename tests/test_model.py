@@ -23,7 +23,8 @@ READ_AFTER_FALL = 98e-9
 LINEAR = {
     "scalars": {"vcm": VCM, "r_source_ohm": R_SOURCE, "c_sample_f": C_SAMPLE,
                 "t_sample_s": 0.2e-9, "t_hold_s": T_HOLD, "slew_v_per_s": 30e6,
-                "f_unity_hz": 40e6, "noise_track_v": 50e-6, "noise_hold_v": 100e-6},
+                "f_unity_hz": 40e6, "noise_track_v": 50e-6, "noise_hold_v": 100e-6,
+                "vdd_v": 1.2, "wake_s": 1.0e-6},
     "polynomials": {"ron": (35.0,), "ped": (0.0,), "tf": (0.0, 1.0)},
 }
 
@@ -179,7 +180,7 @@ def test_missing_parameter_file_fails(binary, tmp_path):
     (lambda text: text + "vcm 0.5\n", "vcm is given twice"),
     (lambda text: text.replace("tf_order 1", "tf_order 1.5"), "not a whole number"),
     (lambda text: text.replace("f_unity_hz 40000000.0", "f_unity_hz -1.0"), "must be positive"),
-    (lambda text: text[:len(text) // 2], "has no parameter"),
+    (lambda text: text[:text.index("\n", len(text) // 2) + 1], "has no parameter"),
 ])
 def test_garbled_parameter_file_fails(binary, tmp_path, edit, message):
     text = good_params(tmp_path).read_text()
@@ -232,3 +233,41 @@ def test_records_pair_a_quiet_short_record_with_a_noisy_long_one(binary, tmp_pat
     assert driver.long_bin(BIN) == 1951
     assert np.abs(sine_residual(held, BIN)).max() < 1e-9
     assert np.sqrt(np.mean(sine_residual(noisy, 1951) ** 2)) > 50e-6
+
+
+def test_power_down_holds_the_outputs_at_vdd_and_wakes_after_the_measured_time(binary,
+                                                                                tmp_path):
+    params = tmp_path / "pd.params"
+    driver.write_params(params, LINEAR["scalars"], LINEAR["polynomials"])
+    # pd rises 30 ns into the track of period 10 and falls 30 ns into the hold of period 20
+    outp, outn, valid = driver.power_down_run(binary, params, tmp_path, VCM, BIN, 10, 20, 40)
+    # entry at the rise that starts period 11, so period 10 still holds its sample
+    assert valid[:11].all()
+    assert outp[11:22] == pytest.approx(1.2) and outn[11:22] == pytest.approx(1.2)
+    # the bias wakes at the rise of period 21 and the first track runs in period 22
+    assert not valid[21]
+    assert outp[22] != pytest.approx(1.2)
+    # pd fell 4.13 us in and wake_s is 1 us, so the held value read at 5.198 us, in period
+    # 25, is the first valid one
+    assert not valid[:25][11:].any()
+    assert valid[25:].all()
+
+
+def test_power_down_resumes_with_the_same_held_values(binary, tmp_path):
+    params = tmp_path / "pd.params"
+    driver.write_params(params, LINEAR["scalars"], LINEAR["polynomials"])
+    outp, outn, _ = driver.power_down_run(binary, params, tmp_path, VCM, BIN, 10, 20, 40)
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    reference, reference_n, _ = driver.power_down_run(binary, params, plain, VCM, BIN, 60, 61,
+                                                      40)
+    # after wake-up the track starts from vss, and 97 ns of track leave no trace of that
+    assert (outp - outn)[23:] == pytest.approx((reference - reference_n)[23:], abs=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("vdd_v", 0.0), ("wake_s", -1e-6)])
+def test_power_down_parameters_are_checked(binary, tmp_path, name, value):
+    params = tmp_path / "bad.params"
+    driver.write_params(params, {**LINEAR["scalars"], name: value}, LINEAR["polynomials"])
+    with pytest.raises(MeasureError, match="stopped"):
+        driver.run(binary, params, tmp_path / "held.txt", 4, BIN, AMPLITUDE, VCM)

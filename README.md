@@ -15,7 +15,7 @@ value is driven by a flip-around, fully differential two-stage Miller OTA.
                                            +--[p1e]-- vcmi
   the other side alike (inn, botn, topn, outn); [reset p1] joins outp and outn in track
   outp, outn --[cmfb]-- cmc (to the ota's second-stage loads), with vcm as reference
-  clk --[clkgen]-- p1 p1b p1e p1eb p2 p2b          iref --[bias]-- vbp vbn vbcm vcmi vcm
+  clk, pd --[clkgen]-- p1 p1b p1e p1eb p2 p2b pdi pdp   iref --[bias]-- vbp vbn vbcm vcmi vcm
 ```
 
 In track (clk high) each bottom plate follows its input through the bootstrapped switch
@@ -34,6 +34,14 @@ clk rises.
 | outp, outn | output | common mode vdd/2, 1 pF load each |
 | clk | input | 5 MHz, 50 % duty, high = track |
 | iref | input | 10 uA into the pin from a vdd-referred source (the pin sits near 0.65 V) |
+| pd | input | power-down, high = powered down, vdd level, taken at rising clk edges |
+
+pd may change at any time. The clock generator takes it at rising clk edges through two
+flip-flops, so a pd edge never cuts a phase short. The IP enters power-down at the first
+rising edge after pd rises. After pd falls, the bias wakes at the first rising edge and the
+first track starts at the next one. In power-down every phase but p1e is low, the bias, OTA
+and CMFB carry no current, the outputs and cmc sit at vdd, and the plates at vss, so no
+capacitor is left floating. With clk stopped, pd waits for the next rising edge.
 
 ## Results
 

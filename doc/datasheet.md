@@ -17,6 +17,7 @@ supply, a 10 uA reference current and one clock.
 - offset sigma 1.28 mV, untrimmed
 - held value valid 60 ns after the sampling edge, settled within 0.17 mV
 - every device within 1.40 V at a 1.32 V supply, power-up included
+- a power-down mode, entered and left at rising clk edges, under 1 uA at typical
 - a real-number SystemVerilog model that agrees with the transistors within 1.3 dB of SFDR
 
 ## Block diagram
@@ -29,7 +30,7 @@ supply, a 10 uA reference current and one clock.
                                            +--[p1e]-- vcmi
   the other side alike (inn, botn, topn, outn); [reset p1] joins outp and outn in track
   outp, outn --[cmfb]-- cmc (to the ota's second-stage loads), with vcm as reference
-  clk --[clkgen]-- p1 p1b p1e p1eb p2 p2b          iref --[bias]-- vbp vbn vbcm vcmi vcm
+  clk, pd --[clkgen]-- p1 p1b p1e p1eb p2 p2b pdi pdp   iref --[bias]-- vbp vbn vbcm vcmi vcm
 ```
 
 In track (clk high) each bottom plate follows its input through the bootstrapped switch
@@ -50,6 +51,7 @@ The subcircuit is `azohold` in `circuits/azohold.sp`.
 | outp, outn | analog out | held differential output, common mode vdd/2, reset to each other in track |
 | clk | digital in | sample clock, high = track, low = hold |
 | iref | analog in | 10 uA reference current into the pin |
+| pd | digital in | power-down, high = powered down, taken at rising clk edges |
 
 ## Operating conditions
 
@@ -135,6 +137,49 @@ From the end of a 10 ns supply ramp, with the clock running, the held output is 
 The bias starts from iref, and the switched-capacitor common-mode loop halves its error each
 period from whatever charge its capacitors hold. The stress scan starts from the same ramp
 and covers power-up and the first ten holds. No device sees more than 1.377 V on the way.
+
+## Power-down
+
+pd powers the IP down for the gaps between a converter's bursts. It is a vdd-level input
+that may change at any time. The clock generator takes it at rising clk edges through two
+flip-flops, so a pd edge never cuts a track or a hold short and the timing below does not
+depend on where in the period pd switches.
+
+```
+clk     _|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____ ... ___|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|___
+pd      ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾\_________________________________
+p1      _|‾‾‾|_____________________________________________|‾‾‾|____|‾‾‾|____|‾‾‾
+p2      ______|‾‾‾|________________________________________________|‾‾‾|____|‾‾‾|
+bias    on      off ->                                   on ->
+outputs held    at vdd                                          first hold  valid after wake-up
+          entry at the first rise after pd rises      bias wakes at the first rise after pd falls,
+                                                      the first track starts at the next rise
+```
+
+| state | p1, p2 | p1e | bias, OTA, CMFB | outputs, cmc | plates |
+|---|---|---|---|---|---|
+| power-down | low | high | off, no current | both at vdd | top and bottom plates at vss |
+| wake period (one clock period) | low | high | on | held at vdd | held at vss |
+| running | as in operation | as in operation | on | held values | sampled |
+
+In power-down the IP draws no current of its own besides leakage, and iref flows into the
+bias diode and nowhere else, so the chip may switch it off with pd or leave it on. No node
+that holds charge is left floating: the refresh and sense caps of the common-mode loop hold
+0 V, against about 0.1 V in operation, so the loop starts close to its state. The clock
+must run for power-down to take effect. With clk stopped, pd waits for the next rising edge,
+and the IP stays in power-down until two rising edges have passed after pd falls.
+
+| parameter | condition | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|---|
+| supply current in power-down | clk running, iref and inputs excluded | | PDTT | PDMAX | uA | extracted | E |
+| wake-up | pd falling to a held difference within 0.3 mV of its settled value | WAKEMIN | WAKETT | WAKEMAX | us | extracted | E |
+| entry | pd high before the rising clk edge | | 1 | | clock edge | schematic clkgen | E |
+| exit, first track | after pd falls | | 2 | | clock edges | schematic clkgen | E |
+| peak device voltage | vdd 1.32 V, pd edges in both phases, clk stopped high and low, ten holds after wake-up | | | STRESSMAX | V | extracted | E |
+
+The wake-up figure is read with a 0.3 V dc differential input after 1.65 us in power-down.
+The stress scan wakes the IP with the first track near the positive input peak, where the
+bootstrapped gate charges its bottom plate from vss.
 
 ## Application notes
 
@@ -242,3 +287,4 @@ because the noise (107 uV rms at tt and 27 C) sets it there.
 | B | the model bench (`benches/model.py`) at tt within run A, whose log prints every parameter |
 | C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
+| E | `.ci/run` in a fresh clone of commit COMMIT, with power-down (`signoff run signoff/azohold.toml`, every corner) |

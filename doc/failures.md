@@ -332,3 +332,79 @@ like its own extraction. A full-scale run now takes 5.3 minutes a corner in CI, 
 piece of it took 49 s against 140 s on a loaded machine. `pm_dm` at tt read 78.4 degrees
 against 77.9 degrees from the finger-by-finger netlist. The analog configurations of the
 cells keep Magic's netlist as it is.
+
+## p1 and p1b apart on their real loads
+
+In the whole circuit p1b rose 39 ps before p1 fell and fell 14 ps before p1 rose at ss_cold,
+while the clock generator's bench with lumped loads read 2 to 11 ps. The clkgen bench now
+times the phases in the whole circuit (`signoff sim signoff/azohold.toml clkgen`, with the
+ota and cmfb extracted). Tried at ss_cold, with the skew as p1b's crossing less p1's:
+
+| change | track edge (ps) | hold edge (ps) |
+|---|---|---|
+| none | -16.6 | -42.8 |
+| p1 NMOS 8 um (was 6) | -21.4 | -26.1 |
+| p1 NMOS 10 um | -29.4 | -20.3 |
+| p1 NMOS 12 um | -37.0 | -17.8 |
+| p1b PMOS 10 um (was 12) | -23.9 | -30.4 |
+| p1b PMOS 10 um and NMOS 8 um (was 9) | -18.1 | -36.0 |
+| p1b inverter 2u/5u (was 3u/6u) | -4.1 | +3.5 |
+| p1b inverter 1.5u/4.4u | +6.5 | +40.1 |
+
+A wider p1 NMOS loads the node before it and slows p1's rise, and a weaker p1b driver
+speeds the inverter before it, so both traded one edge for the other. A slower inverter in
+front of the p1b driver delays p1b at both edges. With 2u/5u the bench reads 9.1 ps at tt,
+11.0 ps at ss_hot, 13.2 ps at ff_hot and 3.6 ps at ss_cold and 1.32 V.
+
+## p1eb pulled up in power-down
+
+The first gating held p1eb low in power-down with a pull-down on pde, but the keeper on the
+stack node of the p1eb NAND (a PMOS on track_en) then pulled p1eb up through the clk NMOS
+whenever clk was high, about 0.1 V and a static current. The two NMOS of that NAND were
+swapped, so clk is the lower one, and the keeper now pulls the node up while clk is low.
+
+## p1e dip at the first track
+
+Leaving power-down, pde (which holds p1e high) let go two gates before track_en had taken
+p1e over, and p1e dipped to about 0.6 V for a few tens of ps at tt. pde now takes pdt through
+three more inverters. The dip is 57 mV (cg bench at tt, schematic).
+
+## Flip-flop nodes below vss
+
+The first pd flip-flops, built from minimum NOR2 gates, put 1.52 V across a slave PMOS at
+ss_cold and 1.32 V (stress bench, pd runs). When clk fell, the slave's set and clear gates
+swung within 60 ps and their input gate caps pulled the master nodes 0.2 V below vss while
+the latch was still turning over. A 20 fF MOS cap on each master node brought that down,
+and the next worst (1.475 V) was the same effect on the slave nodes from the gates that f1
+and f2 drive, so they got the same caps.
+
+## Divider switches coupled below vss
+
+Waking from power-down, the 10 um PMOS switches at the top of the vcm and vcmi dividers
+coupled their gate edge into the divider's top node before their channels formed, and the
+node dipped 0.17 V below vss (1.49 V across the switch at ss_cold and 1.32 V). A 20 fF MOS
+cap left 0.11 V. The switches are now 4 um, about 500 ohm and 1.5 mV of vcm, with a 40 fF
+cap on each node.
+
+## Outputs lifted over vdd at wake-up
+
+When the bias and the OTA woke together with the outputs released, the first stage charged
+d1 and d2 from vss to about 0.37 V under the 5.6 pF Miller caps while the outputs floated,
+and lifted both outputs to 1.48 V at ss_cold and 1.32 V (1.485 V across the second-stage
+NMOS). The outputs, cmc, the refresh caps and the bottom plates are now released one period
+after the bias (pdp from pdt), and the output pull-ups are 4 um, so the first stage wakes
+while the outputs are held.
+
+## Refresh plate lifted over vdd at entry
+
+Entering power-down at ff_hot, the vcm-side plate of each refresh cap rose as fast as the
+vbcm side, which sits about 90 mV higher, and the cap lifted the vbcm side to 1.40 V. The
+vbcm-side pull-ups are now 2 um and the vcm-side ones 0.3 um, so the higher plate reaches vdd
+first.
+
+## p1e driver stack node
+
+Once the p1e driver pulled down through two 6 um NMOS (the second one for power-down), its
+wider gate slowed early_n at the sampling edge, and the clk NMOS's channel charge took the
+stack node early_x 90 mV below vss. XME2N saw 1.41 V at 1.32 V at tt and ss_hot. A 20 fF MOS
+cap on early_x, as on track_x, holds it.
