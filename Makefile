@@ -86,14 +86,15 @@ crossings: venv netlists
 
 # outside CI: the pd edge in 0.2 ns steps from just before each clk edge to 5 ns past the p1
 # edge that follows it (clk rises at 1.0 us and falls at 1.1 us), rising and then falling
+PDSWEEP_JOBS ?= 8
 PD_RISING := $(shell python3 -c "print(','.join(f'{t:.4e}' for base in (1.0e-6, 1.1e-6) for t in (base + 0.2e-9 * k for k in range(-2, 44))))")
 PD_FALLING := $(shell python3 -c "print(','.join(f'{t:.4e}' for base in (1.0e-6, 1.1e-6) for t in (base + 0.2e-9 * k for k in range(-2, 26))))")
 pdsweep: venv netlists
 	signoff sim runs/pdsweep.toml pdsweep --corner ss_cold_1v32,ff_hot --at tpd=$(PD_RISING) \
-		-j 8 --out build/runs/pdsweep_rising > build/pdsweep_rising.txt; \
+		-j $(PDSWEEP_JOBS) --out build/runs/pdsweep_rising > build/pdsweep_rising.txt; \
 		status=$$?; cat build/pdsweep_rising.txt; [ $$status = 0 ] || exit $$status
 	signoff sim runs/pdsweep.toml pdsweep --corner ss_cold_1v32_fall,ff_hot_fall \
-		--at tpd=$(PD_FALLING) -j 8 --out build/runs/pdsweep_falling > build/pdsweep_falling.txt; \
+		--at tpd=$(PD_FALLING) -j $(PDSWEEP_JOBS) --out build/runs/pdsweep_falling > build/pdsweep_falling.txt; \
 		status=$$?; cat build/pdsweep_falling.txt; exit $$status
 
 # outside CI: the model over input frequency and amplitude at tt, beside a few transistor points

@@ -17,6 +17,9 @@ CURRENT_GUARD = 50e-9
 WAKE_MV = 0.3
 # the wake-up figure is only as good as the settled value it is judged against
 SETTLED_MV = 0.05
+# each output alone, as the start-up row judges it
+OUTPUT_MV = 1.0
+OUTPUT_SETTLED_MV = 0.1
 
 
 def mean_over(t, values, start, end, name):
@@ -56,11 +59,15 @@ def measure(t, vectors, vdd):
     falls, rises = complete_holds(t, vectors["v(clk)"], vdd / 2)
     after = falls > wake_start
     held_times = rises[after] - HELD_BEFORE_RISE
-    held = (value_at(t, vectors["v(outp)"], held_times, name="v(outp)")
-            - value_at(t, vectors["v(outn)"], held_times, name="v(outn)"))
+    outputs = {name: value_at(t, vectors[name], held_times, name=name)
+               for name in ("v(outp)", "v(outn)")}
+    held = outputs["v(outp)"] - outputs["v(outn)"]
     wake = ready_time(held_times, {"held difference": held}, wake_start, ready_mv=WAKE_MV,
                       settled_mv=SETTLED_MV)
-    return {"pd_current_ua": current * 1e6, "wake_us": wake * 1e6, "pd_out_cm_v": out_pd,
+    outputs_ready = ready_time(held_times, outputs, wake_start, ready_mv=OUTPUT_MV,
+                               settled_mv=OUTPUT_SETTLED_MV)
+    return {"pd_current_ua": current * 1e6, "wake_us": wake * 1e6,
+            "outputs_wake_us": outputs_ready * 1e6, "pd_out_cm_v": out_pd,
             "held_dm_v": held[-1]}
 
 

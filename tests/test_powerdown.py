@@ -10,7 +10,7 @@ PD_FALL = 1.65e-6
 
 
 def record(periods=40, current_ua=0.5, start_mv=50.0, ratio=0.5, pd_fall=PD_FALL,
-           pd_again=None):
+           pd_again=None, cm_mv=0.0):
     if pd_fall is None:
         columns = record(periods, current_ua, start_mv, ratio)
         columns[2][:] = VDD
@@ -18,8 +18,9 @@ def record(periods=40, current_ua=0.5, start_mv=50.0, ratio=0.5, pd_fall=PD_FALL
     """Clock, pd, held outputs and supply current as breakpoints.
 
     The held difference is 0.3 V plus an error that starts at start_mv in the first hold after
-    pd falls and shrinks by ratio every period. The supply draws current_ua while pd is high
-    and 1 mA after.
+    pd falls and shrinks by ratio every period, and the common mode is 0.6 V less an error
+    that starts at cm_mv and shrinks alike. The supply draws current_ua while pd is high and
+    1 mA after.
     """
     rows = []
     first = None
@@ -28,13 +29,14 @@ def record(periods=40, current_ua=0.5, start_mv=50.0, ratio=0.5, pd_fall=PD_FALL
         if start > pd_fall and first is None:
             first = k
         error = 0.0 if first is None else start_mv * 1e-3 * ratio ** (k - first)
+        low = 0.0 if first is None else cm_mv * 1e-3 * ratio ** (k - first)
         difference = 0.3 + error
         for time, clk in ((start, 0.0), (start + 1e-9, VDD), (start + PERIOD / 2, VDD),
                           (start + PERIOD / 2 + 1e-9, 0.0), (start + PERIOD - 1e-9, 0.0)):
             high = time < pd_fall or (pd_again is not None and time > pd_again)
             supply = -current_ua * 1e-6 if time < pd_fall else -1e-3
-            rows.append((time, clk, VDD if high else 0.0, 0.6 + difference / 2,
-                         0.6 - difference / 2, supply))
+            rows.append((time, clk, VDD if high else 0.0, 0.6 - low + difference / 2,
+                         0.6 - low - difference / 2, supply))
     rows.append((periods * PERIOD, VDD, rows[-1][2], rows[-1][3], rows[-1][4], rows[-1][5]))
     # pd falls over 0.2 ns
     rows.append((pd_fall - 0.1e-9, 0.0, VDD, 0.9, 0.6, -current_ua * 1e-6))
@@ -56,6 +58,14 @@ def test_known_current_and_wake_up():
     first_hold = 9 * PERIOD
     held = first_hold + 8 * PERIOD + PERIOD + 0.5e-9 - 2e-9
     assert result["wake_us"] == pytest.approx((held - PD_FALL) * 1e6, abs=1e-6)
+
+
+def test_common_mode_settles_after_the_difference():
+    result = figures(record(start_mv=10.0, cm_mv=300.0))
+    # 300 mV halves to 1 mV or less in nine periods, the difference 10 mV to 0.3 mV in six
+    held = 9 * PERIOD + 9 * PERIOD + PERIOD + 0.5e-9 - 2e-9
+    assert result["outputs_wake_us"] == pytest.approx((held - PD_FALL) * 1e6, abs=1e-6)
+    assert result["wake_us"] < result["outputs_wake_us"]
 
 
 @pytest.mark.parametrize("current_ua", [0.2, 3.0])

@@ -155,6 +155,7 @@ same corner, side by side, each ngspice on one thread:
 | `model_ron.sp` | switch on-resistance against input, a 4th-order polynomial (fit within 0.002 ohm rms) |
 | `model_cs.sp` | capacitance charged in track (4.13 pF at tt) |
 | `model_transfer.sp` | a dc staircase through the whole circuit: pedestal (5th order), static transfer (7th order, fit within 0.17 uV rms), slew rate, sample and hold instants |
+| `powerdown.sp` | the wake-up time after pd falls, and vdd for the outputs in power-down |
 | `stability.sp` | unity-gain frequency of the hold loop (30.5 MHz at tt) |
 | `noise.py` | track and hold noise from .noise |
 | `fullscale.sp` | the transistors on the bin-61 record, for the comparison |
@@ -185,6 +186,13 @@ transistors lose 1.3 dB of SFDR from bin 5 (94.9 dB) to bin 61 (93.6 dB) and the
 0.1 dB, so a term that grows with frequency in track is not in the model. It sets most of
 the model's error at tt now that the OTA's part is smaller. No point misses the 66 dB SFDR
 limit.
+
+The model has a pd input and a valid output. pd is taken at rising clk edges by two
+flip-flops, as in the clock generator. In power-down both outputs sit at vdd, the bottom
+plates at vss, and valid is low. After pd falls, valid stays low until the wake-up time
+that the model bench measures with the `powerdown` deck at the same corner has passed and a
+held value is out. `tests/test_model.py` checks the entry and exit periods, the outputs in
+power-down and the first valid held value against known answers.
 
 azohold has no synthesised logic: the clock generator is transistors, so there is no logic
 testbench, no Icarus reset test and no OpenROAD flow to run.
@@ -219,6 +227,7 @@ Runs outside CI, whose results are recorded in `doc/corners.md`, `doc/sweep.csv`
 | `make layout-png` | the layout pictures in `doc/` |
 | `make sweep` | the model over input frequency and amplitude at tt beside four transistor points (`runs/sweep.toml`), into `doc/sweep.csv` |
 | `make datasheet` | runs at tt for the datasheet, then `doc/plots.py` writes its curves into `doc/` (needs `make signoff` and `make sweep` first) |
+| `make pdsweep` | the stress scan around one pd edge, swept in 0.2 ns steps over each clk edge and the p1 edge after it, at 1.32 V at ss_cold and ff_hot (`runs/pdsweep.toml`) |
 
 ## Repository
 
