@@ -84,11 +84,13 @@ crossings: venv netlists
 		--out build/runs/crossings > build/crossings.txt; \
 		status=$$?; cat build/crossings.txt; exit $$status
 
-# outside CI: the pd edge in 0.2 ns steps from just before each clk edge to 5 ns past the p1
-# edge that follows it (clk rises at 1.0 us and falls at 1.1 us), rising and then falling
+# outside CI: the pd edge in 0.2 ns steps, clk rising at 1.0 us and falling at 1.1 us. A rising
+# pd covers the 9 ns after each clk edge, which holds the 5 ns after the p1 edge that follows
+# it (p1 rises 3.9 ns after clk at ss_cold and 1.32 V). A falling pd covers the 5 ns after each
+# clk edge, since p1 does not run in power-down.
 PDSWEEP_JOBS ?= 8
-PD_RISING := $(shell python3 -c "print(','.join(f'{t:.4e}' for base in (1.0e-6, 1.1e-6) for t in (base + 0.2e-9 * k for k in range(-2, 44))))")
-PD_FALLING := $(shell python3 -c "print(','.join(f'{t:.4e}' for base in (1.0e-6, 1.1e-6) for t in (base + 0.2e-9 * k for k in range(-2, 26))))")
+PD_RISING := $(shell python3 -c "print(','.join(f'{t:.4e}' for base in (1.0e-6, 1.1e-6) for t in (base + 0.2e-9 * k for k in range(46))))")
+PD_FALLING := $(shell python3 -c "print(','.join(f'{t:.4e}' for base in (1.0e-6, 1.1e-6) for t in (base + 0.2e-9 * k for k in range(26))))")
 pdsweep: venv netlists
 	signoff sim runs/pdsweep.toml pdsweep --corner ss_cold_1v32,ff_hot --at tpd=$(PD_RISING) \
 		-j $(PDSWEEP_JOBS) --out build/runs/pdsweep_rising > build/pdsweep_rising.txt; \

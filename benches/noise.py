@@ -57,7 +57,10 @@ TRACK_DECK = """noise_track: azohold sampled noise in track
 .include {netlist}
 .include {root}/circuits/azohold.sp
 
-vdd vdd 0 {{vdd}}
+* The transient ramps the supply from 0 V with uic, and the operating point of the noise run
+* takes the dc value. A transient from an operating point failed to converge at ss_cold and
+* ss_hot at 85 C once the clock generator had its power-down flip-flops.
+vdd vdd 0 dc {{vdd}} pwl(0 0 10n {{vdd}})
 iref vdd iref 10u
 riref vdd iref 10meg
 vinp sinp 0 dc {{vdd/2}} ac 0
@@ -125,7 +128,7 @@ rgne gne gnf 1 noisy=0
 cgne gnf 0 1e8
 ggn 0 xdut.xswn.gate gnf 0 1m"""
 
-TRACK_TRAN = """tran 0.2n 3.29u
+TRACK_TRAN = """tran 0.2n 3.29u 0 0.2n uic
 let vgs_p = v(xdut.xswp.gate)-v(inp)
 let vgs_n = v(xdut.xswn.gate)-v(inn)
 meas tran gate_p find vgs_p at=3.29u

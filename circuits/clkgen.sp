@@ -276,33 +276,36 @@ XMC8 vss f2_n vss vss sg13_lv_nmos w=2u l=1u
 
 * MOS caps on the flip-flop gates that clk and pd drive
 * With only latch gates to drive, these outputs kicked 70 to 90 mV past the rails on the fast
-* clk and pd edges (1.394 V on XMF11N and 1.406 V on XMF7N at ss_cold and 1.32 V).
-XMC21 vss set_m1 vss vss sg13_lv_nmos w=2u l=1u
+* clk and pd edges (1.394 V on XMF11N and 1.406 V on XMF7N at ss_cold and 1.32 V). The set
+* gates follow clk in power-down, so theirs are 4 fF: at 20 fF the toggling caps of the
+* flip-flops drew 1 uA from the supply in power-down.
+XMC21 vss set_m1 vss vss sg13_lv_nmos w=1u l=0.5u
 XMC22 vss clear_m1 vss vss sg13_lv_nmos w=2u l=1u
-XMC23 vss set_s1 vss vss sg13_lv_nmos w=2u l=1u
+XMC23 vss set_s1 vss vss sg13_lv_nmos w=1u l=0.5u
 XMC24 vss clear_s1 vss vss sg13_lv_nmos w=2u l=1u
-XMC25 vss set_m2 vss vss sg13_lv_nmos w=2u l=1u
+XMC25 vss set_m2 vss vss sg13_lv_nmos w=1u l=0.5u
 XMC26 vss clear_m2 vss vss sg13_lv_nmos w=2u l=1u
-XMC27 vss set_s2 vss vss sg13_lv_nmos w=2u l=1u
+XMC27 vss set_s2 vss vss sg13_lv_nmos w=1u l=0.5u
 XMC28 vss clear_s2 vss vss sg13_lv_nmos w=2u l=1u
 XMC29 vss pd_n vss vss sg13_lv_nmos w=2u l=1u
 
 * MOS caps on the stack nodes that float while the gate above them toggles
 * In operation one input of each of these NOR2 sits high while the other follows clk, and the
 * toggling gate coupled the stack node up to 90 mV below vss as the PMOS turned on (1.41 V on
-* XMF13P at ss_cold and 1.32 V). About 20 fF each.
+* XMF13P at ss_cold and 1.32 V). About 20 fF each, and 4 fF on the four that follow clk in
+* power-down.
 XMC9 vss stack_f1 vss vss sg13_lv_nmos w=2u l=1u
 XMC10 vss stack_f3 vss vss sg13_lv_nmos w=2u l=1u
-XMC11 vss stack_f4 vss vss sg13_lv_nmos w=2u l=1u
+XMC11 vss stack_f4 vss vss sg13_lv_nmos w=1u l=0.5u
 XMC12 vss stack_f5 vss vss sg13_lv_nmos w=2u l=1u
 XMC13 vss stack_f7 vss vss sg13_lv_nmos w=2u l=1u
-XMC14 vss stack_f8 vss vss sg13_lv_nmos w=2u l=1u
+XMC14 vss stack_f8 vss vss sg13_lv_nmos w=1u l=0.5u
 XMC15 vss stack_g1 vss vss sg13_lv_nmos w=2u l=1u
 XMC16 vss stack_g3 vss vss sg13_lv_nmos w=2u l=1u
-XMC17 vss stack_g4 vss vss sg13_lv_nmos w=2u l=1u
+XMC17 vss stack_g4 vss vss sg13_lv_nmos w=1u l=0.5u
 XMC18 vss stack_g5 vss vss sg13_lv_nmos w=2u l=1u
 XMC19 vss stack_g7 vss vss sg13_lv_nmos w=2u l=1u
-XMC20 vss stack_g8 vss vss sg13_lv_nmos w=2u l=1u
+XMC20 vss stack_g8 vss vss sg13_lv_nmos w=1u l=0.5u
 
 * pdt = f1 or f2
 XMP1N pdt_n f1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -331,10 +331,14 @@ unit-delay model of the logic or by hand.
        0 V against VSG, so the first hold after wake-up starts with the output common mode
        near vdd - VSG (1 + r).
      - serious
-     - The refresh caps hold 0 V too and join cmc in the first track, so r is the load-gate
-       capacitance over all four caps (about 0.18, not 0.5). The common mode then starts
-       about 0.1 V low and the top plates stay above vss. No reset phase was added.
-     - ``wakeup`` at every corner; the first ten holds after wake-up in ``stress``.
+     - No reset phase was added. The refresh caps hold 0 V too and join cmc in the first
+       track, which was expected to bring r near 0.18 and the error near 0.1 V. The start-up
+       run at ss_cold shows the case as found: the first holds sit 0.27 V low and the
+       common mode takes about 4 us to come within 1 mV, while the held difference settles
+       in under 1 us. The stress scan through the first ten holds after wake-up stays within
+       1.40 V, so the finding is left as a slow common-mode wake-up in the datasheet.
+     - ``wakeup`` (held difference) and ``outputs_wake_us`` (each output within 1 mV) from
+       ``powerdown`` at every corner; the first ten holds after wake-up in ``stress``.
    * - Q3
      - At wake-up each bottom plate charges from vss in the first track, so at the positive
        input peak (1.01 V at 1.32 V) the bootstrapped gate sees up to 1.37 V to the plate.

@@ -74,3 +74,18 @@ Mismatch moves the SFDR by less than 1 dB, and no even harmonic rises above the 
 sample, so the differential cancellation of HD2 holds. Every sample meets the 66 dB row.
 Before the OTA was widened and drawn (commit 69708c0, core extracted) the same run read
 87.2 dB worst at tt and 76.0 dB at ss_hot.
+
+## Power-down edge sweep
+
+pd is taken at rising clk edges, so where in the period pd switches should not change what
+the circuit does, except close to a rising edge where the first flip-flop's master closes.
+`make pdsweep` (`runs/pdsweep.toml`, `benches/pdsweep.sp`) checks that outside CI. It runs the
+stress scan of `stress` around one pd edge at 1.32 V, at ss_cold and ff_hot, with the input
+as in the stress bench, after 1 us of operation (clk rising at 1.0 us and falling at 1.1 us).
+A rising pd is placed in 0.2 ns steps over the 9 ns after each clk edge, which holds the
+5 ns after the p1 edge that follows it, and the scan runs to just past the next rising edge,
+where power-down begins. A falling pd is placed over the 5 ns after each clk edge, from a run
+that starts in power-down, and the scan runs to the end of the first hold after wake-up.
+Each point is one run of the post `measure.stress`.
+
+PDSWEEP_TABLE

@@ -408,3 +408,33 @@ Once the p1e driver pulled down through two 6 um NMOS (the second one for power-
 wider gate slowed early_n at the sampling edge, and the clk NMOS's channel charge took the
 stack node early_x 90 mV below vss. XME2N saw 1.41 V at 1.32 V at tt and ss_hot. A 20 fF MOS
 cap on early_x, as on track_x, holds it.
+
+## Flip-flop gates kicking past the rails
+
+With the first set of MOS caps in, the stress bench at 1.32 V still read 1.412 V at ss_cold
+in plain operation. Each NOR2 of the flip-flops whose one input sits high while the other
+follows clk has a floating stack node, and the toggling gate coupled it up to 90 mV below vss
+as its PMOS turned on (XMF13P). Once those nodes had caps, the outputs of the gates that clk
+and pd drive, which load only latch gates, kicked 70 to 90 mV past the rails on each edge
+(1.394 V on XMF11N, and 1.406 V on XMF7N when pd rose in a hold). Caps on both sets of
+nodes, 21 in the flip-flops in all, brought the worst to 1.391 V at ss_cold (full stress
+bench, ota and cmfb extracted). The clock generator thus stays the IP's worst block, and the
+1.34 V aim for it before it is drawn is not met.
+
+## Operating points with the flip-flops
+
+With the flip-flops in, the hold benches' operating point came up with f2 set at ff_hot, so
+the whole circuit sat in power-down, the loop gain was 6.5e-10 and `stability` failed; the
+track-phase noise deck failed to converge at three corners. At dc one latch of each
+flip-flop is closed and can settle either way, and gmin stepping dropped the `.nodeset`
+hints. Each master and slave output now gets a dc-only tie to vss in those decks, like the
+ties of the charge-defined nodes, and `stability` reads 72.4 degrees at ff_hot as before.
+
+## Start-up margin
+
+The start-up figure at ss_cold rose from 4.2 us to 4.999 us against the 5 us limit. In the
+record the output common mode first holds 0.27 V below its final value, where the previous
+commit's run held it 0.12 V above, and it then settles at the same rate in both, about 0.79
+of the error a period. An offset of that sign and size is what finding Q2 expects when the
+CMFB caps start from their power-down charge. The row is met with no margin and is left as
+it is for now.
