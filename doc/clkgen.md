@@ -47,7 +47,24 @@ The p1b inverter (XMT6) was resized on these loads from 3u/6u to 2u/5u
 (`doc/failures.md`). Before, p1b crossed 43 ps before p1 at the hold edge and 17 ps at the
 track edge at ss_cold.
 
-CLKGEN_TABLE
+The figures below are from the clkgen bench in the CI run named in the README (ota and cmfb
+extracted, clkgen and bias schematics), one column a corner. p1b crosses after p1 where a
+skew is positive.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| p1e_lead_ns | at least 0.8 | 1.99 | 3 | 2.81 | 1.5 |
+| p2_wait_ns | 2 to 5 | 3.06 | 4.35 | 4.07 | 2.39 |
+| p2_lead_ns | at least 0.8 | 1.89 | 2.83 | 2.66 | 1.42 |
+| p1e_early_rise_ns |  | 1.32 | 2.02 | 1.83 | 1 |
+| clk_to_p1e_ns |  | 0.193 | 0.289 | 0.273 | 0.134 |
+| p1_skew_ps | at most 20 (row on fullscale) | 9.19 | 4.17 | 11.3 | 12.6 |
+| p1_skew_track_ps |  | -1.41 | -3.7 | -2.74 | 0.87 |
+| p1_skew_hold_ps |  | 9.19 | 4.17 | 11.3 | 12.6 |
+| p1e_skew_ps |  | 204 | 309 | 318 | 137 |
+| p2_skew_ps |  | 31.9 | 46.7 | 49.2 | 25.3 |
+| track_ns |  | 98.5 | 97.8 | 98 | 98.9 |
+| p1_skew_ps in the full-scale run | at most 20 | 9.26 | 5.37 | 12.3 | 12.1 |
 
 ## Power-down
 

@@ -88,4 +88,16 @@ where power-down begins. A falling pd is placed over the 5 ns after each clk edg
 that starts in power-down, and the scan runs to the end of the first hold after wake-up.
 Each point is one run of the post `measure.stress`.
 
-PDSWEEP_TABLE
+The sweep was run once on commit 696e11e for a rising pd at ss_cold and 1.32 V only, with
+`signoff sim runs/pdsweep.toml pdsweep --corner ss_cold_1v32 --at tpd=...` and the rising list
+of the make target (92 points). It was stopped after 84 of them had finished, to leave the
+machine to the CI run. The ff_hot points and the falling pd were not run, so `make pdsweep`
+as a whole has not been run yet.
+
+| corner | pd edge | runs | worst (V) | best (V) | worst device | at pd time |
+|---|---|---|---|---|---|---|
+| ss_cold_1v32 | rising | 84 | 1.3775 | 1.3758 | xclk.xmg11p | 1105.6 ns |
+
+Over those 84 points the worst device voltage moves by less than 2 mV, always in the
+flip-flops, so the timing of a rising pd hardly matters, as the flip-flops intend. The CI stress
+runs keep one rising and one falling pd in each clock phase and both stopped-clock cases.

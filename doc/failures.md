@@ -438,3 +438,19 @@ commit's run held it 0.12 V above, and it then settles at the same rate in both,
 of the error a period. An offset of that sign and size is what finding Q2 expects when the
 CMFB caps start from their power-down charge. The row is met with no margin and is left as
 it is for now.
+
+## Power-down current from the flip-flop caps
+
+With 20 fF on every flip-flop node, the CI run of commit 8bf8d5b read 1.41 uA in power-down at
+tt against the 1 uA row, where the flip-flops without caps had read 0.44 uA. In power-down
+the set gates of both flip-flops and the stack nodes below them keep following clk, and eight
+20 fF caps switched at 5 MHz draw about 1 uA. Those eight caps are now 4 fF, which reads
+0.69 uA (`signoff sim signoff/azohold.toml powerdown --corner tt`), and the stress runs in
+power-down stayed within 1.39 V at every corner on the schematic cells.
+
+## Track-phase noise transient at the slow corners
+
+In the same run the track-phase noise deck failed at ss_cold and ss_hot at 85 C: its
+transient started from an operating point, and gmin and source stepping both failed with
+the flip-flops in. The transient now ramps the supply from 0 V with uic, and the operating
+point of the noise run takes the source's dc value. It reads 112.1 uV at both corners.
