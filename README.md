@@ -157,9 +157,10 @@ with the typical performance curves. The spectrum at tt below is from
 
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
 
-That run passed all 224 pytest cases and every row of `signoff/azohold.toml` (the
-spec check alone took 37 minutes), and ended `SIGNOFF PASS` on the drawn cells' five
-configurations; its closing lines are in the CI log. It is well over CI's 30 minute aim.
+That run passed all 224 pytest cases and ended `SIGNOFF PASS` on all six configurations
+(`azohold`, `bootswitch`, `sampcap`, `ota`, `cmfb`, `passgate`), every planted fault caught.
+It took 49 minutes, with two runs of the pd sweep beside it for its first 37, which is well
+over CI's 30 minute aim.
 With the power-down flip-flops and their MOS caps in the clock generator every whole-circuit
 run became about 2.5 times slower: on the 8 cores of this machine the full-scale run took
 13 minutes a corner (5.3 before), the stress scan 20 minutes (5.3 before, now with three

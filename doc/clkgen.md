@@ -78,7 +78,7 @@ pdp and pdpb for the outputs, cmc, the refresh caps and the bottom plates.
    hold ends there as usual, track_en stays low, and p1e rises once hold_fb has fallen.
    A rising clk edge is the one moment at which no phase is starting, so no phase is cut.
 2. In power-down the flip-flops keep toggling their master and slave gates with clk, which
-   is most of the 0.6 uA that the clock generator draws at tt.
+   is most of the 0.69 uA that the IP draws at tt in the CI run named in the README.
 3. pd falls. At the next rising edge f1 clears and the bias wakes. At the rising edge after
    that f2 clears, pdt falls, track_en rises with clk high and the first track starts.
    pde lets go of p1e three loaded inverters after pdt, once track_en has taken p1e over.
