@@ -34,50 +34,46 @@ xdut vdd 0 inp inn outp outn clk iref pd azohold
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
-* Breakpoints every 2.5 ps from TD hold the time step below 5 ps in the steady windows. The
-* first run scans power-up and the first ten holds at the normal step. The next three run the
-* whole transient again with TD at the first sampling edge after 25 lead-in periods, the next
-* track start and the second sampling edge, and keep 1 ns before to 8 ns after each, so the
-* records stay small. The source drives nothing. A zero-width pulse sets no breakpoints, hence
-* the 2.5 ps top.
-vstep step 0 pulse(0 1 5.1u 2.5p 2.5p 2.5p 10p)
+* Breakpoints every 2.5 ps hold the time step below 5 ps for 8 ns after the first sampling
+* edge after 25 lead-in periods, the next track start and the second sampling edge. Each source
+* stops after 800 pulses, so one run covers the three windows and the steps between them stay
+* normal. The sources drive nothing. A zero-width pulse sets no breakpoints, hence the 2.5 ps
+* top.
+vstep1 step1 0 pulse(0 1 5.1u 2.5p 2.5p 2.5p 10p 800)
+vstep2 step2 0 pulse(0 1 5.2u 2.5p 2.5p 2.5p 10p 800)
+vstep3 step3 0 pulse(0 1 5.3u 2.5p 2.5p 2.5p 10p 800)
 
 .control
 listing expand > listing.txt
 set wr_singlescale
 set wr_vecnames
 
+* power-up and the first ten holds at the normal step
 tran 0.2n 2.1u 0 0.2n uic
 wrdata stress_0.dat allv
 destroy all
-tran 0.2n 5.108u 5.099u uic
+
+* the three fine windows, kept from 1 ns before the first
+tran 0.2n 5.308u 5.099u uic
 wrdata stress_1.dat allv
 destroy all
-alter @vstep[pulse] = [ 0 1 5.2u 2.5p 2.5p 2.5p 10p ]
-tran 0.2n 5.208u 5.199u uic
-wrdata stress_2.dat allv
-destroy all
-alter @vstep[pulse] = [ 0 1 5.3u 2.5p 2.5p 2.5p 10p ]
-tran 0.2n 5.308u 5.299u uic
-wrdata stress_3.dat allv
-destroy all
 
-* Power-down runs, each from the ramp at the normal step. pd is taken at rising clk edges, so
-* every entry and exit happens at a rise; the 0.2 ns sweep outside CI (make pdsweep) found
-* no dependence on where in the period pd itself switches.
-alter @vstep[pulse] = [ 0 1 1 2.5p 2.5p 2.5p 10p ]
+* Power-down runs, each from the ramp at the normal step, as they end before the first fine
+* window. pd is taken at rising clk edges, so every entry and exit happens at a rise; the
+* 0.2 ns sweep outside CI (make pdsweep) found no dependence on where in the period pd itself
+* switches.
 
 * pd rises in a track and falls in a hold: entry at 1.2 us, the bias wakes at 2.0 us and
 * the first track starts at 2.2 us, near the positive input peak, then ten holds
 alter @vpdlevel[pwl] = [ 0 0 1.05u 0 1.0502u 1 1.95u 1 1.9502u 0 ]
 tran 0.2n 4.2u 1.0u uic
-wrdata stress_4.dat allv
+wrdata stress_2.dat allv
 destroy all
 
 * pd rises in a hold and falls in a track
 alter @vpdlevel[pwl] = [ 0 0 1.13u 0 1.1302u 1 1.65u 1 1.6502u 0 ]
 tran 0.2n 2.6u 1.1u uic
-wrdata stress_5.dat allv
+wrdata stress_3.dat allv
 destroy all
 
 * pd rises with clk stopped high and falls with clk stopped low: entry at the first rise after
@@ -86,6 +82,6 @@ alter @vstophigh[pwl] = [ 0 0 1.05u 0 1.0502u 1 1.45u 1 1.4502u 0 ]
 alter @vstoplow[pwl] = [ 0 0 1.75u 0 1.7502u 1 2.15u 1 2.1502u 0 ]
 alter @vpdlevel[pwl] = [ 0 0 1.2u 0 1.2002u 1 1.9u 1 1.9002u 0 ]
 tran 0.2n 3.0u 1.0u uic
-wrdata stress_6.dat allv
+wrdata stress_4.dat allv
 .endc
 .end

@@ -36,16 +36,20 @@ XCBN vbn vss cap_cmim w=10u l=10u
 XCBP vdd vbp cap_cmim w=10u l=10u
 XCBC vdd vbcm cap_cmim w=10u l=10u
 
-* vcm = vdd/2, 6 uA divider
-* 4 um keeps the switch near 500 ohm, about 1.5 mV of vcm
+* vcm = vdd/2, 30 uA divider
+* The CMFB's refresh caps, 3.2 pF in all, land on vcm at every hold start. Behind the 6 uA
+* divider vcm took about 200 ns to recover, so the caps were charged to the output common mode
+* more than to vcm, and the common-mode error fell only to 0.8 of itself each period. Start-up
+* at ss_cold took 5.0 us. At 30 uA vcm recovers within the hold.
+* 4 um keeps the switch near 500 ohm, about 7 mV of vcm
 XMCM vdd pdi cm_top vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * MOS cap on the divider top, about 40 fF
 * The switch's gate edge couples into this small node before the channel forms. With a 10 um
 * switch and no cap it dipped 0.17 V below vss when the bias woke, 1.49 V across the switch
 * at 1.32 V, and 0.11 V with a 20 fF cap.
 XMCMC vss cm_top vss vss sg13_lv_nmos w=4u l=1u
-XRCM1 cm_top vcm vss rhigh w=1u l=68u
-XRCM2 vcm vss vss rhigh w=1u l=68u
+XRCM1 cm_top vcm vss rhigh w=5u l=68u
+XRCM2 vcm vss vss rhigh w=5u l=68u
 XCCM vcm vss cap_cmim w=26u l=26u
 
 * vcmi = vdd/5, input common mode of the PMOS pair

@@ -432,12 +432,26 @@ ties of the charge-defined nodes, and `stability` reads 72.4 degrees at ff_hot a
 
 ## Start-up margin
 
-The start-up figure at ss_cold rose from 4.2 us to 4.999 us against the 5 us limit. In the
-record the output common mode first holds 0.27 V below its final value, where the previous
-commit's run held it 0.12 V above, and it then settles at the same rate in both, about 0.79
-of the error a period. An offset of that sign and size is what finding Q2 expects when the
-CMFB caps start from their power-down charge. The row is met with no margin and is left as
-it is for now.
+The start-up figure at ss_cold rose from 4.2 us to 4.999 us against the 5 us limit. The
+project's CI run of commit d1e1933 then failed in its signoff step, and the part of its output
+that we can read does not name the failing row. This row, met with no margin, and the stress
+run of 20 minutes against signoff's 30-minute limit for a run are the two likely causes, and
+both were mended. In the record the output common
+mode first holds 0.27 V below its final value, where the previous commit's run held it 0.12 V
+above, and it then settles at the same rate in both, about 0.79 of the error a period. The
+larger start comes from power-down: the flip-flops power up set, so the IP first wakes as from
+pd, and in the period where the bias is already on and the outputs are still pulled up, the
+second stage drags the outputs down to about 0.55 V while cmc stays at vdd (finding Q2).
+
+The slow rate was older. Recording vcm in a wake-up run showed it falling from 0.52 V to
+0.37 V at every hold start and creeping back, because the CMFB's 3.2 pF of refresh caps land
+on vcm and the 6 uA divider behind 1 pF took about 200 ns to restore it. The caps were
+therefore charged nearer the output common mode than vcm. The divider now carries 30 uA
+(5 um wide rhigh, about 30 uW), vcm stays within a few mV through each hold, the error falls
+to about 0.65 of itself a period, and start-up at ss_cold reads 3.2 us
+(`signoff sim signoff/azohold.toml startup --corner ss_cold` with the new bias). Joining cmc
+to outp in power-down, instead of pulling it to vdd, cut the first error by 2.5 times more in
+a trial run, but it changes the drawn CMFB, so it is left for the CMFB's next layout change.
 
 ## Power-down current from the flip-flop caps
 
