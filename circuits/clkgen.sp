@@ -21,14 +21,14 @@ XMA2P track_y hold_fb track_x vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMA3P track_en pdt track_y vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * stack node keeper in power-down
 XMA4P track_y pdt_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* MOS cap on track_en, about 20 fF
+* MIM cap on track_en, about 20 fF
 * Behind three series PMOS track_en holds its high level less firmly, and the sampling edge on
 * early_n and p1eb lifted it 90 mV over vdd through their gate caps (1.41 V on XME2N at 1.32 V).
-XMAD vss track_en vss vss sg13_lv_nmos w=2u l=1u
-* MOS cap on the stack node, about 20 fF
+XCAD track_en vss cap_cmim w=3.6u l=3.6u
+* MIM cap on the stack node, about 20 fF
 * It soaks up the charge that XMA1P lets go at the sampling edge. Without it track_x rose
 * 70 mV above vdd and XMA2P saw 1.39 V at ss_cold and 1.32 V.
-XMAC vss track_x vss vss sg13_lv_nmos w=2u l=1u
+XCAC track_x vss cap_cmim w=3.6u l=3.6u
 XMB1N hold_en clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB2N hold_en track_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB3N hold_en pdt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -52,23 +52,23 @@ XME2P early_n track_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 * Minimum size, it only holds the node. It pulls up from vdd and not from early_n, so the
 * sampling edge does not couple into track_en through it.
 XME6P early_x track_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* MOS cap on the stack node, about 20 fF
+* MIM cap on the stack node, about 20 fF
 * The sampling edge couples the clk NMOS's channel charge into this node. Once the p1e driver
 * grew for its power-down device, the node dipped 90 mV below vss there and XME2N saw 1.41 V
 * at 1.32 V.
-XMEC vss early_x vss vss sg13_lv_nmos w=2u l=1u
+XCEC early_x vss cap_cmim w=3.6u l=3.6u
 * p1e is held high in power-down through XME8, so the top plates stay clamped
 * The sampling edge now pulls down through two NMOS in series, each twice the 3 um that
 * took two 10 um top-plate gates and their wire down in under 0.1 ns. The power-down NMOS is
 * the upper one. Below, its gate edge on wake-up lifted the stack node to 1.47 V.
 XME8N p1e pde_n early_z vss sg13_lv_nmos w=6u l=0.13u ng=2
 XME3N early_z early_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-* stack node keeper and MOS cap
+* stack node keeper and MIM cap
 * On wake-up early_n falls before pde_n rises, so for a moment both NMOS are off, and the 6 um
 * gate edge took the node 0.22 V below vss (1.54 V across XME8N at 1.32 V). The keeper holds
 * it at vdd whenever early_n is low, which agrees with p1e high.
 XME9P early_z early_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMEZC vss early_z vss vss sg13_lv_nmos w=2u l=1u
+XCEZ early_z vss cap_cmim w=3.6u l=3.6u
 XME3P p1e early_n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 XME8P p1e pde_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -161,151 +161,67 @@ XMHFP hold_fb hold_fr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * the analog blocks down and up. pdt, the OR of both, holds p1 and p2 low and p1e high. So
 * entry comes at the rise after pd rises, before track_en could rise, and no phase is cut
 * short. After pd falls the bias wakes at one rise and the first track starts at the next.
-* Every flip-flop gate is a NOR2 whose upper PMOS takes the slow input, with a keeper NMOS
-* on its stack node.
-XMD1N pd_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMD1P pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* Each latch is a transmission gate into an inverter, with a weak inverter back as keeper.
+* Every node is held in both clock phases, and none is a stack node. pd feeds the f1 master's
+* transmission gate directly, so no input inverter is needed.
+
+* flip-flop clocks
+* Both phases come from clk through one stage each, an inverter and an always-on gate of
+* matched delay, so they cross together and the couplings of the N and P gates cancel. With
+* clk_ff taken from clk_ff_n by a second inverter, the 50 ps skew at ss_cold left the
+* transmission-gate nodes undriven, and the clk_ff_n edge lifted them to 1.46 V at 1.32 V.
+* clk_inv is not used here, so the track_en latch keeps its load.
+XMK1N clk_ff_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMK1P clk_ff_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMK2N clk_ff vdd clk vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMK2P clk_ff vss clk vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * f1 master, open while clk is low
-XMF1N set_m1 pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF2N set_m1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF1P stack_f1 pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF2P set_m1 clk stack_f1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF1K stack_f1 pd_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMF3N clear_m1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF4N clear_m1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF3P stack_f2 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF4P clear_m1 clk stack_f2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF2K stack_f2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMF5N master1 clear_m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF6N master1 master1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF5P stack_f3 clear_m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF6P master1 master1_n stack_f3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF3K stack_f3 clear_m1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMF7N master1_n set_m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF8N master1_n master1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF7P stack_f4 set_m1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF8P master1_n master1 stack_f4 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF4K stack_f4 set_m1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* MOS caps on the master nodes, about 20 fF each
-* When clk falls the slave's set and clear gates swing fast, and through the gate caps of
-* their inputs they pulled the master nodes 0.2 V below vss while the latch was still turning
-* over, which put 1.52 V across the slave's PMOS at 1.32 V.
-XMC1 vss master1 vss vss sg13_lv_nmos w=2u l=1u
-XMC2 vss master1_n vss vss sg13_lv_nmos w=2u l=1u
+XMF1N master1 clk_ff_n pd vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMF1P master1 clk_ff pd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMF2N master1_n master1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMF2P master1_n master1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* keeper, weak so the transmission gate overrides it
+XMF3N master1 master1_n vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMF3P master1 master1_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+* MIM caps of about 10 fF on every latch node
+* They damp the clock and gate-drain couplings into these small nodes. Bare, master1_n was
+* lifted 60 mV over vdd as master1 switched (1.383 V on XMF2N at ss_cold and 1.32 V).
+XCF1 master1 vss cap_cmim w=2.5u l=2.5u
+XCF3 master1_n vss cap_cmim w=2.5u l=2.5u
 
 * f1 slave, open while clk is high
-XMF9N set_s1 master1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF10N set_s1 clk_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF9P stack_f5 master1_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF10P set_s1 clk_inv stack_f5 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF5K stack_f5 master1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMF11N clear_s1 master1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF12N clear_s1 clk_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF11P stack_f6 master1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF12P clear_s1 clk_inv stack_f6 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF6K stack_f6 master1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMF13N f1 clear_s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF14N f1 f1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF13P stack_f7 clear_s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF14P f1 f1_n stack_f7 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF7K stack_f7 clear_s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMF15N f1_n set_s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF16N f1_n f1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMF15P stack_f8 set_s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF16P f1_n f1 stack_f8 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMF8K stack_f8 set_s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* MOS caps on the slave nodes
-* The gates that f1 and f2 drive switch fast when they change, and their gate caps pulled
-* the slave nodes below vss in the same way.
-XMC5 vss f1 vss vss sg13_lv_nmos w=2u l=1u
-XMC6 vss f1_n vss vss sg13_lv_nmos w=2u l=1u
+XMF4N f1_n clk_ff master1_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMF4P f1_n clk_ff_n master1_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMF5N f1 f1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMF5P f1 f1_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* keeper and MIM caps, as in the master
+XMF6N f1_n f1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMF6P f1_n f1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XCF2 f1_n vss cap_cmim w=2.5u l=2.5u
+XCF4 f1 vss cap_cmim w=2.5u l=2.5u
 
 * f2 master, takes f1
-XMG1N set_m2 f1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG2N set_m2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG1P stack_g1 f1_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG2P set_m2 clk stack_g1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG1K stack_g1 f1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMG3N clear_m2 f1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG4N clear_m2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG3P stack_g2 f1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG4P clear_m2 clk stack_g2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG2K stack_g2 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMG5N master2 clear_m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG6N master2 master2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG5P stack_g3 clear_m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG6P master2 master2_n stack_g3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG3K stack_g3 clear_m2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMG7N master2_n set_m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG8N master2_n master2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG7P stack_g4 set_m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG8P master2_n master2 stack_g4 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG4K stack_g4 set_m2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* MOS caps, as on the f1 master
-XMC3 vss master2 vss vss sg13_lv_nmos w=2u l=1u
-XMC4 vss master2_n vss vss sg13_lv_nmos w=2u l=1u
+XMG1N master2 clk_ff_n f1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMG1P master2 clk_ff f1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMG2N master2_n master2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMG2P master2_n master2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* keeper and MIM caps
+XMG3N master2 master2_n vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMG3P master2 master2_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XCG1 master2 vss cap_cmim w=2.5u l=2.5u
+XCG3 master2_n vss cap_cmim w=2.5u l=2.5u
 
 * f2 slave
-XMG9N set_s2 master2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG10N set_s2 clk_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG9P stack_g5 master2_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG10P set_s2 clk_inv stack_g5 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG5K stack_g5 master2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMG11N clear_s2 master2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG12N clear_s2 clk_inv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG11P stack_g6 master2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG12P clear_s2 clk_inv stack_g6 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG6K stack_g6 master2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMG13N f2 clear_s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG14N f2 f2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG13P stack_g7 clear_s2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG14P f2 f2_n stack_g7 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG7K stack_g7 clear_s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMG15N f2_n set_s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG16N f2_n f2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMG15P stack_g8 set_s2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG16P f2_n f2 stack_g8 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMG8K stack_g8 set_s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-XMC7 vss f2 vss vss sg13_lv_nmos w=2u l=1u
-XMC8 vss f2_n vss vss sg13_lv_nmos w=2u l=1u
-
-* MOS caps on the flip-flop gates that clk and pd drive
-* With only latch gates to drive, these outputs kicked 70 to 90 mV past the rails on the fast
-* clk and pd edges (1.394 V on XMF11N and 1.406 V on XMF7N at ss_cold and 1.32 V). The set
-* gates follow clk in power-down, so theirs are 4 fF: at 20 fF the toggling caps of the
-* flip-flops drew 1 uA from the supply in power-down.
-XMC21 vss set_m1 vss vss sg13_lv_nmos w=1u l=0.5u
-XMC22 vss clear_m1 vss vss sg13_lv_nmos w=2u l=1u
-XMC23 vss set_s1 vss vss sg13_lv_nmos w=1u l=0.5u
-XMC24 vss clear_s1 vss vss sg13_lv_nmos w=2u l=1u
-XMC25 vss set_m2 vss vss sg13_lv_nmos w=1u l=0.5u
-XMC26 vss clear_m2 vss vss sg13_lv_nmos w=2u l=1u
-XMC27 vss set_s2 vss vss sg13_lv_nmos w=1u l=0.5u
-XMC28 vss clear_s2 vss vss sg13_lv_nmos w=2u l=1u
-XMC29 vss pd_n vss vss sg13_lv_nmos w=2u l=1u
-
-* MOS caps on the stack nodes that float while the gate above them toggles
-* In operation one input of each of these NOR2 sits high while the other follows clk, and the
-* toggling gate coupled the stack node up to 90 mV below vss as the PMOS turned on (1.41 V on
-* XMF13P at ss_cold and 1.32 V). About 20 fF each, and 4 fF on the four that follow clk in
-* power-down.
-XMC9 vss stack_f1 vss vss sg13_lv_nmos w=2u l=1u
-XMC10 vss stack_f3 vss vss sg13_lv_nmos w=2u l=1u
-XMC11 vss stack_f4 vss vss sg13_lv_nmos w=1u l=0.5u
-XMC12 vss stack_f5 vss vss sg13_lv_nmos w=2u l=1u
-XMC13 vss stack_f7 vss vss sg13_lv_nmos w=2u l=1u
-XMC14 vss stack_f8 vss vss sg13_lv_nmos w=1u l=0.5u
-XMC15 vss stack_g1 vss vss sg13_lv_nmos w=2u l=1u
-XMC16 vss stack_g3 vss vss sg13_lv_nmos w=2u l=1u
-XMC17 vss stack_g4 vss vss sg13_lv_nmos w=1u l=0.5u
-XMC18 vss stack_g5 vss vss sg13_lv_nmos w=2u l=1u
-XMC19 vss stack_g7 vss vss sg13_lv_nmos w=2u l=1u
-XMC20 vss stack_g8 vss vss sg13_lv_nmos w=1u l=0.5u
+XMG4N f2_n clk_ff master2_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMG4P f2_n clk_ff_n master2_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMG5N f2 f2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMG5P f2 f2_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* keeper and MIM caps
+XMG6N f2_n f2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+XMG6P f2_n f2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+XCG2 f2_n vss cap_cmim w=2.5u l=2.5u
+XCG4 f2 vss cap_cmim w=2.5u l=2.5u
 
 * pdt = f1 or f2
 XMP1N pdt_n f1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -317,31 +233,31 @@ XMP3N pdt pdt_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP3P pdt pdt_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * pde = pdt and hold_fb low, holds p1e high once p2 is down
-* pde takes pdt through three more inverters, each loaded with a MOS cap. Leaving
+* pde takes pdt through three more inverters, each loaded with a MIM cap. Leaving
 * power-down, track_en must take p1e over before pde lets go, or p1e dips at the first track
 * start. Three bare minimum inverters left a dip to 0.1 V at tt. Long-channel inverters
 * instead had gate caps large beside their drive, and pdt's edge lifted their outputs to
 * 1.64 V.
 XMP7N pdt_d1 pdt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP7P pdt_d1 pdt vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMP7C vss pdt_d1 vss vss sg13_lv_nmos w=2u l=1u
+XCP7 pdt_d1 vss cap_cmim w=3.6u l=3.6u
 XMP8N pdt_d2 pdt_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP8P pdt_d2 pdt_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMP8C vss pdt_d2 vss vss sg13_lv_nmos w=2u l=1u
+XCP8 pdt_d2 vss cap_cmim w=3.6u l=3.6u
 XMP9N pdt_late_n pdt_d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP9P pdt_late_n pdt_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMP9C vss pdt_late_n vss vss sg13_lv_nmos w=2u l=1u
+XCP9 pdt_late_n vss cap_cmim w=3.6u l=3.6u
 XMP4N pde pdt_late_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP5N pde hold_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP4P stack_p2 pdt_late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMP5P pde hold_fb stack_p2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMP2K stack_p2 pdt_late_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP2C vss stack_p2 vss vss sg13_lv_nmos w=2u l=1u
-* pde_n is the gate of XME8N, whose drain is p1e. A strong driver and a MOS cap keep the
+XCP2 stack_p2 vss cap_cmim w=3.6u l=3.6u
+* pde_n is the gate of XME8N, whose drain is p1e. A strong driver and a MIM cap keep the
 * p1e edges from lifting it over vdd, as they did by 0.12 V behind a 1u/2u inverter.
 XMP6N pde_n pde vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMP6P pde_n pde vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMP6C vss pde_n vss vss sg13_lv_nmos w=2u l=1u
+XCP6 pde_n vss cap_cmim w=3.6u l=3.6u
 
 * power-down outputs for the analog blocks
 * pdi, from f1, turns the bias and the OTA's first stage on one period before the phases

@@ -273,8 +273,12 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - The clock generator already holds the worst device (1.377 V), and pd gating goes
        into its small stack nodes.
      - serious
-     - A keeper on every new stack node, and MOS caps on the flip-flop nodes and on
-       early_x (``doc/failures.md``). The schematic figure is in the README.
+     - The flip-flops are transmission-gate latches with weak keepers, so they add no
+       stack node, and every latch node has a 10 fF MIM cap. Every new stack node outside
+       them has a keeper, and early_x, early_z, track_en, track_x and pde_n carry 20 fF MIM
+       caps (``doc/failures.md``). The worst clock-generator device on the schematic is
+       1.377 V at ss_cold and 1.378 V at ff_hot at 1.32 V, short of the 1.34 V aim; the CI
+       figure is in the README.
      - ``vstress`` with the pd runs at every corner; ``vstress`` on the whole extracted IP
        comes with the drawn clock generator.
 
@@ -333,10 +337,13 @@ unit-delay model of the logic or by hand.
      - serious
      - No reset phase was added. The refresh caps hold 0 V too and join cmc in the first
        track, which was expected to bring r near 0.18 and the error near 0.1 V. The start-up
-       run at ss_cold shows the case as found: the first holds sit 0.27 V low and the
-       common mode takes about 4 us to come within 1 mV, while the held difference settles
-       in under 1 us. The stress scan through the first ten holds after wake-up stays within
-       1.40 V, so the finding is left as a slow common-mode wake-up in the datasheet.
+       run at ss_cold shows the case as found: the first holds sit 0.27 V low, while the
+       held difference settles in under 1 us. The common mode then settled slowly because
+       the refresh caps dragged vcm with them (``doc/failures.md``, start-up margin). With
+       the vcm divider at 30 uA the error falls to 0.65 of itself a period, and the
+       outputs come within 1 mV 3.9 us after pd falls at ss_cold. The stress scan through
+       the first ten holds after wake-up stays within 1.40 V, so the finding is left as a
+       common-mode wake-up slower than the held difference, in the datasheet.
      - ``wakeup`` (held difference) and ``outputs_wake_us`` (each output within 1 mV) from
        ``powerdown`` at every corner; the first ten holds after wake-up in ``stress``.
    * - Q3

@@ -68,8 +68,11 @@ skew is positive.
 
 ## Power-down
 
-pd goes through two positive-edge flip-flops (f1 and f2), each a master and a slave built
-from NOR2 latches. pdt, the OR of both, holds track_en and hold_en low, so p1 and p2 stay
+pd goes through two positive-edge flip-flops (f1 and f2), each a master and a slave latch.
+A latch is a transmission gate into an inverter, with a weak inverter back as its keeper, so
+every node is driven in both clock phases and none is a stack node. The flip-flops take their
+two clock phases from clk through one stage each, an inverter and an always-on gate of the
+same delay. pdt, the OR of both, holds track_en and hold_en low, so p1 and p2 stay
 low, and through pde it holds p1e high once hold_fb has fallen, so the top plates stay
 clamped. f1 alone gives pdi and pdib for the bias and the OTA's first stage, and pdt gives
 pdp and pdpb for the outputs, cmc, the refresh caps and the bottom plates.
@@ -77,15 +80,19 @@ pdp and pdpb for the outputs, cmc, the refresh caps and the bottom plates.
 1. pd rises at any time. At the next rising clk edge f1 sets, 0.3 ns after the edge. The
    hold ends there as usual, track_en stays low, and p1e rises once hold_fb has fallen.
    A rising clk edge is the one moment at which no phase is starting, so no phase is cut.
-2. In power-down the flip-flops keep toggling their master and slave gates with clk, which
-   is most of the 0.69 uA that the IP draws at tt in the CI run named in the README.
+2. In power-down the flip-flops keep toggling their transmission gates with clk, which is
+   most of the current that the IP draws at tt (the README gives the CI figure).
 3. pd falls. At the next rising edge f1 clears and the bias wakes. At the rising edge after
    that f2 clears, pdt falls, track_en rises with clk high and the first track starts.
    pde lets go of p1e three loaded inverters after pdt, once track_en has taken p1e over.
 
-Every new stack node has a keeper. The flip-flop nodes, early_x and pde_n carry 20 fF MOS
-caps, because fast neighbouring edges pulled them beyond the rails through gate caps and put
-up to 1.52 V across a device at 1.32 V (`doc/failures.md`).
+Every new stack node has a keeper. The latch nodes carry 10 fF MIM caps, and early_x,
+early_z, track_en, track_x, pde_n and the pde delay nodes 20 fF ones, because fast
+neighbouring edges pulled them beyond the rails through gate caps and put up to 1.52 V
+across a device at 1.32 V (`doc/failures.md`). The first flip-flops were built from NOR2
+latches with a keeper on every stack node and MOS caps, 80 devices and 28 caps in all. Every
+whole-circuit run took about 1.4 times as long as it does with the 24 devices of the
+transmission-gate latches.
 
 ## Sizing
 
@@ -93,4 +100,4 @@ The three delays use the same 20 kohm rppd strip (0.5 by 38 um) so they match in
 
 Each phase and its complement split from one sharp node. One branch goes through an inverter and the other through an always-on transmission gate of about the same delay, so both drivers switch together. The p1, p2 and p2b drivers use a 12 um PMOS and a 6 um NMOS. p1b carries 210 fF against 130 fF on p1, and most of that is PMOS gate that loads its falling edge, so the p1b NMOS is 9 um. The inverter in front of it is 2u/5u, sized on the real loads. With the p1b driver equal to the p1 driver, p1b fell up to 52 ps after p1 rose at ss_hot. The p1e driver pulls down with 3 um so that the sampling edge stays under 0.1 ns at tt with the real top-plate switches. p1eb comes from its own NAND so that p1e carries no extra gate.
 
-Two details keep the device voltages under 1.4 V. In each NAND, the node between the clk and track_en NMOS is pulled to vdd by a minimum PMOS while track_en is low. Without it, the node floats after clk falls and the falling track_en couples it to about -0.2 V, so the clk NMOS above it saw 1.52 V at ss_cold and 1.32 V. The latch PMOS on clk_inv is 1 um rather than 2 um, because its channel charge lifts track_x above vdd when the fast clk_inv edge turns it off. A 2u/1u NMOS gate capacitor (XMAC, about 20 fF) on track_x takes up the rest of that charge, which brought XMA2P from 1.390 V to 1.359 V at ss_cold.
+Two details keep the device voltages under 1.4 V. In each NAND, the node between the clk and track_en NMOS is pulled to vdd by a minimum PMOS while track_en is low. Without it, the node floats after clk falls and the falling track_en couples it to about -0.2 V, so the clk NMOS above it saw 1.52 V at ss_cold and 1.32 V. The latch PMOS on clk_inv is 1 um rather than 2 um, because its channel charge lifts track_x above vdd when the fast clk_inv edge turns it off. A 20 fF MIM capacitor on track_x (XCAC) takes up the rest of that charge, which brought XMA2P from 1.390 V to 1.359 V at ss_cold.

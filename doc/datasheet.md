@@ -134,8 +134,8 @@ start-up.
 
 From the end of a 10 ns supply ramp, with the clock running, the held output is within
 1 mV of its settled value after 4.2 us at the slowest corner (ss_cold) and 3.6 us at tt.
-The bias starts from iref, and the switched-capacitor common-mode loop halves its error each
-period from whatever charge its capacitors hold. The stress scan starts from the same ramp
+The bias starts from iref, and the switched-capacitor common-mode loop cuts its error to
+about 0.65 of itself each period from whatever charge its capacitors hold. The stress scan starts from the same ramp
 and covers power-up and the first ten holds. No device sees more than 1.377 V on the way.
 
 ## Power-down

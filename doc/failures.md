@@ -468,3 +468,21 @@ In the same run the track-phase noise deck failed at ss_cold and ss_hot at 85 C:
 transient started from an operating point, and gmin and source stepping both failed with
 the flip-flops in. The transient now ramps the supply from 0 V with uic, and the operating
 point of the noise run takes the source's dc value. It reads 112.1 uV at both corners.
+
+## Flip-flops too costly to simulate
+
+The NOR2-latch flip-flops with their keepers and 28 MOS caps took the clock generator from
+57 to 216 devices, and every whole-circuit run about 2.5 times as long as before power-down
+went in. CI took 49 minutes. A 3 us run of the full-scale bench at tt took 56.5 s, 44.4 s
+with the MOS caps removed and 33.6 s with the flip-flops removed as well, so the time goes
+into evaluating devices. The flip-flops are now transmission-gate latches of six devices
+each, with a weak inverter back as keeper, and every remaining cap is a MIM. The block has
+141 devices and the same run takes about 41 s.
+
+Two tries on the way failed. With clk_ff taken from clk_ff_n by a second inverter, the two
+latch clocks were 50 ps apart at ss_cold, the transmission-gate nodes were left undriven in
+that gap, and the clk_ff_n edge lifted them to 1.46 V at 1.32 V (XMF6N). Both phases now come
+one stage from clk, an inverter and an always-on gate of the same delay. Bare latch nodes
+then still overshot, master1_n by 60 mV over vdd through its own gate-drain capacitance as
+master1 switched (1.383 V on XMF2N at ss_cold). A 10 fF MIM on every latch node brought the
+worst device to 1.377 V.
