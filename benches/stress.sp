@@ -59,19 +59,21 @@ wrdata stress_1.dat allv
 destroy all
 
 * Power-down runs, each from the ramp at the normal step, as they end before the first fine
-* window. pd is taken at rising clk edges, so every entry and exit happens at a rise; the
-* 0.2 ns sweep outside CI (make pdsweep) found no dependence on where in the period pd itself
-* switches.
+* window. pd is taken at rising clk edges, so every entry and exit happens at a rise. The
+* 0.2 ns sweep outside CI (make pdsweep) moved the worst device by at most 3 mV over where in
+* the period pd switches.
 
 * pd rises in a track and falls in a hold: entry at 1.2 us, the bias wakes at 2.0 us and
-* the first track starts at 2.2 us, near the positive input peak, then ten holds
-alter @vpdlevel[pwl] = [ 0 0 1.05u 0 1.0502u 1 1.95u 1 1.9502u 0 ]
+* the first track starts at 2.2 us, near the positive input peak, then ten holds. The rise
+* 3.4 ns after a rising clk edge is the worst point of the rising pd sweep at ff_hot.
+alter @vpdlevel[pwl] = [ 0 0 1.0034u 0 1.0036u 1 1.95u 1 1.9502u 0 ]
 tran 0.2n 4.2u 1.0u uic
 wrdata stress_2.dat allv
 destroy all
 
-* pd rises in a hold and falls in a track
-alter @vpdlevel[pwl] = [ 0 0 1.13u 0 1.1302u 1 1.65u 1 1.6502u 0 ]
+* pd rises in a hold and falls in a track, 0.6 ns after a rising clk edge, the worst point
+* of the falling pd sweep at ss_cold
+alter @vpdlevel[pwl] = [ 0 0 1.13u 0 1.1302u 1 1.6006u 1 1.6008u 0 ]
 tran 0.2n 2.6u 1.1u uic
 wrdata stress_3.dat allv
 destroy all

@@ -253,7 +253,8 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - serious
      - pd is taken at rising clk edges by two flip-flops (Q1), so no pd edge cuts a phase,
        and the first track after power-down starts at a rising clk edge.
-     - ``make pdsweep`` outside CI (``doc/corners.md``), and the pd runs of ``stress``.
+     - ``make pdsweep`` outside CI, run in full on commit 260ad79 (288 runs, worst
+       1.3786 V at ff_hot, ``doc/corners.md``), and the pd runs of ``stress``.
    * - P3
      - At a quarter of the current the fixed nulling resistor puts the zero in the right
        half plane and ``pm_dm`` near 50 degrees.

@@ -88,16 +88,21 @@ where power-down begins. A falling pd is placed over the 5 ns after each clk edg
 that starts in power-down, and the scan runs to the end of the first hold after wake-up.
 Each point is one run of the post `measure.stress`.
 
-The sweep was run once on commit 696e11e for a rising pd at ss_cold and 1.32 V only, with
-`signoff sim runs/pdsweep.toml pdsweep --corner ss_cold_1v32 --at tpd=...` and the rising list
-of the make target (92 points). It was stopped after 84 of them had finished, to leave the
-machine to the CI run. The ff_hot points and the falling pd were not run, so `make pdsweep`
-as a whole has not been run yet.
+`make pdsweep PDSWEEP_JOBS=5` was run once in full on commit 260ad79 (the transmission-gate
+flip-flops and the 30 uA vcm divider), 288 runs. It prints each point's figure to
+build/pdsweep_rising.txt and build/pdsweep_falling.txt, which are not committed.
 
 | corner | pd edge | runs | worst (V) | best (V) | worst device | at pd time |
 |---|---|---|---|---|---|---|
-| ss_cold_1v32 | rising | 84 | 1.3775 | 1.3758 | xclk.xmg11p | 1105.6 ns |
+| ss_cold_1v32 | rising | 92 | 1.3674 | 1.3654 | xclk.xme4n, drain-source | 1004.8 ns |
+| ff_hot | rising | 92 | 1.3706 | 1.3678 | xclk.xmf5n, gate-source | 1003.4 ns |
+| ss_cold_1v32 | falling | 52 | 1.3766 | 1.3764 | xclk.xmf4n, gate-drain | 1000.6 ns |
+| ff_hot | falling | 52 | 1.3786 | 1.3781 | xclk.xmf5n, gate-source | 1000.4 ns |
 
-Over those 84 points the worst device voltage moves by less than 2 mV, always in the
-flip-flops, so the timing of a rising pd hardly matters, as the flip-flops intend. The CI stress
-runs keep one rising and one falling pd in each clock phase and both stopped-clock cases.
+Over each half the worst device voltage moves by at most 3 mV, and the worst device is
+always in the clock generator, so where in the period pd switches hardly matters, as the
+flip-flops intend. The falling half reads up to 8 mV more than the rising half. Its worst is
+on the f1 slave at 1.3 us, the first falling clk edge after f1 clears. The CI stress runs keep one rising
+and one falling pd in each clock phase and both stopped-clock cases, and their rising pd in
+a track and falling pd in a track sit at the worst points of the ff_hot rising half and the
+ss_cold falling half (3.4 ns and 0.6 ns after a rising clk edge).
