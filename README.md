@@ -45,7 +45,7 @@ capacitor is left floating. With clk stopped, pd waits for the next rising edge.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 696e11e with an empty
+Every figure below comes from `.ci/run` in a fresh clone of commit abe0be9 with an empty
 HOME, which ran `make test` and so `signoff run` on `signoff/azohold.toml` at the
 four corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
 Five cells are drawn and simulated from their extracted netlists in every row: the two
@@ -59,22 +59,22 @@ mode and the clock phases.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| SFDR, full-scale sine at bin 61 of 128 (function_tt) | at least 66 dB | 93.7 dB | tt | met |
-| SFDR at every corner (sfdr) | at least 66 dB | 85.0 dB (ss_hot); 93.7 tt, 93.6 ss_cold, 90.2 ff_hot | every corner | met |
-| SFDR gain over the transmission-gate sampler | at least 10 dB | 42.6 dB (93.7 against 51.1 dB) | tt | met |
+| SFDR, full-scale sine at bin 61 of 128 (function_tt) | at least 66 dB | 93.8 dB | tt | met |
+| SFDR at every corner (sfdr) | at least 66 dB | 85.6 dB (ss_hot); 93.8 tt, 93.5 ss_cold, 90.0 ff_hot | every corner | met |
+| SFDR gain over the transmission-gate sampler | at least 10 dB | 42.8 dB (93.8 against 51.0 dB) | tt | met |
 | Output noise at 85 C, track plus hold (estimate from .noise) | at most 130 uV | 121.1 uV | ff_hot | met |
-| Offset sigma, 30 mismatch samples | at most 3 mV | 1.12 mV | tt | met |
+| Offset sigma, 30 mismatch samples | at most 3 mV | 0.98 mV | tt | met |
 | Phase margin, differential loop in hold | at least 55 deg | 72.4 deg | ff_hot | met |
 | Phase margin, common-mode loop in hold | at least 55 deg | 119.6 deg | ff_hot | met |
-| Peak VGS, VGD, VDS at 1.32 V, power-up and pd runs included | at most 1.40 V | 1.388 V | ss_cold | met |
-| Power, reference current included | at most 1.3 mW | 1.105 mW | tt | met |
-| Start-up to 1 mV | at most 5 us | 4.999 us | ss_cold | met |
-| Held value 60 ns into hold against the end of hold | at most 0.3 mV | 0.185 mV | ss_cold | met |
-| SFDR at typical, extracted (stretch) | at least 74 dB | 93.7 dB | tt | met |
-| Model SFDR against transistors (model_agreement) | at most 3 dB | 1.20 dB (model 94.9, transistors 93.7 dB) | tt | met |
+| Peak VGS, VGD, VDS at 1.32 V, power-up and pd runs included | at most 1.40 V | 1.381 V | tt | met |
+| Power, reference current included | at most 1.3 mW | 1.132 mW | tt | met |
+| Start-up to 1 mV | at most 5 us | 3.199 us | ss_cold | met |
+| Held value 60 ns into hold against the end of hold | at most 0.3 mV | 0.176 mV | ss_cold | met |
+| SFDR at typical, extracted (stretch) | at least 74 dB | 93.8 dB | tt | met |
+| Model SFDR against transistors (model_agreement) | at most 3 dB | 1.20 dB (model 95.0, transistors 93.8 dB) | tt | met |
 | Model SNDR over 4096 samples, noise on (stretch) | at least 68 dB | 72.0 dB | tt | met |
-| p1 to p1b crossing skew, whole circuit (clock_p1_skew) | at most 20 ps | 12.3 ps; 9.3 tt, 5.4 ss_cold, 12.1 ff_hot | every corner | met |
-| Supply current in power-down, clock running (pd_current) | at most 1 uA | 0.69 uA; 0.44 ss_cold, 0.83 ss_hot, 6.02 ff_hot (printed) | tt | met |
+| p1 to p1b crossing skew, whole circuit (clock_p1_skew) | at most 20 ps | 11.3 ps (ff_hot); 8.5 tt, 4.3 ss_cold, 10.7 ss_hot | every corner | met |
+| Supply current in power-down, clock running (pd_current) | at most 1 uA | 0.22 uA; 0.06 ss_cold, 0.44 ss_hot, 5.25 ff_hot (printed) | tt | met |
 | Wake-up, held difference within 0.3 mV (wakeup) | at most 5 us | 0.75 us | ss_cold | met |
 
 The OTA's second stage and its loads were widened before it was drawn, because at 1.08 V
@@ -88,32 +88,32 @@ output noise, each integrated from .noise from 1 kHz, with the loops closed at d
 the bench. ngspice has no periodic noise analysis, so this is an estimate. The 200 ohm
 source resistors are noisy in the track phase, so the track part sits at the 2kT/Cs floor
 (51.3 uV at ff_hot). The hold part is 109.7 uV there, from the second stage (71.5 uV), the
-input pair (58.0 uV), the first-stage loads (38.6 uV) and the flip switches (13.4 uV). The
+input pair (58.0 uV), the first-stage loads (38.6 uV) and the flip switches (13.3 uV). The
 OTA's devices are grouped by the nets they touch, so the split holds for the extracted cell.
 
 The stress row scans power-up from a 10 ns supply ramp and the first ten holds, three
-fine-step windows after 25 lead-in periods, and three power-down runs at the normal step:
-pd rising in a track and falling in a hold, with the first track after wake-up near the
-positive input peak and ten holds after it, pd rising in a hold and falling in a track, and
-pd switching while clk is stopped high and then low. Every worst device is in the clock
-generator's power-down flip-flops or its p1e path: 1.388 V at ss_cold,
-1.373 V at tt, 1.374 V at ss_hot and 1.370 V at ff_hot, all at 1.32 V. That is
-above the 1.34 V aimed at for the clock generator before it is drawn, and the margin to
-1.40 V is thinner than the 1.377 V of the previous commit (`doc/failures.md`).
+fine-step windows after 25 lead-in periods (one run), and three power-down runs at the normal
+step: pd rising in a track and falling in a hold, with the first track after wake-up near
+the positive input peak and ten holds after it, pd rising in a hold and falling in a track,
+and pd switching while clk is stopped high and then low. The pd edges in a track sit at the
+worst points of `make pdsweep` (`doc/corners.md`). Every worst device is in the slave latch
+of the clock generator's first power-down flip-flop: 1.381 V at tt, 1.376 V at ss_cold,
+1.379 V at ss_hot and 1.379 V at ff_hot, all at 1.32 V. That is above the 1.34 V aimed at
+for the clock generator before it is drawn.
 
 The power-down rows come from `benches/powerdown.sp`, which starts in power-down from the
 supply ramp with the clock running, reads the supply current over the 0.6 us before pd
 falls, and then times the wake-up. The reference current and the inputs come from sources
-of their own. In power-down the IP draws 0.69 uA at tt, 0.44 uA at ss_cold,
-0.83 uA at ss_hot and 6.02 uA at ff_hot, most of it from the flip-flops that keep
+of their own. In power-down the IP draws 0.22 uA at tt, 0.06 uA at ss_cold,
+0.44 uA at ss_hot and 5.25 uA at ff_hot, most of it from the flip-flops that keep
 following clk, and leakage at the hot corners. The held difference is within 0.3 mV of its
 settled value 0.55 us after pd falls at tt and 0.75 us at ss_cold. The output common
 mode takes longer, because the common-mode loop starts from its power-down charge (design
-review Q2): each output is within 1 mV after 3.75 us at tt and 5.55 us at ss_cold.
+review Q2): each output is within 1 mV after 2.55 us at tt and 3.95 us at ss_cold.
 The p1 to p1b skew of the row is read over the 128 measured periods of the full-scale run.
 The clkgen bench, which times the same whole circuit over 15 periods, reads
-9.2, 4.2, 11.3, 12.6 ps at tt, ss_cold, ss_hot and ff_hot, within
-1.2 ps of the row's figures.
+8.3, 4.0, 10.1, 11.3 ps at tt, ss_cold, ss_hot and ff_hot, within
+0.6 ps of the row's figures.
 
 Each drawn cell signs off on its own in a configuration of kind analog (`signoff/bootswitch.toml`,
 `sampcap.toml`, `ota.toml`, `cmfb.toml`, `passgate.toml`): zero errors in the kit's DRC, an
@@ -159,13 +159,10 @@ with the typical performance curves. The spectrum at tt below is from
 
 That run passed all 224 pytest cases and ended `SIGNOFF PASS` on all six configurations
 (`azohold`, `bootswitch`, `sampcap`, `ota`, `cmfb`, `passgate`), every planted fault caught.
-It took 49 minutes, with two runs of the pd sweep beside it for its first 37, which is well
-over CI's 30 minute aim.
-With the power-down flip-flops and their MOS caps in the clock generator every whole-circuit
-run became about 2.5 times slower: on the 8 cores of this machine the full-scale run took
-13 minutes a corner (5.3 before), the stress scan 20 minutes (5.3 before, now with three
-power-down runs) and the comparison with the transmission gate 13 minutes. `make test` prints
-every bench's run time.
+It took 28 minutes on the 8 cores of this machine. The longest runs were the stress scan
+(8.0 to 8.4 minutes a corner), the full-scale run (6.8 to 7.2 minutes a corner) and the
+comparison with the transmission gate (7.0 minutes), and the planted faults took 7 minutes
+after the rows. `make test` prints every bench's run time.
 
 ## Model
 

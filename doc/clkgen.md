@@ -53,18 +53,18 @@ skew is positive.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| p1e_lead_ns | at least 0.8 | 1.99 | 3 | 2.81 | 1.5 |
+| p1e_lead_ns | at least 0.8 | 1.87 | 2.89 | 2.69 | 1.40 |
 | p2_wait_ns | 2 to 5 | 3.06 | 4.35 | 4.07 | 2.39 |
-| p2_lead_ns | at least 0.8 | 1.89 | 2.83 | 2.66 | 1.42 |
-| p1e_early_rise_ns |  | 1.32 | 2.02 | 1.83 | 1 |
-| clk_to_p1e_ns |  | 0.193 | 0.289 | 0.273 | 0.134 |
-| p1_skew_ps | at most 20 (row on fullscale) | 9.19 | 4.17 | 11.3 | 12.6 |
-| p1_skew_track_ps |  | -1.41 | -3.7 | -2.74 | 0.87 |
-| p1_skew_hold_ps |  | 9.19 | 4.17 | 11.3 | 12.6 |
-| p1e_skew_ps |  | 204 | 309 | 318 | 137 |
-| p2_skew_ps |  | 31.9 | 46.7 | 49.2 | 25.3 |
-| track_ns |  | 98.5 | 97.8 | 98 | 98.9 |
-| p1_skew_ps in the full-scale run | at most 20 | 9.26 | 5.37 | 12.3 | 12.1 |
+| p2_lead_ns | at least 0.8 | 1.91 | 2.97 | 2.77 | 1.40 |
+| p1e_early_rise_ns |  | 1.33 | 2.00 | 1.82 | 1.02 |
+| clk_to_p1e_ns |  | 0.192 | 0.292 | 0.275 | 0.132 |
+| p1_skew_ps | at most 20 (row on fullscale) | 8.34 | 3.98 | 10.1 | 11.3 |
+| p1_skew_track_ps |  | -1.31 | -3.98 | -2.78 | 0.81 |
+| p1_skew_hold_ps |  | 8.34 | 3.82 | 10.1 | 11.3 |
+| p1e_skew_ps |  | 195 | 327 | 332 | 120 |
+| p2_skew_ps |  | 31.9 | 46.6 | 49.2 | 25.2 |
+| track_ns |  | 98.4 | 97.6 | 97.8 | 98.8 |
+| p1_skew_ps in the full-scale run | at most 20 | 8.45 | 4.33 | 10.7 | 11.3 |
 
 ## Power-down
 

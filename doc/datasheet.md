@@ -9,12 +9,12 @@ supply, a 10 uA reference current and one clock.
 
 ## Features
 
-- SFDR 93.7 dB at 2.38 MHz and full scale, typical, and at least 85.0 dB at every corner,
+- SFDR 93.8 dB at 2.38 MHz and full scale, typical, and at least 85.6 dB at every corner,
   with the switches, sampling capacitors, OTA and common-mode feedback extracted
 - 43 dB more SFDR than the same track-and-hold on transmission gates
-- 1.10 mW from 1.2 V, reference current included
+- 1.13 mW from 1.2 V, reference current included
 - 116 uV rms output noise at 85 C, typical, and 121 uV at most (estimate from .noise)
-- offset sigma 1.12 mV, untrimmed
+- offset sigma 0.98 mV, untrimmed
 - held value valid 60 ns after the sampling edge, settled within 0.18 mV
 - every device within 1.40 V at a 1.32 V supply, power-up and power-down included
 - a power-down mode, entered and left at rising clk edges, under 1 uA at typical
@@ -84,26 +84,26 @@ and maximum means that the row is stated at typical only.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SFDR | full scale, 2.383 MHz | 85.0 | 93.7 | 93.7 | dB | extracted | E |
+| SFDR | full scale, 2.383 MHz | 85.6 | 93.8 | 93.8 | dB | extracted | E |
 | largest spur | | | HD3 | | | extracted | A |
-| SFDR gain over transmission gates | same caps, clocks and OTA | | 42.6 | | dB | extracted | E |
+| SFDR gain over transmission gates | same caps, clocks and OTA | | 42.8 | | dB | extracted | E |
 | SNDR, 4096 samples, noise on | full scale, 2.382 MHz | | 72.0 | | dB | model | B |
-| output noise, differential | 85 C, track plus hold | 112.1 | 115.7 | 121.1 | uV rms | extracted, .noise estimate | E |
+| output noise, differential | 85 C, track plus hold | 112.0 | 115.7 | 121.1 | uV rms | extracted, .noise estimate | E |
 | track part of the noise | 85 C | | 48.9 | | uV rms | extracted, .noise estimate | C |
 | hold part of the noise | 85 C | | 104.9 | | uV rms | extracted, .noise estimate | C |
-| offset, differential | sigma of 30 mismatch samples | | 1.12 | | mV | extracted | E |
+| offset, differential | sigma of 30 mismatch samples | | 0.98 | | mV | extracted | E |
 | gain, held output over dc input | | | 0.99875 | | V/V | extracted | B |
 | pedestal, input-referred | span over full scale | | 46.0 | | uV | extracted | B |
-| settling, held value 60 ns after clk falls | against the end of hold | | 0.006 | 0.185 | mV | extracted | E |
+| settling, held value 60 ns after clk falls | against the end of hold | | 0.006 | 0.176 | mV | extracted | E |
 | OTA slew rate in hold, differential | full-scale step | | 29.2 | | V/us | extracted | B |
 | hold loop unity-gain frequency | | 23.3 | 30.5 | 32.3 | MHz | extracted | A |
-| phase margin, differential loop | hold | 72.4 | 78.4 | 84.3 | deg | extracted | E |
+| phase margin, differential loop | hold | 72.4 | 78.4 | 84.4 | deg | extracted | E |
 | phase margin, common-mode loop | hold | 119.6 | 121.1 | 122.2 | deg | extracted | E |
 | input switch on-resistance | input 0.3 to 0.9 V | 29.4 | | 35.7 | ohm | extracted | C |
 | sampling capacitance, each side | bottom plate to top plate | | 4.13 | | pF | extracted | B |
-| power | reference current included | | 1.105 | | mW | extracted | E |
-| start-up | supply ramp end to held output within 1 mV | 2.8 | 3.4 | 5.0 | us | extracted | E |
-| peak device voltage | vdd 1.32 V, power-up and power-down included | 1.370 | | 1.388 | V | extracted | E |
+| power | reference current included | | 1.132 | | mW | extracted | E |
+| start-up | supply ramp end to held output within 1 mV | 1.2 | 1.2 | 3.2 | us | extracted | E |
+| peak device voltage | vdd 1.32 V, power-up and power-down included | 1.376 | | 1.381 | V | extracted | E |
 | model SFDR against transistors | absolute difference | | 1.20 | | dB | model | E |
 
 The noise rows add the track-phase noise sampled on the capacitors to the hold-phase output
@@ -117,11 +117,11 @@ SNDR with noise comes from the model.
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
 | clk falling (vdd/2) to p1e falling, the sampling instant | 0.13 | 0.19 | 0.29 | ns | E |
-| p1e falling to p1 falling | 1.50 | 1.99 | 3.00 | ns | E |
+| p1e falling to p1 falling | 1.40 | 1.87 | 2.89 | ns | E |
 | p1 falling to p2 rising | 2.39 | 3.06 | 4.35 | ns | E |
-| clk falling to p2 rising | | 5.24 | | ns | E |
+| clk falling to p2 rising | | 5.12 | | ns | E |
 | held output valid after clk falls | 60 | | | ns | A |
-| p2 falling before p1 and p1e rise | 1.42 | 1.89 | 2.83 | ns | E |
+| p2 falling before p1 and p1e rise | 1.40 | 1.91 | 2.97 | ns | E |
 
 The sample is taken when p1e opens the top plates, 0.19 ns after clk falls at tt, and the aperture
 does not depend on the input because p1e switches the top plates at vcmi. The held output is
@@ -133,10 +133,10 @@ start-up.
 ## Power-up
 
 From the end of a 10 ns supply ramp, with the clock running, the held output is within
-1 mV of its settled value after 4.2 us at the slowest corner (ss_cold) and 3.6 us at tt.
+1 mV of its settled value after 3.2 us at the slowest corner (ss_cold) and 1.2 us at tt.
 The bias starts from iref, and the switched-capacitor common-mode loop cuts its error to
 about 0.65 of itself each period from whatever charge its capacitors hold. The stress scan starts from the same ramp
-and covers power-up and the first ten holds. No device sees more than 1.377 V on the way.
+and covers power-up and the first ten holds. No device sees more than 1.370 V on the way.
 
 ## Power-down
 
@@ -175,12 +175,12 @@ and the IP stays in power-down until two rising edges have passed after pd falls
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| supply current in power-down | clk running, iref and inputs excluded | | 0.69 | 6.02 | uA | extracted | E |
-| output common mode after wake-up | each output within 1 mV of its settled value | 2.35 | 3.75 | 5.55 | us | extracted | E |
+| supply current in power-down | clk running, iref and inputs excluded | | 0.22 | 5.25 | uA | extracted | E |
+| output common mode after wake-up | each output within 1 mV of its settled value | 1.75 | 2.55 | 3.95 | us | extracted | E |
 | wake-up | pd falling to a held difference within 0.3 mV of its settled value | 0.55 | 0.55 | 0.75 | us | extracted | E |
 | entry | pd high before the rising clk edge | | 1 | | clock edge | schematic clkgen | E |
 | exit, first track | after pd falls | | 2 | | clock edges | schematic clkgen | E |
-| peak device voltage | vdd 1.32 V, pd edges in both phases, clk stopped high and low, ten holds after wake-up | | | 1.388 | V | extracted | E |
+| peak device voltage | vdd 1.32 V, pd edges in both phases, clk stopped high and low, ten holds after wake-up | | | 1.381 | V | extracted | E |
 
 The wake-up figure is read with a 0.3 V dc differential input after 1.65 us in power-down.
 The stress scan wakes the IP with the first track near the positive input peak, where the
@@ -258,9 +258,9 @@ into the sampling capacitors in track, the sample at p1e, the pedestal against i
 OTA's closed-loop static transfer over full scale with its slew rate and bandwidth up to the
 read instant, and seeded Gaussian track and hold noise. The model bench (`benches/model.py`)
 measures every parameter from block simulations of the extracted cells at the same corner,
-then compares the model with the transistors on SFDR. At tt the model gives 94.9 dB against
-93.7 dB on the transistors (run E). Alone in the model, the OTA's static transfer gives a
-third harmonic of -98.8 dBc, the pedestal -103.8 dBc and the switch -114.9 dBc. The model
+then compares the model with the transistors on SFDR. At tt the model gives 95.0 dB against
+93.8 dB on the transistors (run E). Alone in the model, the OTA's static transfer gives a
+third harmonic of -99.2 dBc, the pedestal -103.6 dBc and the switch -114.9 dBc. The model
 also has a pd input: in power-down both outputs sit at vdd, and its valid output stays low
 after pd falls until the wake-up time measured at the same corner has passed.
 
@@ -294,4 +294,4 @@ because the noise (107 uV rms at tt and 27 C) sets it there.
 | B | the model bench (`benches/model.py`) at tt within run A, whose log prints every parameter |
 | C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
-| E | `.ci/run` in a fresh clone of commit 696e11e, with power-down (`signoff run signoff/azohold.toml`, every corner) |
+| E | `.ci/run` in a fresh clone of commit abe0be9, with power-down and the transmission-gate flip-flops (`signoff run signoff/azohold.toml`, every corner) |
