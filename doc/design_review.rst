@@ -169,7 +169,8 @@ more findings came out of that reading (D1 to D7).
    * - D4
      - Thin margin for the drawn core: 1.390 V against 1.40 V in the clock generator.
      - serious
-     - A 20 fF MOS cap on the latch stack node track_x. See the README for the figures
+     - A 20 fF cap on the latch stack node track_x, a MIM since the power-down flip-flops
+       were rebuilt. See the README for the figures
        reached on the extracted core.
      - ``vstress`` with the extracted core at every corner.
    * - D5
@@ -277,9 +278,9 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - The flip-flops are transmission-gate latches with weak keepers, so they add no
        stack node, and every latch node has a 10 fF MIM cap. Every new stack node outside
        them has a keeper, and early_x, early_z, track_en, track_x and pde_n carry 20 fF MIM
-       caps (``doc/failures.md``). The worst clock-generator device on the schematic is
-       1.377 V at ss_cold and 1.378 V at ff_hot at 1.32 V, short of the 1.34 V aim; the CI
-       figure is in the README.
+       caps (``doc/failures.md``). In the CI run named in the README the worst device, in
+       the first flip-flop's slave latch, reads 1.376 to 1.381 V over the corners at
+       1.32 V on the schematic, short of the 1.34 V aim.
      - ``vstress`` with the pd runs at every corner; ``vstress`` on the whole extracted IP
        comes with the drawn clock generator.
 
@@ -342,7 +343,8 @@ unit-delay model of the logic or by hand.
        held difference settles in under 1 us. The common mode then settled slowly because
        the refresh caps dragged vcm with them (``doc/failures.md``, start-up margin). With
        the vcm divider at 30 uA the error falls to 0.65 of itself a period, and the
-       outputs come within 1 mV 3.9 us after pd falls at ss_cold. The stress scan through
+       outputs come within 1 mV 3.95 us after pd falls at ss_cold (CI run named in the
+       README). The stress scan through
        the first ten holds after wake-up stays within 1.40 V, so the finding is left as a
        common-mode wake-up slower than the held difference, in the datasheet.
      - ``wakeup`` (held difference) and ``outputs_wake_us`` (each output within 1 mV) from
@@ -391,7 +393,7 @@ Changes to the plan
   boost collapses, so the predicted HD3 rises to between -62 and -26 dBc at every corner.
   The stress row caught the same fault on the extracted core only at ss_cold, by 12 mV, so
   it was not chosen.
-- ``clkgen`` has a MOS capacitor on the latch stack node track_x (D4).
+- ``clkgen`` has a 20 fF MIM capacitor on the latch stack node track_x (D4).
 - The power-down pin pd reaches only the clock generator. It gives the analog blocks pdi
   (bias and the OTA's first stage, from the first flip-flop) and pdp (the OTA's outputs,
   cmc, the refresh caps and the bottom plates, one period later on wake-up), each with

@@ -179,7 +179,7 @@ same corner, side by side, each ngspice on one thread:
 |---|---|
 | `model_ron.sp` | switch on-resistance against input, a 4th-order polynomial (fit within 0.002 ohm rms) |
 | `model_cs.sp` | capacitance charged in track (4.13 pF at tt) |
-| `model_transfer.sp` | a dc staircase through the whole circuit: pedestal (5th order), static transfer (7th order, fit within 0.04 uV rms), slew rate, sample and hold instants |
+| `model_transfer.sp` | a dc staircase through the whole circuit: pedestal (5th order), static transfer (7th order, fit within 0.09 uV rms), slew rate, sample and hold instants |
 | `powerdown.sp` | the wake-up time after pd falls, and vdd for the outputs in power-down |
 | `stability.sp` | unity-gain frequency of the hold loop (30.5 MHz at tt) |
 | `noise.py` | track and hold noise from .noise |
@@ -187,8 +187,8 @@ same corner, side by side, each ngspice on one thread:
 
 It then builds the model, runs it on 128 samples with the noise off and on 4096 samples with
 the noise on (seed 1), and once with each nonlinear term alone. At tt the model's SFDR is
-94.9 dB against 93.7 dB on the transistors. Alone, the OTA's static transfer gives a third
-harmonic of -98.8 dBc, the pedestal -103.8 dBc and the switch -114.9 dBc. These figures are from the model bench in the CI run named under Results,
+95.0 dB against 93.8 dB on the transistors. Alone, the OTA's static transfer gives a third
+harmonic of -99.2 dBc, the pedestal -103.6 dBc and the switch -114.9 dBc. These figures are from the model bench in the CI run named under Results,
 whose log (`build/signoff/azohold/spec/model/tt/command.log`) lists every parameter. `tests/test_model.py` runs the model on cases with known answers (a
 cubic transfer, an even Ron term, slew and bandwidth limits, the noise rms of a long run,
 and missing or garbled parameter files).

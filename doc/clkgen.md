@@ -90,9 +90,9 @@ Every new stack node has a keeper. The latch nodes carry 10 fF MIM caps, and ear
 early_z, track_en, track_x, pde_n and the pde delay nodes 20 fF ones, because fast
 neighbouring edges pulled them beyond the rails through gate caps and put up to 1.52 V
 across a device at 1.32 V (`doc/failures.md`). The first flip-flops were built from NOR2
-latches with a keeper on every stack node and MOS caps, 80 devices and 28 caps in all. Every
-whole-circuit run took about 1.4 times as long as it does with the 24 devices of the
-transmission-gate latches.
+latches with a keeper on every stack node and MOS caps, 80 devices and 28 caps in all. A
+3 us whole-circuit run at tt took 56.5 s with them and takes about 41 s with the 24 devices
+of the transmission-gate latches.
 
 ## Sizing
 

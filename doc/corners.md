@@ -101,8 +101,8 @@ build/pdsweep_rising.txt and build/pdsweep_falling.txt, which are not committed.
 
 Over each half the worst device voltage moves by at most 3 mV, and the worst device is
 always in the clock generator, so where in the period pd switches hardly matters, as the
-flip-flops intend. The falling half reads up to 8 mV more than the rising half. Its worst is
-on the f1 slave at 1.3 us, the first falling clk edge after f1 clears. The CI stress runs keep one rising
-and one falling pd in each clock phase and both stopped-clock cases, and their rising pd in
-a track and falling pd in a track sit at the worst points of the ff_hot rising half and the
-ss_cold falling half (3.4 ns and 0.6 ns after a rising clk edge).
+flip-flops intend. The falling half reads up to 8 mV more than the rising half. Its worst
+is on the f1 slave at 1.3 us, the first falling clk edge after f1 clears. The CI stress runs
+keep one rising and one falling pd in each clock phase and both stopped-clock cases, and
+their rising pd in a track and falling pd in a track sit at the worst points of the ff_hot
+rising half and the ss_cold falling half (3.4 ns and 0.6 ns after a rising clk edge).

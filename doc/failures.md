@@ -436,11 +436,10 @@ The start-up figure at ss_cold rose from 4.2 us to 4.999 us against the 5 us lim
 project's CI run of commit d1e1933 then failed in its signoff step, and the part of its output
 that we can read does not name the failing row. This row, met with no margin, and the stress
 run of 20 minutes against signoff's 30-minute limit for a run are the two likely causes, and
-both were mended. In the record the output common
-mode first holds 0.27 V below its final value, where the previous commit's run held it 0.12 V
-above, and it then settles at the same rate in both, about 0.79 of the error a period. The
-larger start comes from power-down: the flip-flops power up set, so the IP first wakes as from
-pd, and in the period where the bias is already on and the outputs are still pulled up, the
+both were mended. In the record the output common mode first holds 0.27 V below its final
+value, where the previous commit's run held it 0.12 V above, and it then settles at the same
+rate in both, about 0.79 of the error a period. The larger start came from power-down: the
+NOR2-latch flip-flops powered up set, so the IP first woke as from pd, and in the period where the bias is already on and the outputs are still pulled up, the
 second stage drags the outputs down to about 0.55 V while cmc stays at vdd (finding Q2).
 
 The slow rate was older. Recording vcm in a wake-up run showed it falling from 0.52 V to
@@ -460,7 +459,8 @@ tt against the 1 uA row, where the flip-flops without caps had read 0.44 uA. In 
 the set gates of both flip-flops and the stack nodes below them keep following clk, and eight
 20 fF caps switched at 5 MHz draw about 1 uA. Those eight caps are now 4 fF, which reads
 0.69 uA (`signoff sim signoff/azohold.toml powerdown --corner tt`), and the stress runs in
-power-down stayed within 1.39 V at every corner on the schematic cells.
+power-down stayed within 1.39 V at every corner on the schematic cells. Those flip-flops were
+later rebuilt from transmission-gate latches (below).
 
 ## Track-phase noise transient at the slow corners
 
@@ -477,7 +477,8 @@ went in. CI took 49 minutes. A 3 us run of the full-scale bench at tt took 56.5 
 with the MOS caps removed and 33.6 s with the flip-flops removed as well, so the time goes
 into evaluating devices. The flip-flops are now transmission-gate latches of six devices
 each, with a weak inverter back as keeper, and every remaining cap is a MIM. The block has
-141 devices and the same run takes about 41 s.
+141 devices and the same run takes about 41 s (both timed side by side on an otherwise idle
+machine).
 
 Two tries on the way failed. With clk_ff taken from clk_ff_n by a second inverter, the two
 latch clocks were 50 ps apart at ss_cold, the transmission-gate nodes were left undriven in
@@ -485,4 +486,4 @@ that gap, and the clk_ff_n edge lifted them to 1.46 V at 1.32 V (XMF6N). Both ph
 one stage from clk, an inverter and an always-on gate of the same delay. Bare latch nodes
 then still overshot, master1_n by 60 mV over vdd through its own gate-drain capacitance as
 master1 switched (1.383 V on XMF2N at ss_cold). A 10 fF MIM on every latch node brought the
-worst device to 1.377 V.
+worst device to 1.377 V (full stress bench at ss_cold and 1.32 V).
