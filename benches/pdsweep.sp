@@ -44,14 +44,15 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 listing expand > listing.txt
-set wr_singlescale
-set wr_vecnames
+* node voltages only, in binary, as in the stress bench
+save nointernals
+set filetype=binary
 
 if rising = 1
   tran 0.2n $&scan_rise_to $&scan_from uic
 else
   tran 0.2n $&scan_fall_to $&scan_from uic
 end
-wrdata stress_pd.dat allv
+write stress_pd.raw allv
 .endc
 .end

@@ -45,17 +45,19 @@ vstep3 step3 0 pulse(0 1 5.3u 2.5p 2.5p 2.5p 10p 800)
 
 .control
 listing expand > listing.txt
-set wr_singlescale
-set wr_vecnames
+* Node voltages only, without the devices' internal nodes, in binary: each record is a tenth of
+* the room that every vector as wrdata text took (1.6 GB a corner, which filled CI's disk).
+save nointernals
+set filetype=binary
 
 * power-up and the first ten holds at the normal step
 tran 0.2n 2.1u 0 0.2n uic
-wrdata stress_0.dat allv
+write stress_0.raw allv
 destroy all
 
 * the three fine windows, kept from 1 ns before the first
 tran 0.2n 5.308u 5.099u uic
-wrdata stress_1.dat allv
+write stress_1.raw allv
 destroy all
 
 * Power-down runs, each from the ramp at the normal step, as they end before the first fine
@@ -68,14 +70,14 @@ destroy all
 * 3.4 ns after a rising clk edge is the worst point of the rising pd sweep at ff_hot.
 alter @vpdlevel[pwl] = [ 0 0 1.0034u 0 1.0036u 1 1.95u 1 1.9502u 0 ]
 tran 0.2n 4.2u 1.0u uic
-wrdata stress_2.dat allv
+write stress_2.raw allv
 destroy all
 
 * pd rises in a hold and falls in a track, 0.6 ns after a rising clk edge, the worst point
 * of the falling pd sweep at ss_cold
 alter @vpdlevel[pwl] = [ 0 0 1.13u 0 1.1302u 1 1.6006u 1 1.6008u 0 ]
 tran 0.2n 2.6u 1.1u uic
-wrdata stress_3.dat allv
+write stress_3.raw allv
 destroy all
 
 * pd rises with clk stopped high and falls with clk stopped low: entry at the first rise after
@@ -84,6 +86,6 @@ alter @vstophigh[pwl] = [ 0 0 1.05u 0 1.0502u 1 1.45u 1 1.4502u 0 ]
 alter @vstoplow[pwl] = [ 0 0 1.75u 0 1.7502u 1 2.15u 1 2.1502u 0 ]
 alter @vpdlevel[pwl] = [ 0 0 1.2u 0 1.2002u 1 1.9u 1 1.9002u 0 ]
 tran 0.2n 3.0u 1.0u uic
-wrdata stress_4.dat allv
+write stress_4.raw allv
 .endc
 .end

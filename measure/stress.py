@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from measure import MeasureError
-from measure.waveform import read_wrdata
+from measure.waveform import read_raw
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -96,7 +96,7 @@ def scan(time, nodes, devices):
 
 
 def node_voltages(vectors):
-    """Map wrdata vector names v(node) or node to node names."""
+    """Map vector names v(node) or node to node names."""
     nodes = {}
     for name, values in vectors.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
@@ -113,13 +113,13 @@ def main():
             raise MeasureError("SIGNOFF_DIR is not set")
         devices = read_devices(Path(run_dir) / "listing.txt")
         # one record, or one per scanned window
-        paths = sorted(Path(run_dir).glob("stress*.dat"))
+        paths = sorted(Path(run_dir).glob("stress*.raw"))
         if not paths:
-            raise FileNotFoundError(f"{run_dir}: no stress*.dat record")
+            raise FileNotFoundError(f"{run_dir}: no stress*.raw record")
         worst = None
         records = []
         for path in paths:
-            time, vectors = read_wrdata(path)
+            time, vectors = read_raw(path)
             try:
                 found = scan(time, node_voltages(vectors), devices)
             except MeasureError as error:

@@ -1,4 +1,4 @@
-"""Reading ngspice wrdata files and timing their waveforms."""
+"""Reading ngspice wrdata and binary raw files, and timing their waveforms."""
 
 from pathlib import Path
 
@@ -87,6 +87,67 @@ def read_wrdata(path, names=None):
         raise MeasureError(f"{path}: no vector {', '.join(missing)} "
                            f"(the file holds {', '.join(vectors)})")
     return data[:, 0], {name: vectors[name.lower()] for name in names}
+
+
+def read_raw(path):
+    """Read a real (not complex) binary raw file that ngspice `write` wrote with filetype=binary.
+
+    Returns (scale, vectors), where vectors maps each vector's name, in lower case, to an array.
+    A raw file holds each point as one little-endian double a vector, so a transient of a
+    whole circuit takes less than half the room of its wrdata text.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no 'Binary:' line (write with 'set filetype=binary')")
+    header = data[:marker].decode(errors="replace").splitlines()
+
+    fields = {}
+    names = []
+    in_variables = False
+    for number, line in enumerate(header, start=1):
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise MeasureError(f"{path}: line {number} is not variable {len(names)}: "
+                                   f"{line.strip()[:80]!r}")
+            names.append(parts[1].lower())
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header gives no number of variables and points") from None
+    flags = fields.get("flags", "").lower().split()
+    if "real" not in flags:
+        raise MeasureError(f"{path}: flags {fields.get('flags')!r}, only real data is read")
+    if count != len(names) or count < 2:
+        raise MeasureError(f"{path}: the header lists {len(names)} variables, "
+                           f"it says {count} (two at least)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a vector name appears more than once")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points == 0:
+        raise MeasureError(f"{path}: {len(body)} bytes of data, {points} points of "
+                           f"{count} variables need {8 * count * points}")
+
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    bad = np.argwhere(~np.isfinite(table))
+    if bad.size:
+        row, column = bad[0]
+        raise MeasureError(f"{path}: point {row}: {names[column]} is {table[row, column]}")
+    if (np.diff(table[:, 0]) < 0).any():
+        row = int(np.argmax(np.diff(table[:, 0]) < 0)) + 1
+        raise MeasureError(f"{path}: point {row}: {names[0]} does not increase")
+    return table[:, 0], {name: table[:, index]
+                                for index, name in enumerate(names[1:], start=1)}
 
 
 def crossings(t, v, level, direction="both", name="waveform"):

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +6,6 @@ import pytest
 from measure import MeasureError
 from measure.loopgain import phase_margin, read_ac
 
-CASES = Path(__file__).parent / "cases"
 
 # Two-pole loop T(f) = A0 / ((1 + j f/P1) (1 + j f/P2)) with unity gain at F_UNITY and
 # 60 deg margin: the poles must take 120 deg there, so atan(F_UNITY/P2) = 120 deg -
@@ -91,8 +89,8 @@ def test_read_ac_round_trip(write_wrdata):
     assert phase_margin(freq_read, vectors["loop"]).pm_deg == pytest.approx(60.0, abs=0.5)
 
 
-def test_read_ac_ngspice_sample():
-    freq, vectors = read_ac(CASES / "ac_sample.dat", ["v(out)"])
+def test_read_ac_ngspice_sample(ngspice_samples):
+    freq, vectors = read_ac(ngspice_samples / "ac_sample.dat", ["v(out)"])
     assert freq[0] == 1e3 and np.iscomplexobj(vectors["v(out)"])
 
 
@@ -103,8 +101,8 @@ def test_read_ac_empty(tmp_path):
         read_ac(path, ["loop"])
 
 
-def test_read_ac_garbled(tmp_path):
-    lines = (CASES / "ac_sample.dat").read_text().splitlines()
+def test_read_ac_garbled(tmp_path, ngspice_samples):
+    lines = (ngspice_samples / "ac_sample.dat").read_text().splitlines()
     lines[7] = lines[7].replace("e", "x", 1)
     path = tmp_path / "loop.dat"
     path.write_text("\n".join(lines) + "\n")

@@ -1,5 +1,4 @@
 import shutil
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +6,6 @@ import pytest
 from measure import MeasureError, stress
 from measure.stress import read_devices, scan
 
-CASES = Path(__file__).parent / "cases"
 SAMPLE_DEVICES = [
     ("xa.xm1", "xa.mid", "a", "0", "0"),
     ("xa.xm2", "xa.mid", "a", "vdd", "vdd"),
@@ -35,8 +33,8 @@ def sample_nodes(time):
 
 # listing
 
-def test_devices_of_listing_sample():
-    assert read_devices(CASES / "listing_sample.txt") == SAMPLE_DEVICES
+def test_devices_of_listing_sample(ngspice_samples):
+    assert read_devices(ngspice_samples / "listing.txt") == SAMPLE_DEVICES
 
 
 def test_listing_without_kit_devices(tmp_path):
@@ -113,42 +111,42 @@ def test_node_with_nan():
 
 # post
 
-def test_post(tmp_path, monkeypatch, capsys, write_wrdata):
-    shutil.copy(CASES / "listing_sample.txt", tmp_path / "listing.txt")
+def test_post(tmp_path, monkeypatch, capsys, write_raw, ngspice_samples):
+    shutil.copy(ngspice_samples / "listing.txt", tmp_path / "listing.txt")
     time = fine_time()
     nodes = sample_nodes(time)
     nodes["xb.mid"] = nodes["xb.mid"] + spike(time, 4.2e-9, 1.6)
     names = ["v(a)", "v(b)", "v(c)", "v(vdd)", "xa.mid", "v(xb.mid)"]
     columns = [time] + [nodes[node] for node in ["a", "b", "c", "vdd", "xa.mid", "xb.mid"]]
-    write_wrdata("stress.dat", ["time"] + names, columns)
+    write_raw("stress.raw", ["time"] + names, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["vmax_v = 1.6", "stress worst: xb.xm1 ds 1.600 V at 4.215 ns",
-                     "stress in stress.dat: xb.xm1 ds 1.600 V at 4.215 ns"]
+                     "stress in stress.raw: xb.xm1 ds 1.600 V at 4.215 ns"]
 
 
 @pytest.mark.parametrize("peaks", [(1.5, 1.45), (1.45, 1.5)])
-def test_post_picks_worst_record(tmp_path, monkeypatch, capsys, write_wrdata, peaks):
-    shutil.copy(CASES / "listing_sample.txt", tmp_path / "listing.txt")
+def test_post_picks_worst_record(tmp_path, monkeypatch, capsys, write_raw, peaks, ngspice_samples):
+    shutil.copy(ngspice_samples / "listing.txt", tmp_path / "listing.txt")
     time = fine_time()
     names = ["v(a)", "v(b)", "v(c)", "v(vdd)", "xa.mid", "v(xb.mid)"]
     for index, peak in enumerate(peaks):
         nodes = sample_nodes(time)
         nodes["xb.mid"] = nodes["xb.mid"] + spike(time, 4.2e-9, peak)
         columns = [time] + [nodes[node] for node in ["a", "b", "c", "vdd", "xa.mid", "xb.mid"]]
-        write_wrdata(f"stress_{index}.dat", ["time"] + names, columns)
+        write_raw(f"stress_{index}.raw", ["time"] + names, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "vmax_v = 1.5"
-    assert lines[2:] == [f"stress in stress_{index}.dat: xb.xm1 ds {peak:.3f} V at 4.215 ns"
+    assert lines[2:] == [f"stress in stress_{index}.raw: xb.xm1 ds {peak:.3f} V at 4.215 ns"
                          for index, peak in enumerate(peaks)]
 
 
-def test_post_on_ngspice_output(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "listing_sample.txt", tmp_path / "listing.txt")
-    shutil.copy(CASES / "stress_sample.dat", tmp_path / "stress.dat")
+def test_post_on_ngspice_output(tmp_path, monkeypatch, capsys, ngspice_samples):
+    shutil.copy(ngspice_samples / "listing.txt", tmp_path / "listing.txt")
+    shutil.copy(ngspice_samples / "stress.raw", tmp_path / "stress.raw")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main() == 0
     first, second, _ = capsys.readouterr().out.splitlines()
@@ -157,15 +155,15 @@ def test_post_on_ngspice_output(tmp_path, monkeypatch, capsys):
     assert second.split()[2] in [device[0] for device in SAMPLE_DEVICES]
 
 
-def test_post_missing_node(tmp_path, monkeypatch, capsys, write_wrdata):
-    shutil.copy(CASES / "listing_sample.txt", tmp_path / "listing.txt")
+def test_post_missing_node(tmp_path, monkeypatch, capsys, write_raw, ngspice_samples):
+    shutil.copy(ngspice_samples / "listing.txt", tmp_path / "listing.txt")
     time = fine_time()[:100]
-    write_wrdata("stress.dat", ["time", "v(a)", "v(b)"], [time, time * 0, time * 0])
+    write_raw("stress.raw", ["time", "v(a)", "v(b)"], [time, time * 0, time * 0])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main() != 0
     output = capsys.readouterr()
     assert output.out == ""
-    assert "stress.dat: node" in output.err
+    assert "stress.raw: node" in output.err
 
 
 def test_post_missing_listing(tmp_path, monkeypatch, capsys):

@@ -1,5 +1,5 @@
 * listing sample: two instances of a cell with one nmos and one pmos, and a top-level nmos
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* (the tests put the kit's .lib line here, from PDK_ROOT)
 
 .subckt inv vdd vss in out
 XM1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
@@ -15,9 +15,9 @@ XM3 c c 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 .control
 listing expand > listing.txt
-set wr_singlescale
-set wr_vecnames
+save nointernals
+set filetype=binary
 tran 10p 3n
-wrdata stress.dat v(a) v(b) v(c) v(vdd) xa.mid v(xb.mid)
+write stress.raw v(a) v(b) v(c) v(vdd) xa.mid v(xb.mid)
 .endc
 .end

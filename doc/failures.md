@@ -487,3 +487,16 @@ one stage from clk, an inverter and an always-on gate of the same delay. Bare la
 then still overshot, master1_n by 60 mV over vdd through its own gate-drain capacitance as
 master1 switched (1.383 V on XMF2N at ss_cold). A 10 fF MIM on every latch node brought the
 worst device to 1.377 V (full stress bench at ss_cold and 1.32 V).
+
+## The stress records filled CI's disk
+
+The project's CI failed on the power-down work with "No space left on device" in the
+sign-off of `signoff/azohold.toml`, 20 minutes in. The stress bench wrote every vector of its
+five runs as wrdata text: 914 vectors a point, 680 of them the models' internal nodes
+(gate resistance, noise and source nodes), 1.6 GB a corner and 6.1 GB for the four corners
+that run side by side. The three pd runs added with power-down wrote 0.68 GB of that at each corner.
+The bench now saves node voltages only (`save nointernals`, 234 vectors) and writes them as
+a binary raw file: 185 MB a corner, with the same worst device (1.3806 V at tt,
+`signoff sim signoff/azohold.toml stress --corner tt`). The pd sweep writes its records the
+same way. The small records that the measurement tests read are now written by ngspice in
+a temporary folder at each test run, not kept in the project.
