@@ -13,7 +13,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # posts and command benches run "python3" from PATH, so the venv goes first
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit layout netlists layout-png rules signoff venv mismatch crossings sweep datasheet pdsweep
+.PHONY: sim test unit layout netlists layout-png rules signoff venv mismatch crossings sweep datasheet pdsweep rates
 
 venv: $(VENV)/.installed
 
@@ -98,6 +98,15 @@ pdsweep: venv netlists
 	signoff sim runs/pdsweep.toml pdsweep --corner ss_cold_1v32_fall,ff_hot_fall \
 		--at tpd=$(PD_FALLING) -j $(PDSWEEP_JOBS) --out build/runs/pdsweep_falling > build/pdsweep_falling.txt; \
 		status=$$?; cat build/pdsweep_falling.txt; exit $$status
+
+# outside CI: 2.5 and 1.25 MS/s with iref 5 and 2.5 uA at every corner, every bench whose
+# rows apply at a slower clock (runs/rates.toml)
+RATES_JOBS ?= 8
+RATE_POINTS := tt_2m5,ss_cold_2m5,ss_hot_2m5,ff_hot_2m5,tt_1m25,ss_cold_1m25,ss_hot_1m25,ff_hot_1m25
+rates: venv netlists
+	signoff sim runs/rates.toml fullscale stability powerdown clkgen startup stress \
+		--corner $(RATE_POINTS) -j $(RATES_JOBS) \
+		--out build/runs/rates > build/rates.txt; status=$$?; cat build/rates.txt; exit $$status
 
 # outside CI: the model over input frequency and amplitude at tt, beside a few transistor points
 sweep: venv netlists

@@ -6,10 +6,12 @@ clkgen: phase timing in the whole circuit, every phase loaded by the blocks it d
 * read 2 to 11 ps of p1 to p1b skew where these gates gave up to 41 ps, because the gate
 * charge of a passgate depends on where its channel sits. So the phases are timed here in the
 * whole circuit, on the full-scale input, over the last six of 15 periods.
-.param tclk=200n fin={61/128/tclk}
+* make rates sets a slower clock with a proportionally smaller iref
+.param tclk=200n iref_dc=10u fin={61/128/tclk}
+.csparam t_stop={15.25*tclk}
 
 vdd vdd 0 pwl(0 0 10n {vdd})
-iref vdd iref 10u
+iref vdd iref {iref_dc}
 riref vdd iref 10meg
 
 vinp sinp 0 sin({vdd/2} 0.3 {fin})
@@ -27,7 +29,7 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(clk) v(xdut.xloop.p1) v(xdut.xloop.p1b) v(xdut.xloop.p1e) v(xdut.xloop.p1eb) v(xdut.xloop.p2) v(xdut.xloop.p2b)
-tran 0.2n 3.05u 0 0.2n uic
+tran 0.2n $&t_stop 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata clkgen.dat v(clk) v(xdut.xloop.p1) v(xdut.xloop.p1b) v(xdut.xloop.p1e) v(xdut.xloop.p1eb) v(xdut.xloop.p2) v(xdut.xloop.p2b)

@@ -1,6 +1,9 @@
 * azohold held in hold with both loops open for probes, shared by the stability and noise benches
+* 5 MS/s at 10 uA; make rates sets a slower clock with a proportionally smaller iref
+.param tclk=200n iref_dc=10u
+.csparam hold_end={16*tclk} hold_probe={16*tclk-2n}
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref {iref_dc}
 riref vdd iref 10meg
 vinp sinp 0 {vdd/2}
 vinn sinn 0 {vdd/2}
@@ -8,7 +11,7 @@ rinp sinp inp 200
 rinn sinn inn 200
 
 * clock: the transient runs 16 periods and stops at the end of a hold, op and ac see hold
-vclk sclk 0 dc 0 pulse(0 {vdd} 0.5n 0.5n 0.5n 99.5n 200n)
+vclk sclk 0 dc 0 pulse(0 {vdd} 0.5n 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk sclk clk 100
 
 xdut vdd 0 inp inn outp outn clk iref 0 topp topn gtopp gtopn cmcs cmco azohold_loop

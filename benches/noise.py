@@ -28,11 +28,11 @@ HOLD_DECK = """noise_hold: azohold output noise in hold
 .include {root}/benches/hold.inc
 .control
 save v(outp) v(outn)
-tran 0.2n 3.2u
+tran 0.2n $&hold_end
 let tran_cm = (v(outp)+v(outn))/2
 let tran_dm = v(outp)-v(outn)
-meas tran hold_cm find tran_cm at=3.198u
-meas tran hold_dm find tran_dm at=3.198u
+meas tran hold_cm find tran_cm at=$&hold_probe
+meas tran hold_dm find tran_dm at=$&hold_probe
 save all
 op
 let op_cm_error_mv = 1e3*abs((v(outp)+v(outn))/2-tran1.hold_cm)

@@ -4,10 +4,14 @@ powerdown: current in power-down and wake-up to a settled held value
 * pd is high from the supply ramp, so the run starts in power-down. The current is read over
 * the last 0.6 us before pd falls at 1.65 us, with the clock running. The reference current
 * and every input come from sources of their own, so the vdd source carries only what the IP
-* draws for itself.
+* draws for itself. The run ends 40 periods after pd falls (9.65 us at 5 MS/s); make rates sets
+* a slower clock with a proportionally smaller iref.
+.param tclk=200n iref_dc=10u
+.csparam t_stop={1.65u+40*tclk}
+
 vdd vdd 0 pwl(0 0 10n {vdd})
 vref vref 0 pwl(0 0 10n {vdd})
-biref vref iref i='10u*min(1, v(vref)/0.8)'
+biref vref iref i='{iref_dc}*min(1, v(vref)/0.8)'
 riref vref iref 10meg
 
 * half-scale differential input, 0.3 V
@@ -17,11 +21,11 @@ rinp sinp inp 200
 rinn sinn inn 200
 
 * clock high first, 0.5 ns edges
-vphase phase 0 pulse(0 1 0 0.5n 0.5n 99.5n 200n)
+vphase phase 0 pulse(0 1 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 bclk sclk 0 v='v(vref)*v(phase)'
 rclk sclk clk 100
 
-* pd falls in a hold, 0.2 ns edge
+* pd falls 50 ns into a track (clk high) at 5 MS/s, 0.2 ns edge
 vpdlevel pdlevel 0 pwl(0 1 1.65u 1 1.6502u 0)
 bpd spd 0 v='v(vref)*v(pdlevel)'
 rpd spd pd 100
@@ -32,7 +36,7 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(vdd) v(clk) v(pd) v(outp) v(outn) i(vdd)
-tran 0.5n 9.65u 0 0.5n uic
+tran 0.5n $&t_stop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.dat v(vdd) v(clk) v(pd) v(outp) v(outn) i(vdd)

@@ -9,11 +9,11 @@ stability: differential and common-mode loop gain of azohold in hold
 save v(outp) v(outn) v(cmcs) v(topp) v(topn) i(vtp) i(vtn) i(vtc) v(gtopp) v(gtopn) v(cmco) v(xdut.vcm) v(xdut.vbcm)
 
 * operating point against the transient
-tran 0.2n 3.2u
+tran 0.2n $&hold_end
 let tran_cm = (v(outp)+v(outn))/2
 let tran_dm = v(outp)-v(outn)
-meas tran hold_cm find tran_cm at=3.198u
-meas tran hold_dm find tran_dm at=3.198u
+meas tran hold_cm find tran_cm at=$&hold_probe
+meas tran hold_dm find tran_dm at=$&hold_probe
 op
 let op_cm_error_mv = 1e3*abs((v(outp)+v(outn))/2-tran1.hold_cm)
 let op_dm_error_mv = 1e3*abs(v(outp)-v(outn)-tran1.hold_dm)

@@ -1,9 +1,12 @@
 startup: azohold from a supply ramp with the CMFB caps preset off
 .include circuits/azohold.sp
 
-* supply ramps over 1 us, the clock runs from the start
+* supply ramps over 1 us, the clock runs from the start, for 45 periods after the ramp (10 us
+* at 5 MS/s); make rates sets a slower clock with a proportionally smaller iref
+.param tclk=200n iref_dc=10u
+.csparam t_stop={1u+45*tclk}
 vdd vdd 0 pwl(0 0 1u {vdd})
-biref vdd iref i='10u*min(1, v(vdd)/0.8)'
+biref vdd iref i='{iref_dc}*min(1, v(vdd)/0.8)'
 riref vdd iref 10meg
 
 * half-scale differential input, 0.3 V
@@ -13,7 +16,7 @@ binn sinn 0 v='v(vdd)/2-0.15*v(vdd)/{vdd}'
 rinp sinp inp 200
 rinn sinn inn 200
 
-vphase phase 0 pulse(0 1 0 0.5n 0.5n 99.5n 200n)
+vphase phase 0 pulse(0 1 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 bclk sclk 0 v='v(vdd)*v(phase)'
 rclk sclk clk 100
 
@@ -26,7 +29,7 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(vdd) v(clk) v(outp) v(outn)
-tran 0.5n 10u uic
+tran 0.5n $&t_stop uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vdd) v(clk) v(outp) v(outn)

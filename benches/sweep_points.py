@@ -17,7 +17,7 @@ FULL_SCALE_V = 0.3          # peak a side
 # (bin of 128, dBFS); bin 61 at 0 dBFS is the model bench's own transistor run
 POINTS = [(5, 0.0), (31, 0.0), (61, -6.0), (61, -20.0)]
 EDITS = {
-    "fin": ".param tclk=200n fin={61/128/tclk}",
+    "fin": ".param tclk=200n iref_dc=10u fin={61/128/tclk}",
     "inp": "vinp sinp 0 sin({vdd/2} 0.3 {fin})",
     "inn": "vinn sinn 0 sin({vdd/2} -0.3 {fin})",
 }
@@ -34,7 +34,7 @@ def deck(header, netlist, signal_bin, dbfs):
     for key, line in EDITS.items():
         if f"\n{line}\n" not in text:
             raise MeasureError(f"{FULLSCALE}: the line {line!r} is missing")
-    text = text.replace(EDITS["fin"], f".param tclk=200n fin={{{signal_bin}/128/tclk}}")
+    text = text.replace(EDITS["fin"], f".param tclk=200n iref_dc=10u fin={{{signal_bin}/128/tclk}}")
     text = text.replace(EDITS["inp"], f"vinp sinp 0 sin({{vdd/2}} {peak!r} {{fin}})")
     return text.replace(EDITS["inn"], f"vinn sinn 0 sin({{vdd/2}} {-peak!r} {{fin}})")
 

@@ -16,7 +16,8 @@ RECORD = 128
 SIGNAL_BIN = 61
 HOLDS_NEEDED = RECORD + 1
 HELD_BEFORE_RISE = 2e-9
-EARLY_AFTER_FALL = 60e-9
+# the early instant, 60 ns after clk falls at 5 MS/s, scaled with the clock period
+EARLY_FRACTION = 0.3
 CM_DRIFT_LIMIT_MV = 0.3
 HIGHEST_HARMONIC = 9
 PHASE_VECTORS = ("v(xdut.xloop.p1)", "v(xdut.xloop.p1b)")
@@ -50,8 +51,9 @@ def measure_record(path, vdd, signal_bin=SIGNAL_BIN):
         raise MeasureError(f"{path}: {falls.size} complete holds, at least {HOLDS_NEEDED} "
                            "are needed (lead-in plus the 128 measured)")
     falls, rises = falls[-RECORD:], rises[-RECORD:]
+    period = (rises[-1] - rises[0]) / (RECORD - 1)
     held_times = rises - HELD_BEFORE_RISE
-    early_times = falls + EARLY_AFTER_FALL
+    early_times = falls + EARLY_FRACTION * period
     short = np.flatnonzero(early_times >= held_times)
     if short.size:
         raise MeasureError(f"{path}: the hold starting at {falls[short[0]]:.9g} s lasts "

@@ -25,36 +25,38 @@ def held_values(periods):
     return fundamental + third
 
 
-def hold_columns(periods=LEAD_IN + 128, held=None, common=None, early=None):
+def hold_columns(periods=LEAD_IN + 128, held=None, common=None, early=None, period=PERIOD,
+                 early_at=None):
     """Clock and ideal held outputs as breakpoints, one hold a period.
 
     clk rises at the start of each period (track) and falls at its middle (hold). The
     differential output carries the held value over the whole period, plus the given early
-    error at 60 ns after the fall.
+    error at early_at after the fall, 0.3 of the period unless given (60 ns at 5 MS/s).
     """
+    early_at = 0.3 * period if early_at is None else early_at
     held = held_values(periods) if held is None else held
     common = np.full(periods, 0.6) if common is None else common
     early = np.zeros(periods) if early is None else early
     rows = []
     for k in range(periods):
-        start = k * PERIOD
-        fall = start + PERIOD / 2 + 0.5e-9
+        start = k * period
+        fall = start + period / 2 + 0.5e-9
         points = [
             (start, 0.0, 0.0),
             (start + 1e-9, VDD, 0.0),
-            (start + PERIOD / 2, VDD, 0.0),
-            (start + PERIOD / 2 + 1e-9, 0.0, 0.0),
-            (fall + 50e-9, 0.0, 0.0),
-            (fall + 60e-9, 0.0, early[k]),
-            (fall + 70e-9, 0.0, 0.0),
-            (start + PERIOD - 1e-9, 0.0, 0.0),
+            (start + period / 2, VDD, 0.0),
+            (start + period / 2 + 1e-9, 0.0, 0.0),
+            (fall + early_at - 10e-9, 0.0, 0.0),
+            (fall + early_at, 0.0, early[k]),
+            (fall + early_at + 10e-9, 0.0, 0.0),
+            (start + period - 1e-9, 0.0, 0.0),
         ]
         for time, clk, extra in points:
             difference = held[k] + extra
             # p1 follows clk and p1b crosses with it
             rows.append((time, clk, common[k] + difference / 2, common[k] - difference / 2,
                          clk, VDD - clk))
-    end = periods * PERIOD
+    end = periods * period
     last = held[-1]
     rows += [(end, 0.0, common[-1] + last / 2, common[-1] - last / 2, 0.0, VDD),
              (end + 1e-9, VDD, common[-1] + last / 2, common[-1] - last / 2, VDD, 0.0)]
@@ -138,6 +140,26 @@ def test_early_error(tmp_path, monkeypatch, capsys, write_wrdata):
     assert status == 0, errors
     assert figures["early_error_mv"] == pytest.approx(4.0, abs=0.01)
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.1)
+
+
+@pytest.mark.parametrize("period", [400e-9, 800e-9])
+def test_early_instant_scales_with_the_period(tmp_path, monkeypatch, capsys, write_wrdata, period):
+    early = np.zeros(LEAD_IN + 128)
+    early[LEAD_IN + 40] = -4e-3
+    write_wrdata("fullscale.dat", NAMES, hold_columns(early=early, period=period))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0, errors
+    assert figures["early_error_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_early_instant_at_a_slow_rate_is_not_60_ns(tmp_path, monkeypatch, capsys, write_wrdata):
+    # at 1.25 MS/s an error that has gone 60 ns after the fall is not the early figure's
+    early = np.zeros(LEAD_IN + 128)
+    early[LEAD_IN + 40] = -4e-3
+    write_wrdata("fullscale.dat", NAMES, hold_columns(early=early, period=800e-9, early_at=60e-9))
+    status, figures, errors = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0, errors
+    assert figures["early_error_mv"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_early_error_in_lead_in_is_ignored(tmp_path, monkeypatch, capsys, write_wrdata):
