@@ -100,13 +100,19 @@ pdsweep: venv netlists
 		status=$$?; cat build/pdsweep_falling.txt; exit $$status
 
 # outside CI: 2.5 and 1.25 MS/s with iref 5 and 2.5 uA at every corner, every bench whose
-# rows apply at a slower clock (runs/rates.toml)
+# rows apply at a slower clock (runs/rates.toml), with the power, SFDR and margins at 5 MS/s
+# beside them for the datasheet's curve (doc/rates.csv, doc/datasheet_rates.png)
 RATES_JOBS ?= 8
 RATE_POINTS := tt_2m5,ss_cold_2m5,ss_hot_2m5,ff_hot_2m5,tt_1m25,ss_cold_1m25,ss_hot_1m25,ff_hot_1m25
 rates: venv netlists
 	signoff sim runs/rates.toml fullscale stability powerdown clkgen startup stress \
-		--corner $(RATE_POINTS) -j $(RATES_JOBS) \
-		--out build/runs/rates > build/rates.txt; status=$$?; cat build/rates.txt; exit $$status
+		--corner $(RATE_POINTS) -j $(RATES_JOBS) --out build/runs/rates > build/rates.txt; \
+		scaled=$$?; cat build/rates.txt; \
+	signoff sim runs/rates.toml fullscale stability --corner tt,ss_cold,ss_hot,ff_hot \
+		-j $(RATES_JOBS) --out build/runs/rates_5m > build/rates_5m.txt; \
+		full=$$?; cat build/rates_5m.txt; \
+	$(PYTHON) doc/rates.py build/runs/rates build/runs/rates_5m --table doc/rates.csv \
+		--plot doc/datasheet_rates.png && [ $$scaled = 0 ] && [ $$full = 0 ]
 
 # outside CI: the model over input frequency and amplitude at tt, beside a few transistor points
 sweep: venv netlists

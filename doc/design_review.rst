@@ -260,9 +260,11 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - At a quarter of the current the fixed nulling resistor puts the zero in the right
        half plane and ``pm_dm`` near 50 degrees.
      - serious
-     - Planned: the nulling resistor follows 1/gm6 unless the scaled points meet 55
-       degrees without it.
-     - Planned: ``pm_dm`` and ``pm_cm`` at 2.5 and 1.25 MS/s at every corner (``make rates``).
+     - The scaled points meet 55 degrees with the fixed resistor, so it stays. ``pm_dm`` is
+       66.2 degrees at its worst (ff_hot, 1.25 MS/s), 6 to 11 degrees below the same corner at
+       5 MS/s, and ``pm_cm`` at least 119.3 degrees.
+     - ``make rates`` on commit 262278e, ``pm_dm`` and ``pm_cm`` at 2.5 and 1.25 MS/s at every
+       corner (``doc/corners.md``), and the row ``pm_dm_1m25`` at ff_hot in CI.
    * - P4
      - Wake-up from -vdd on the sense caps would take about 11 CMFB periods on top of the
        bias restart.

@@ -106,3 +106,50 @@ is on the f1 slave at 1.3 us, the first falling clk edge after f1 clears. The CI
 keep one rising and one falling pd in each clock phase and both stopped-clock cases, and
 their rising pd in a track and falling pd in a track sit at the worst points of the ff_hot
 rising half and the ss_cold falling half (3.4 ns and 0.6 ns after a rising clk edge).
+
+## Rate-scaled operation
+
+The OTA and CMFB currents follow iref, so a converter that samples slower can give azohold a
+proportionally smaller iref and save power. `make rates` (`runs/rates.toml`) runs every
+corner at 2.5 MS/s with iref 5 uA and at 1.25 MS/s with 2.5 uA. The benches take the clock
+period `tclk` and the reference current `iref_dc` as parameters, and every time in them is set
+in periods, so each point runs the same cases as CI: the full-scale sine at bin 61 of 128, the
+early instant at 0.3 of the period (60 ns at 5 MS/s), the loops in hold, the clock phases,
+wake-up, start-up and every stress case at 1.32 V. `doc/rates.py` collects the figures into
+`doc/rates.csv` and draws the datasheet's curve (`doc/datasheet_rates.png`), with the power,
+SFDR and margins at 5 MS/s run beside them. The run was made once, on commit 262278e, with the
+core extracted and the clock generator and bias as schematics.
+
+| figure | limit | 2.5 MS/s, worst | where | 1.25 MS/s, worst | where |
+|---|---|---|---|---|---|
+| SFDR (dB) | at least 66 | 89.8 | ff_hot | 85.4 | ff_hot |
+| early error (mV) | at most 0.3 | 0.005 | ss_cold | 0.002 | ss_cold |
+| pm_dm (deg) | at least 55 | 68.0 | ff_hot | 66.2 | ff_hot |
+| pm_cm (deg) | at least 55 | 119.3 | ff_hot | 119.5 | ff_hot |
+| p1 to p1b skew (ps) | at most 20 | 11.0 | ff_hot | 10.7 | ff_hot |
+| p1e lead (ns) | at least 0.8 | 1.40 | ff_hot | 1.40 | ff_hot |
+| p2 wait (ns) | 2 to 5 | 2.39 to 4.35 | | 2.39 to 4.35 | |
+| p2 lead (ns) | at least 0.8 | 1.40 | ff_hot | 1.40 | ff_hot |
+| wake-up (us) | at most 5 | 1.15 | every corner | 2.35 | every corner |
+| stress at 1.32 V (V) | at most 1.40 | 1.380 | tt | 1.381 | tt |
+| start-up (us) | at most 5 | 3.0 | ss_cold, ss_hot | 5.4 | tt, ss_cold, ff_hot |
+| power at tt (mW) | | 0.65 | | 0.39 | |
+| pd current at tt (uA) | at most 1 | 0.21 | | 0.23 | |
+
+Every row that the architecture applies at the scaled points (SFDR, settling, both phase
+margins, stress and wake-up) is met at every corner. The phase margin falls by 6 to 11
+degrees from 5 to 1.25 MS/s, to 66.2 degrees at ff_hot, so the fixed nulling resistor stays
+(design review P3 expected about 50 degrees, and a resistor that follows 1/gm6 if the scaled
+points missed 55). That point is the thinnest margin of the run, and CI keeps it as the row
+`pm_dm_1m25` at ff_hot. The SFDR rises at the slow rates except at ff_hot, where it falls to
+85.4 dB at 1.25 MS/s. That fall was not traced in this run. The hold lasts four times as long
+there, at 85 C with fast devices, so leakage at the hold nodes is the first suspect.
+
+One miss is listed plainly. Start-up from the supply ramp takes 5.4 us at 1.25 MS/s at tt,
+ss_cold and ff_hot, above the 5 us of the start-up row. The start-up row is not one of the
+rows applied at the scaled points, but a user expects it there too. Start-up is counted in
+clock periods: the CMFB removes about 0.55 of its common-mode error each period, so the
+bench's 0.3 V preset on cmc takes about seven periods to come within 1 mV, 1.2 to 3.2 us at
+5 MS/s and 5.4 us at 1.25 MS/s. A converter that starts at 1.25 MS/s must allow 5.4 us.
+Power falls less than the rate, as part of it does not follow iref (the vcm divider alone
+draws 36 uW).

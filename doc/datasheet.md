@@ -60,6 +60,7 @@ The subcircuit is `azohold` in `circuits/azohold.sp`.
 | supply vdd | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 85 | C |
 | sample rate | | 5 | | MS/s |
+| sample rate, rate-scaled (characterised points) | | 2.5 and 1.25 | | MS/s |
 | clock duty cycle | | 50 | | % |
 | clock edges (10 to 90 %) | 0.2 | | 1 | ns |
 | input common mode | vdd/2 - 0.05 | vdd/2 | vdd/2 + 0.05 | V |
@@ -67,6 +68,7 @@ The subcircuit is `azohold` in `circuits/azohold.sp`.
 | source resistance, each input | | 200 | | ohm |
 | load, each output to vss | | 1 | | pF |
 | reference current | | 10 | | uA |
+| reference current, rate-scaled | | 5 and 2.5 | | uA |
 
 The reference current must come from a vdd-referred source (a cascoded PMOS mirror, for
 example), because the pin sits at an NMOS diode voltage of about 0.65 V.
@@ -186,6 +188,31 @@ The wake-up figure is read with a 0.3 V dc differential input after 1.65 us in p
 The stress scan wakes the IP with the first track near the positive input peak, where the
 bootstrapped gate charges its bottom plate from vss.
 
+## Rate-scaled operation
+
+azohold can sample slower than 5 MS/s with a proportionally smaller reference current, which
+scales the OTA and CMFB currents and so the power. At 2.5 MS/s iref is 5 uA, and at 1.25 MS/s
+it is 2.5 uA. The clock phases keep their fixed delays, the track and hold phases stretch with
+the period, and the held value is valid from 0.3 of the period after clk falls (60 ns at
+5 MS/s) until clk rises.
+
+| parameter | 5 MS/s, 10 uA | 2.5 MS/s, 5 uA | 1.25 MS/s, 2.5 uA | unit | source | run |
+|---|---|---|---|---|---|---|
+| power at tt | 1.132 | 0.65 | 0.39 | mW | extracted | E, F |
+| SFDR, worst corner | 85.6 (ss_hot) | 89.8 (ff_hot) | 85.4 (ff_hot) | dB | extracted | E, F |
+| SFDR at tt | 93.8 | 98.1 | 100.1 | dB | extracted | E, F |
+| differential phase margin, worst corner | 72.4 | 68.0 | 66.2 | deg | extracted | E, F |
+| wake-up, worst corner | 0.75 | 1.15 | 2.35 | us | extracted | E, F |
+| start-up, worst corner | 3.2 | 3.0 | 5.4 | us | extracted | E, F |
+| peak device voltage at 1.32 V | 1.381 | 1.380 | 1.381 | V | extracted | E, F |
+
+Start-up is counted in clock periods (about seven, as the CMFB takes the common mode in), so at
+1.25 MS/s it takes 5.4 us, more than the 5 us stated at 5 MS/s. Every other figure of the
+electrical characteristics holds at the scaled rates at every corner. The 5 MS/s column is
+from run E, and `doc/corners.md` gives every figure at every corner of run F.
+
+![Power, SFDR and differential phase margin against sample rate](datasheet_rates.png)
+
 ## Application notes
 
 ### Driving the input
@@ -295,3 +322,4 @@ because the noise (107 uV rms at tt and 27 C) sets it there.
 | C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
 | E | `.ci/run` in a fresh clone of commit abe0be9, with power-down and the transmission-gate flip-flops (`signoff run signoff/azohold.toml`, every corner) |
+| F | `make rates` on commit 262278e (`runs/rates.toml`, every corner at 2.5 and 1.25 MS/s, and `fullscale` and `stability` at 5 MS/s), tabulated in `doc/rates.csv` |

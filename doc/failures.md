@@ -500,3 +500,15 @@ a binary raw file: 185 MB a corner, with the same worst device (1.3806 V at tt,
 `signoff sim signoff/azohold.toml stress --corner tt`). The pd sweep writes its records the
 same way. The small records that the measurement tests read are now written by ngspice in
 a temporary folder at each test run, not kept in the project.
+
+## Hold benches powered down by the operating point
+
+The stability bench failed at ss_cold and 2.5 MS/s: its operating point differed from the
+transient by 383 mV of common mode, and the loop gain at 1 kHz was nil. gmin and source
+stepping had failed, and ngspice's transient fallback had found the clock generator's
+flip-flops set, so the whole circuit sat in power-down. The flip-flop ties acted at dc alone,
+behind a 1e8 s low-pass, and a transient does not see them. Moving the cmc hint by 3 mV
+fixed that point and broke ss_cold at 5 MS/s, where each .ac analysis solved its own
+operating point and landed in another state. Each tied node now also has 1 kohm to vss,
+which holds it in the fallback as well and draws nothing while pd is low. All twelve points
+of 5, 2.5 and 1.25 MS/s then gave a margin (`signoff sim runs/rates.toml stability`).
