@@ -252,6 +252,7 @@ Runs outside CI, whose results are recorded in `doc/corners.md`, `doc/sweep.csv`
 | `make sweep` | the model over input frequency and amplitude at tt beside four transistor points (`runs/sweep.toml`), into `doc/sweep.csv` |
 | `make datasheet` | runs at tt for the datasheet, then `doc/plots.py` writes its curves into `doc/` (needs `make signoff` and `make sweep` first) |
 | `make pdsweep` | the stress scan around one pd edge, swept in 0.2 ns steps over each clk edge and the p1 edge after it, at 1.32 V at ss_cold and ff_hot (`runs/pdsweep.toml`) |
+| `make rates` | every bench whose rows apply at a slower clock, at every corner at 2.5 and 1.25 MS/s with iref 5 and 2.5 uA (`runs/rates.toml`), then `doc/rates.py` writes `doc/rates.csv` and the datasheet's rate curve |
 
 ## Repository
 
@@ -262,7 +263,7 @@ Runs outside CI, whose results are recorded in `doc/corners.md`, `doc/sweep.csv`
 | benches/ | ngspice testbenches, and the command benches `noise.py`, `tgcompare.py`, `model.py` and `sweep_points.py` |
 | model/ | the SystemVerilog model and its testbench, the Python that builds and runs them (`driver.py`) and the sweep (`sweep.py`) |
 | measure/ | the measurements: spectrum, waveform reading, stress scan, loop gain, noise, the model's parameters |
-| tests/ | pytest for the measurements, the rule check and the finger merge, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| tests/ | pytest for the measurements, the rule check and the finger merge, the decks whose ngspice records they read in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | configurations for the runs outside CI |
-| doc/ | datasheet, design review, failure notes, corner runs, block pages, plots and `plots.py` that writes the datasheet's curves |
+| doc/ | datasheet, design review, failure notes, corner runs, block pages, plots, `plots.py` that writes the datasheet's curves and `rates.py` that writes the rate table and curve |

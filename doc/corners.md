@@ -148,8 +148,12 @@ there, at 85 C with fast devices, so leakage at the hold nodes is the first susp
 One miss is listed plainly. Start-up from the supply ramp takes 5.4 us at 1.25 MS/s at tt,
 ss_cold and ff_hot, above the 5 us of the start-up row. The start-up row is not one of the
 rows applied at the scaled points, but a user expects it there too. Start-up is counted in
-clock periods: the CMFB removes about 0.55 of its common-mode error each period, so the
-bench's 0.3 V preset on cmc takes about seven periods to come within 1 mV, 1.2 to 3.2 us at
-5 MS/s and 5.4 us at 1.25 MS/s. A converter that starts at 1.25 MS/s must allow 5.4 us.
+clock periods: the CMFB removes about 0.6 of its common-mode error each period, so the
+bench's 0.3 V preset on cmc takes six to seven periods to come within 1 mV, 1.2 to 3.2 us at
+5 MS/s and 5.4 us at 1.25 MS/s. Read from the run's records, the common-mode error falls to
+0.38 of itself each period, and the held outputs sit 1.8, 1.2 and 1.4 mV from their settled
+values at 4.6 us (tt, ss_cold, ff_hot). By the charge shared each period, refresh caps of
+about 2.5 times the sense caps in place of twice would leave about 0.33 a period, enough for
+4.6 us. That estimate was not simulated, and the change to the drawn CMFB was not tried. A converter that starts at 1.25 MS/s must allow 5.4 us.
 Power falls less than the rate, as part of it does not follow iref (the vcm divider alone
 draws 36 uW).
