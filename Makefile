@@ -105,7 +105,7 @@ pdsweep: venv netlists
 RATES_JOBS ?= 8
 RATE_POINTS := tt_2m5,ss_cold_2m5,ss_hot_2m5,ff_hot_2m5,tt_1m25,ss_cold_1m25,ss_hot_1m25,ff_hot_1m25
 rates: venv netlists
-	signoff sim runs/rates.toml fullscale stability powerdown clkgen startup stress \
+	signoff sim runs/rates.toml fullscale stability powerdown clkgen startup stress noise \
 		--corner $(RATE_POINTS) -j $(RATES_JOBS) --out build/runs/rates > build/rates.txt; \
 		scaled=$$?; cat build/rates.txt; \
 	signoff sim runs/rates.toml fullscale stability --corner tt,ss_cold,ss_hot,ff_hot \

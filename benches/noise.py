@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.ngspice import (OP_ERRORS, bench_environment, operating_point_problems,  # noqa: E402
-                             read_values, run_deck, write_spiceinit)
+                             rate_parameters, read_values, run_deck, write_spiceinit)
 from measure.noise import combine, integrate, ota_groups  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
@@ -26,6 +26,7 @@ HOLD_DECK = """noise_hold: azohold output noise in hold
 .include {netlist}
 .include {root}/circuits/azohold.sp
 .include {root}/benches/hold.inc
+{rate}
 .control
 save v(outp) v(outn)
 tran 0.2n $&hold_end
@@ -60,8 +61,11 @@ TRACK_DECK = """noise_track: azohold sampled noise in track
 * The transient ramps the supply from 0 V with uic, and the operating point of the noise run
 * takes the dc value. A transient from an operating point failed to converge at ss_cold and
 * ss_hot at 85 C once the clock generator had its power-down flip-flops.
+.param tclk=200n iref_dc=10u
+{rate}
+.csparam track_end={{16.45*tclk}}
 vdd vdd 0 dc {{vdd}} pwl(0 0 10n {{vdd}})
-iref vdd iref 10u
+iref vdd iref {{iref_dc}}
 riref vdd iref 10meg
 vinp sinp 0 dc {{vdd/2}} ac 0
 vinn sinn 0 {{vdd/2}}
@@ -72,7 +76,7 @@ rinn sinn inn 200
 * transient: from hold, 16 periods ending in track; op and noise: track
 * The transient must start in hold, so that the boost caps are charged from the supply and
 * not left at whatever a floating operating point gives them.
-vclk sclk 0 dc {clock_dc} pulse(0 {{vdd}} 0.5n 0.5n 0.5n 99.5n 200n)
+vclk sclk 0 dc {clock_dc} pulse(0 {{vdd}} 0.5n 0.5n 0.5n {{tclk/2-0.5n}} {{tclk}})
 rclk sclk clk 100
 
 xdut vdd 0 inp inn outp outn clk iref 0 topp topn topp topn cmc cmc azohold_loop
@@ -109,11 +113,11 @@ rgne gne gnf 1 noisy=0
 cgne gnf 0 1e8
 ggn 0 xdut.xswn.gate gnf 0 1m"""
 
-TRACK_TRAN = """tran 0.2n 3.29u 0 0.2n uic
+TRACK_TRAN = """tran 0.2n $&track_end 0 0.2n uic
 let vgs_p = v(xdut.xswp.gate)-v(inp)
 let vgs_n = v(xdut.xswn.gate)-v(inn)
-meas tran gate_p find vgs_p at=3.29u
-meas tran gate_n find vgs_n at=3.29u
+meas tran gate_p find vgs_p at=$&track_end
+meas tran gate_n find vgs_n at=$&track_end
 print gate_p gate_n > gate_tran.txt"""
 
 TRACK_NOISE = """save all
@@ -172,7 +176,8 @@ def grouped(parts, ota):
 def main():
     try:
         run_dir, header, netlist, vdd = bench_environment()
-        fields = dict(header=header, netlist=netlist, root=ROOT, f_low=F_LOW)
+        fields = dict(header=header, netlist=netlist, root=ROOT, f_low=F_LOW,
+                      rate=rate_parameters())
         write_spiceinit(run_dir)
 
         # hold

@@ -32,16 +32,19 @@ FIGURES = [
     ("clkgen", "p2_lead_ns", "p2_lead_ns"),
     ("startup", "ready_us", "startup_us"),
     ("stress", "vmax_v", "vstress_v"),
+    ("noise", "noise_uvrms", "noise_uv"),
 ]
 COLUMNS = ["rate_msps", "iref_ua", "corner"] + [column for _, _, column in FIGURES]
 RUN = "make rates (runs/rates.toml), schematic clkgen and bias, extracted core"
 
 
 def figures_of(folder):
-    """name = value lines of a run's post.log, and those that ngspice printed in its run.log."""
+    """name = value lines of a run's logs: ngspice's run.log and the post.log of a deck bench,
+    or the command.log of a command bench."""
     values = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
+    logs = [folder / "command.log"] if (folder / "command.log").is_file() else \
+        [folder / "run.log", folder / "post.log"]
+    for path in logs:
         if not path.is_file():
             raise FileNotFoundError(f"{path}: no such file")
         for line in path.read_text(errors="replace").splitlines():
@@ -66,7 +69,7 @@ def collect(runs):
                 # the CI row pm_dm_1m25 runs ff_hot_1m25 again under its own name
                 if "_tclk_" in folder.name:
                     continue
-                point = re.sub(r"_vdd_[\d.]+$", "", folder.name)
+                point = re.sub(r"_(vdd|temp)_[\d.]+$", "", folder.name)
                 match = re.fullmatch(rf"({'|'.join(CORNERS)})(_2m5|_1m25)?", point)
                 if not match:
                     raise ValueError(f"{folder}: {point!r} is no corner and rate of make rates")

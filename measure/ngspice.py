@@ -38,6 +38,30 @@ def bench_environment():
             environment("SIGNOFF_NETLIST"), supply_voltage())
 
 
+RATE_PARAMETERS = ("tclk", "iref_dc")
+
+
+def rate_parameters():
+    """.param line of the clock period and iref that a corner of make rates gives, or ''.
+
+    signoff hands a command bench the corner's parameters as SIGNOFF_TCLK and SIGNOFF_IREF_DC.
+    The line goes after the deck's own defaults, so it wins.
+    """
+    values = []
+    for name in RATE_PARAMETERS:
+        text = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_{name.upper()} is not a number: {text!r}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"SIGNOFF_{name.upper()} must be positive, not {text}")
+        values.append(f"{name}={value!r}")
+    return f".param {' '.join(values)}" if values else ""
+
+
 def write_spiceinit(run_dir):
     """One thread, and the kit's compiled device models."""
     osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

@@ -2,6 +2,7 @@ import pytest
 
 from measure import MeasureError
 from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment, operating_point_problems,
+                             rate_parameters,
                              read_values)
 
 
@@ -87,3 +88,23 @@ def test_bench_environment_refuses_gaps(monkeypatch, name, value, message):
     monkeypatch.setenv(name, value)
     with pytest.raises(MeasureError, match=message):
         bench_environment()
+
+
+def test_rate_parameters_of_a_slow_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TCLK", "8e-07")
+    monkeypatch.setenv("SIGNOFF_IREF_DC", "2.5e-06")
+    assert rate_parameters() == ".param tclk=8e-07 iref_dc=2.5e-06"
+
+
+def test_rate_parameters_absent_at_the_specification_corners(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TCLK", raising=False)
+    monkeypatch.delenv("SIGNOFF_IREF_DC", raising=False)
+    assert rate_parameters() == ""
+
+
+@pytest.mark.parametrize("value, message", [("fast", "not a number"), ("-2e-7", "must be positive"),
+                                            ("nan", "must be positive")])
+def test_rate_parameters_refuse_garbled_values(monkeypatch, value, message):
+    monkeypatch.setenv("SIGNOFF_TCLK", value)
+    with pytest.raises(MeasureError, match=message):
+        rate_parameters()
