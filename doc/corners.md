@@ -118,7 +118,9 @@ early instant at 0.3 of the period (60 ns at 5 MS/s), the loops in hold, the clo
 wake-up, start-up and every stress case at 1.32 V. `doc/rates.py` collects the figures into
 `doc/rates.csv` and draws the datasheet's curve (`doc/datasheet_rates.png`), with the power,
 SFDR and margins at 5 MS/s run beside them. The run was made once, on commit 262278e, with the
-core extracted and the clock generator and bias as schematics.
+core extracted and the clock generator and bias as schematics. The noise bench took the rate
+only from commit ee21976, and was run at the eight scaled points on that commit
+(`signoff sim runs/rates.toml noise`, the same circuits).
 
 | figure | limit | 2.5 MS/s, worst | where | 1.25 MS/s, worst | where |
 |---|---|---|---|---|---|
@@ -132,12 +134,14 @@ core extracted and the clock generator and bias as schematics.
 | p2 lead (ns) | at least 0.8 | 1.40 | ff_hot | 1.40 | ff_hot |
 | wake-up (us) | at most 5 | 1.15 | every corner | 2.35 | every corner |
 | stress at 1.32 V (V) | at most 1.40 | 1.380 | tt | 1.381 | tt |
+| output noise at 85 C (uV) | at most 130 | 118.9 | ff_hot | 117.2 | ff_hot |
 | start-up (us) | at most 5 | 3.0 | ss_cold, ss_hot | 5.4 | tt, ss_cold, ff_hot |
 | power at tt (mW) | | 0.65 | | 0.39 | |
 | pd current at tt (uA) | at most 1 | 0.21 | | 0.23 | |
 
 Every row that the architecture applies at the scaled points (SFDR, settling, both phase
-margins, stress and wake-up) is met at every corner. The phase margin falls by 6 to 11
+margins, stress and wake-up) is met at every corner, and so are the clock phases, the skew
+and the noise. The phase margin falls by 6 to 11
 degrees from 5 to 1.25 MS/s, to 66.2 degrees at ff_hot, so the fixed nulling resistor stays
 (design review P3 expected about 50 degrees, and a resistor that follows 1/gm6 if the scaled
 points missed 55). That point is the thinnest margin of the run, and CI keeps it as the row

@@ -205,6 +205,7 @@ the period, and the held value is valid from 0.3 of the period after clk falls (
 | wake-up, worst corner | 0.75 | 1.15 | 2.35 | us | extracted | E, F |
 | start-up, worst corner | 3.2 | 3.0 | 5.4 | us | extracted | E, F |
 | peak device voltage at 1.32 V | 1.381 | 1.380 | 1.381 | V | extracted | E, F |
+| output noise at 85 C, worst corner | 121.1 | 118.9 | 117.2 | uV | extracted | E, F |
 
 Start-up is counted in clock periods (about seven, as the CMFB takes the common mode in), so at
 1.25 MS/s it takes 5.4 us, more than the 5 us stated at 5 MS/s. Every other figure of the
@@ -322,4 +323,4 @@ because the noise (107 uV rms at tt and 27 C) sets it there.
 | C | `make datasheet` (`fullscale`, `ronsweep`, `stability` and `noise` at tt), on the circuits and decks of run A |
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
 | E | `.ci/run` in a fresh clone of commit abe0be9, with power-down and the transmission-gate flip-flops (`signoff run signoff/azohold.toml`, every corner) |
-| F | `make rates` on commit 262278e (`runs/rates.toml`, every corner at 2.5 and 1.25 MS/s, and `fullscale` and `stability` at 5 MS/s), tabulated in `doc/rates.csv` |
+| F | `make rates` on commit 262278e (`runs/rates.toml`, every corner at 2.5 and 1.25 MS/s, and `fullscale` and `stability` at 5 MS/s), with `noise` at the scaled points on commit ee21976, tabulated in `doc/rates.csv` |
