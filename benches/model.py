@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model: the real-number model against the transistors, its parameters measured here."""
 
+import math
 import os
 import subprocess
 import sys
@@ -18,7 +19,8 @@ from measure.loopgain import phase_margin, read_ac  # noqa: E402
 from measure import powerdown  # noqa: E402
 from measure.model_params import fit_polynomial, track_resistance, transfer_record  # noqa: E402
 from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment,  # noqa: E402
-                             operating_point_problems, read_values, run_deck, write_spiceinit)
+                             operating_point_problems, rate_values, read_values, run_deck,
+                             write_spiceinit)
 from measure.spectrum import analyse, harmonic_dbc  # noqa: E402
 from measure.waveform import read_wrdata, value_at  # noqa: E402
 from model import driver  # noqa: E402
@@ -27,24 +29,57 @@ R_SOURCE = 200.0           # per side, as in fullscale.sp
 RON_ORDER = 4
 PEDESTAL_ORDER = 5
 TRANSFER_ORDER = 7
-RON_PERIOD = 200e-9
-RON_READ = 195e-9
+RON_READ_BEFORE_HOLD = 5e-9
 RON_LEVELS = 31
 RON_FIRST_BELOW_VCM = 0.36
 RON_STEP = 0.024
+# 5 MS/s at iref 10 uA unless the corner sets another rate
+TCLK = driver.TCLK
+IREF_DC = 10e-6
 
 
-def simulate(run_dir, name, source, header, netlist):
+def signal_bin():
+    """The input's bin of 128, bin 61 unless a corner sets SIGNOFF_SIGNAL_BIN."""
+    text = os.environ.get("SIGNOFF_SIGNAL_BIN")
+    if not text:
+        return SIGNAL_BIN
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_SIGNAL_BIN is not a number: {text!r}") from None
+    if value != int(value) or not 1 <= value < RECORD // 2 or math.gcd(int(value), RECORD) != 1:
+        raise MeasureError(f"SIGNOFF_SIGNAL_BIN must be an odd whole bin below {RECORD // 2}, "
+                           f"not {text}")
+    return int(value)
+
+
+def corner_rate():
+    """The corner's clock period and reference current, 5 MS/s and 10 uA unless it sets them."""
+    values = rate_values()
+    return values.get("tclk", TCLK), values.get("iref_dc", IREF_DC)
+
+
+def with_params(text, params):
+    """The deck with .param lines added before .end, where they win over the deck's own."""
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise MeasureError("a deck of the model bench does not end in .end")
+    added = " ".join(f"{name}={value}" for name, value in params.items())
+    return "\n".join(lines[:-1] + [f".param {added}", ".end"]) + "\n"
+
+
+def simulate(run_dir, name, source, header, netlist, params):
     folder = run_dir / name
     folder.mkdir(exist_ok=True)
     write_spiceinit(folder)
-    run_deck(folder, name, bench_deck(ROOT / source, header, netlist, f"model bench: {name}",
-                                      ["azohold"], ROOT))
+    text = bench_deck(ROOT / source, header, netlist, f"model bench: {name}", ["azohold"], ROOT)
+    run_deck(folder, name, with_params(text, params))
     return folder
 
 
 def noise_run(run_dir):
-    """benches/noise.py in a folder of its own; returns (track, hold) in volts rms."""
+    """benches/noise.py in a folder of its own, at the corner's rate; returns (track, hold)
+    in volts rms."""
     folder = run_dir / "noise"
     folder.mkdir(exist_ok=True)
     with open(folder / "noise.txt", "w") as out, open(folder / "noise.err", "w") as err:
@@ -57,9 +92,9 @@ def noise_run(run_dir):
     return values["track_uvrms"] * 1e-6, values["hold_uvrms"] * 1e-6
 
 
-def ron_curve(folder, vdd):
+def ron_curve(folder, vdd, tclk):
     t, vectors = read_wrdata(folder / "ron.dat", ["v(in)", "i(vboot)"])
-    times = np.arange(RON_LEVELS) * RON_PERIOD + RON_READ
+    times = (np.arange(RON_LEVELS) + 1) * tclk - RON_READ_BEFORE_HOLD
     levels = value_at(t, vectors["v(in)"], times, name="v(in)")
     expected = vdd / 2 - RON_FIRST_BELOW_VCM + RON_STEP * np.arange(RON_LEVELS)
     if np.abs(levels - expected).max() > 1e-3:
@@ -75,32 +110,37 @@ DECKS = {"fullscale": "fullscale.sp", "transfer": "model_transfer.sp", "ron": "m
 PD_FROM, PD_TO, PD_PERIODS = 10, 20, 40
 
 
-def simulate_all(run_dir, header, netlist):
+def simulate_all(run_dir, header, netlist, rate, signal):
     """Every block run and the model's build, side by side."""
+    tclk, iref_dc = rate
+    params = {"tclk": repr(tclk), "iref_dc": repr(iref_dc)}
+    # fullscale.sp sets fin from tclk for bin 61, so another bin replaces it
+    extra = {"fullscale": {"fin": f"{{{signal}/{RECORD}/tclk}}"}}
     with ThreadPoolExecutor(max_workers=len(DECKS) + 2) as pool:
         jobs = {name: pool.submit(simulate, run_dir, name, f"benches/{deck_name}", header,
-                                  netlist)
+                                  netlist, {**params, **extra.get(name, {})})
                 for name, deck_name in DECKS.items()}
         jobs["noise"] = pool.submit(noise_run, run_dir)
         jobs["model"] = pool.submit(driver.build, run_dir / "verilated")
         return {name: job.result() for name, job in jobs.items()}
 
 
-def evaluate(run_dir, results, vdd):
+def evaluate(run_dir, results, vdd, rate, signal):
     """Parameters from the block runs, the model's records, and the figures to print."""
+    tclk, iref_dc = rate
     vcm = vdd / 2
     noise_track, noise_hold = results["noise"]
     binary = results["model"]
 
     # bootstrapped switch and the capacitance it charges
-    levels, ron = ron_curve(results["ron"], vdd)
+    levels, ron = ron_curve(results["ron"], vdd, tclk)
     ron_fit = fit_polynomial(levels - vcm, ron, RON_ORDER)
     cs = read_values(results["cs"] / "cs.txt", ["c_p_f", "c_n_f"])
     c_sample = (cs["c_p_f"] + cs["c_n_f"]) / 2
 
     # hold phase: pedestal, static transfer, slew and timing
     t, vectors = read_wrdata(results["transfer"] / "transfer.dat")
-    record = transfer_record(t, vectors, vdd)
+    record = transfer_record(t, vectors, vdd, product_tclk=tclk)
     pedestal = record.sampled - record.level
     ped_fit = fit_polynomial(record.level, pedestal, PEDESTAL_ORDER)
     tf_fit = fit_polynomial(record.sampled, record.settled, TRANSFER_ORDER)
@@ -133,9 +173,9 @@ def evaluate(run_dir, results, vdd):
                         "benches/model.py\nfrom its own block simulations")
 
     # the comparison with noise off, the SNDR with noise on
-    held, noisy = driver.records(binary, params, run_dir, vcm, SIGNAL_BIN)
-    model_spectrum = analyse(held, SIGNAL_BIN, RECORD)
-    long_spectrum = analyse(noisy, driver.long_bin(SIGNAL_BIN), driver.LONG_RECORD)
+    held, noisy = driver.records(binary, params, run_dir, vcm, signal, tclk=tclk)
+    model_spectrum = analyse(held, signal, RECORD)
+    long_spectrum = analyse(noisy, driver.long_bin(signal), driver.LONG_RECORD)
 
     # each nonlinear term alone, the others made linear
     linear_ron = (float(ron_fit(0.0)),)
@@ -143,20 +183,20 @@ def evaluate(run_dir, results, vdd):
     alone = {"track": (ron_fit.coefficients, (0.0,), linear_tf),
              "pedestal": (linear_ron, ped_fit.coefficients, linear_tf),
              "transfer": (linear_ron, (0.0,), tf_fit.coefficients)}
-    hd3 = {"model": harmonic_dbc(held, SIGNAL_BIN, 3)}
+    hd3 = {"model": harmonic_dbc(held, signal, 3)}
     for term, (ron_c, ped_c, tf_c) in alone.items():
         path = run_dir / f"params_{term}.txt"
         driver.write_params(path, scalars, {"ron": ron_c, "ped": ped_c, "tf": tf_c},
                             f"only the {term} term nonlinear")
         alone_held = driver.run(binary, path, run_dir / f"held_{term}.txt", RECORD,
-                                SIGNAL_BIN, driver.FULL_SCALE, vcm)
-        hd3[term] = harmonic_dbc(alone_held, SIGNAL_BIN, 3)
+                                signal, driver.FULL_SCALE, vcm, tclk=tclk)
+        hd3[term] = harmonic_dbc(alone_held, signal, 3)
 
     # the model in and out of power-down
     pd_folder = run_dir / "model_pd"
     pd_folder.mkdir(exist_ok=True)
-    outp, outn, valid = driver.power_down_run(binary, params, pd_folder, vcm, SIGNAL_BIN,
-                                              PD_FROM, PD_TO, PD_PERIODS)
+    outp, outn, valid = driver.power_down_run(binary, params, pd_folder, vcm, signal,
+                                              PD_FROM, PD_TO, PD_PERIODS, tclk=tclk)
     down = slice(PD_FROM + 1, PD_TO + 2)
     if valid[down].any():
         raise MeasureError("the model gives a valid held value in power-down")
@@ -166,15 +206,18 @@ def evaluate(run_dir, results, vdd):
 
     # the transistors
     transistors, problems, transistor_held, _ = measure_record(
-        results["fullscale"] / "fullscale.dat", vdd)
+        results["fullscale"] / "fullscale.dat", vdd, signal)
     if "sfdr_db" not in transistors:
         raise MeasureError("transistors: " + "; ".join(problems))
-    hd3["transistors"] = harmonic_dbc(transistor_held, SIGNAL_BIN, 3)
+    hd3["transistors"] = harmonic_dbc(transistor_held, signal, 3)
 
     sfdr_model = model_spectrum.sfdr_db
     sfdr_transistors = transistors["sfdr_db"]
     figures = {
         "sfdr_error_db": abs(sfdr_model - sfdr_transistors),
+        "signal_bin": signal,
+        "tclk_ns": tclk * 1e9,
+        "iref_ua": iref_dc * 1e6,
         "sfdr_model_db": sfdr_model,
         "sfdr_transistors_db": sfdr_transistors,
         "sndr_4096_db": long_spectrum.sndr_db,
@@ -218,8 +261,10 @@ def evaluate(run_dir, results, vdd):
 def main():
     try:
         run_dir, header, netlist, vdd = bench_environment()
-        results = simulate_all(run_dir, header, netlist)
-        figures, problems = evaluate(run_dir, results, vdd)
+        rate = corner_rate()
+        signal = signal_bin()
+        results = simulate_all(run_dir, header, netlist, rate, signal)
+        figures, problems = evaluate(run_dir, results, vdd, rate, signal)
     except (MeasureError, FileNotFoundError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

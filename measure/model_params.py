@@ -7,12 +7,12 @@ import numpy as np
 from measure import MeasureError
 from measure.waveform import crossings, value_at
 
-# model_transfer.sp: period, lead-in and staircase
-TRANSFER_TCLK = 300e-9
+# model_transfer.sp: the product's clock period, the staircase's period, lead-in and levels
+PRODUCT_TCLK = 200e-9
+TRANSFER_PERIOD_RATIO = 1.5
 TRANSFER_LEAD = 10
 TRANSFER_LEVELS = 41
-# the product reads its held value 2 ns before clk rises, 98 ns after it falls
-PRODUCT_READ_AFTER_FALL = 98e-9
+# the product reads its held value 2 ns before clk rises
 HELD_BEFORE_RISE = 2e-9
 SETTLED_BEFORE_FALL = 1e-9
 
@@ -50,21 +50,26 @@ class TransferRecord:
     """What each measured period of the staircase gave."""
     level: np.ndarray       # dc differential input (V)
     sampled: np.ndarray     # differential charge across the sampling caps, as volts
-    settled: np.ndarray     # held output at the end of a 143 ns hold
+    settled: np.ndarray     # held output at the end of the staircase's longer hold
     at_read: np.ndarray     # held output at the product's read instant
     t_sample: float         # clk falls to p1e falls, both through vdd/2 (s)
     t_hold: float           # clk falls to p2 rises (s)
     slew: float             # differential slew rate of the largest steps (V/s)
 
 
-def transfer_record(t, vectors, vdd, tclk=TRANSFER_TCLK, lead=TRANSFER_LEAD,
-                    levels=TRANSFER_LEVELS):
+def transfer_record(t, vectors, vdd, product_tclk=PRODUCT_TCLK, tclk=None,
+                    lead=TRANSFER_LEAD, levels=TRANSFER_LEVELS):
     """Read the staircase run of model_transfer.sp.
+
+    product_tclk is the product's clock period, which sets the read instant, and tclk the
+    staircase's own, 1.5 times as long unless given.
 
     vectors holds v(vd), v(clk), v(outp), v(outn), v(topp), v(topn), v(xdut.botp),
     v(xdut.botn), v(xdut.p1), v(xdut.p1e) and v(xdut.p2). Every measured period must show
     one fall of clk, p1, p1e and one rise of p2 in order, or the record fails.
     """
+    if tclk is None:
+        tclk = TRANSFER_PERIOD_RATIO * product_tclk
     half = vdd / 2
     clk_falls = crossings(t, vectors["v(clk)"], half, "fall", name="v(clk)")
     p1_falls = crossings(t, vectors["v(xdut.p1)"], half, "fall", name="v(xdut.p1)")
@@ -102,7 +107,7 @@ def transfer_record(t, vectors, vdd, tclk=TRANSFER_TCLK, lead=TRANSFER_LEAD,
                - (at("v(xdut.botn)", p1) - at("v(topn)", p1)))
     ends = (np.floor(falls / tclk) + 1) * tclk - HELD_BEFORE_RISE
     settled = at("v(outp)", ends) - at("v(outn)", ends)
-    reads = falls + PRODUCT_READ_AFTER_FALL
+    reads = falls + product_tclk / 2 - HELD_BEFORE_RISE
     at_read = at("v(outp)", reads) - at("v(outn)", reads)
     if np.any(np.diff(level) <= 0):
         raise MeasureError("the input levels do not rise from period to period")

@@ -41,16 +41,15 @@ def bench_environment():
 RATE_PARAMETERS = ("tclk", "iref_dc")
 
 
-def rate_parameters():
-    """.param line of the clock period and iref that a corner of make rates gives, or ''.
+def rate_values():
+    """The clock period and iref that a corner of make rates gives, by name, where it gives them.
 
     signoff hands a command bench the corner's parameters as SIGNOFF_TCLK and SIGNOFF_IREF_DC.
-    The line goes after the deck's own defaults, so it wins.
     """
-    values = []
+    values = {}
     for name in RATE_PARAMETERS:
         text = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if text is None:
+        if not text:
             continue
         try:
             value = float(text)
@@ -58,8 +57,16 @@ def rate_parameters():
             raise MeasureError(f"SIGNOFF_{name.upper()} is not a number: {text!r}") from None
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"SIGNOFF_{name.upper()} must be positive, not {text}")
-        values.append(f"{name}={value!r}")
-    return f".param {' '.join(values)}" if values else ""
+        values[name] = value
+    return values
+
+
+def rate_parameters():
+    """.param line of rate_values(), or '' at the specification's rate. It goes after the
+    deck's own defaults, so it wins."""
+    values = rate_values()
+    return ".param " + " ".join(f"{name}={value!r}" for name, value in values.items()) \
+        if values else ""
 
 
 def write_spiceinit(run_dir):

@@ -14,7 +14,7 @@ HERE = Path(__file__).resolve().parent
 SOURCES = [HERE / "azohold.sv", HERE / "azohold_tb.sv"]
 BINARY = "azohold_tb"
 
-# every parameter that the model reads, besides its three polynomials
+# every parameter that the model reads, besides its polynomials
 SCALARS = ["vcm", "r_source_ohm", "c_sample_f", "t_sample_s", "t_hold_s", "slew_v_per_s",
            "f_unity_hz", "noise_track_v", "noise_hold_v", "vdd_v", "wake_s"]
 POLYNOMIALS = ["ron", "ped", "tf"]
@@ -23,6 +23,7 @@ POLYNOMIALS = ["ron", "ped", "tf"]
 LONG_RECORD = 4096
 FULL_SCALE = 0.6            # peak differential, as in fullscale.sp
 SEED = 1
+TCLK = 200e-9               # 5 MS/s
 
 
 def long_bin(signal_bin):
@@ -72,14 +73,16 @@ def write_params(path, scalars, polynomials, comment=""):
 
 
 def run(binary, params, out, samples, signal_bin, amplitude, vcm, noise=False, seed=1,
-        timeout=600, extra=()):
+        timeout=600, extra=(), tclk=TCLK):
     """Run the model on a coherent sine; returns the held differential values."""
     out = Path(out)
     if out.exists():
         out.unlink()
+    # the run time grows with the clock period, at about one step every 25 ps
+    timeout = timeout * max(1.0, tclk / TCLK)
     command = [str(binary), f"+params={params}", f"+out={out}", f"+samples={samples}",
                f"+bin={signal_bin}", f"+amplitude={amplitude!r}", f"+vcm={vcm!r}",
-               f"+seed={seed}", *extra]
+               f"+seed={seed}", f"+tclk={tclk!r}", *extra]
     if noise:
         command.append("+noise")
     result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
@@ -90,17 +93,17 @@ def run(binary, params, out, samples, signal_bin, amplitude, vcm, noise=False, s
     return read_held(out, samples)
 
 
-def records(binary, params, folder, vcm, signal_bin, amplitude=FULL_SCALE, tag=""):
+def records(binary, params, folder, vcm, signal_bin, amplitude=FULL_SCALE, tag="", tclk=TCLK):
     """The SFDR record (RECORD samples, noise off) and the SNDR record (LONG_RECORD, noise on)."""
     held = run(binary, params, Path(folder) / f"held{tag}.txt", RECORD, signal_bin, amplitude,
-               vcm)
+               vcm, tclk=tclk)
     noisy = run(binary, params, Path(folder) / f"noisy{tag}.txt", LONG_RECORD,
-                long_bin(signal_bin), amplitude, vcm, noise=True, seed=SEED)
+                long_bin(signal_bin), amplitude, vcm, noise=True, seed=SEED, tclk=tclk)
     return held, noisy
 
 
 def power_down_run(binary, params, folder, vcm, signal_bin, pd_from, pd_to, periods,
-                   amplitude=FULL_SCALE):
+                   amplitude=FULL_SCALE, tclk=TCLK):
     """Run with pd high from 30 ns into the track of period pd_from to 30 ns into the hold
     of period pd_to; returns outp, outn and valid at each period's read instant."""
     folder = Path(folder)
@@ -108,7 +111,8 @@ def power_down_run(binary, params, folder, vcm, signal_bin, pd_from, pd_to, peri
     if states.exists():
         states.unlink()
     run(binary, params, folder / "held_pd.txt", periods, signal_bin, amplitude, vcm,
-        extra=(f"+pd_from={pd_from}", f"+pd_to={pd_to}", "+lead=0", f"+states={states}"))
+        extra=(f"+pd_from={pd_from}", f"+pd_to={pd_to}", "+lead=0", f"+states={states}"),
+        tclk=tclk)
     if not states.is_file():
         raise MeasureError(f"{states}: the model wrote no states")
     rows = [line.split() for line in states.read_text().splitlines()]

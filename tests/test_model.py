@@ -1,6 +1,8 @@
 """The azohold model in Verilator: each equation against a case with a known answer."""
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -95,6 +97,21 @@ def test_odd_ron_term_cancels_differentially(model):
     held = model(polynomials={"ron": (35.0, 60.0)})
     assert harmonic_dbc(held, BIN, 3) < -100
     assert harmonic_dbc(held, BIN, 2) < -150
+
+
+def test_slower_clock_reads_the_same_static_transfer(binary, tmp_path):
+    # at 1.25 MS/s the same bin is a quarter of the frequency, so the track lag and its
+    # harmonic fall, while a cubic transfer gives the same third harmonic
+    params = tmp_path / "cubic.params"
+    driver.write_params(params, LINEAR["scalars"],
+                        {**LINEAR["polynomials"], "tf": (0.0, 1.0, 0.0, -0.01)})
+    fast = driver.run(binary, params, tmp_path / "fast.txt", RECORD, BIN, AMPLITUDE, VCM)
+    slow = driver.run(binary, params, tmp_path / "slow.txt", RECORD, BIN, AMPLITUDE, VCM,
+                      tclk=800e-9)
+    assert harmonic_dbc(slow, BIN, 3) == pytest.approx(harmonic_dbc(fast, BIN, 3), abs=0.05)
+    lag = math.hypot(1, 2 * math.pi * F_IN / 4 * (R_SOURCE + 35.0) * C_SAMPLE)
+    assert np.abs(slow).max() == pytest.approx(AMPLITUDE / lag * (1 - 0.0075 * 0.36 / lag**2),
+                                               rel=2e-3)
 
 
 def test_pedestal_adds_its_offset_and_cubic(model):
@@ -271,3 +288,48 @@ def test_power_down_parameters_are_checked(binary, tmp_path, name, value):
     driver.write_params(params, {**LINEAR["scalars"], name: value}, LINEAR["polynomials"])
     with pytest.raises(MeasureError, match="stopped"):
         driver.run(binary, params, tmp_path / "held.txt", 4, BIN, AMPLITUDE, VCM)
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location(
+        "model_bench", Path(__file__).resolve().parent.parent / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_bench_takes_the_corners_rate_and_bin(monkeypatch):
+    bench = model_bench()
+    monkeypatch.delenv("SIGNOFF_TCLK", raising=False)
+    monkeypatch.delenv("SIGNOFF_IREF_DC", raising=False)
+    monkeypatch.delenv("SIGNOFF_SIGNAL_BIN", raising=False)
+    assert bench.corner_rate() == (200e-9, 10e-6)
+    assert bench.signal_bin() == 61
+    monkeypatch.setenv("SIGNOFF_TCLK", "8e-07")
+    monkeypatch.setenv("SIGNOFF_IREF_DC", "2.5e-6")
+    monkeypatch.setenv("SIGNOFF_SIGNAL_BIN", "5")
+    assert bench.corner_rate() == (800e-9, 2.5e-6)
+    assert bench.signal_bin() == 5
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("SIGNOFF_TCLK", "fast", "is not a number"),
+    ("SIGNOFF_IREF_DC", "-1e-6", "must be positive"),
+    ("SIGNOFF_TCLK", "nan", "must be positive"),
+    ("SIGNOFF_SIGNAL_BIN", "6", "odd whole bin"),
+    ("SIGNOFF_SIGNAL_BIN", "61.5", "odd whole bin"),
+    ("SIGNOFF_SIGNAL_BIN", "65", "odd whole bin"),
+])
+def test_bench_refuses_a_garbled_rate_or_bin(monkeypatch, name, text, message):
+    bench = model_bench()
+    monkeypatch.setenv(name, text)
+    with pytest.raises(MeasureError, match=message):
+        bench.signal_bin() if name == "SIGNOFF_SIGNAL_BIN" else bench.corner_rate()
+
+
+def test_bench_parameters_go_in_before_end():
+    bench = model_bench()
+    text = bench.with_params("title\n.param tclk=200n\nr1 a 0 1k\n.end\n", {"tclk": "8e-07"})
+    assert text.splitlines()[-2:] == [".param tclk=8e-07", ".end"]
+    with pytest.raises(MeasureError, match="does not end in .end"):
+        bench.with_params("title\nr1 a 0 1k\n", {"tclk": "8e-07"})

@@ -118,6 +118,25 @@ def test_transfer_record_reads_the_product_instant_apart_from_the_end():
     assert record.at_read == pytest.approx(share * record.settled, rel=1e-6)
 
 
+def test_transfer_record_reads_at_the_slower_products_instant():
+    # staircase periods of 300 ns for a product clock of 200 ns, read 98 ns after clk falls,
+    # or for 100 ns, read 48 ns after it falls
+    t, vectors, *_ = staircase(slew_time=120e-9)
+    slow = transfer_record(t, vectors, VDD, tclk=TCLK, lead=LEAD, levels=LEVELS)
+    fast = transfer_record(t, vectors, VDD, product_tclk=100e-9, tclk=TCLK, lead=LEAD,
+                           levels=LEVELS)
+    share = (48e-9 - STEP / 2 - 4e-9) / (98e-9 - STEP / 2 - 4e-9)
+    assert fast.at_read == pytest.approx(share * slow.at_read, rel=1e-6)
+    assert fast.settled == pytest.approx(slow.settled, abs=1e-15)
+
+
+def test_transfer_record_takes_its_period_from_the_product_clock():
+    t, vectors, levels, *_ = staircase()
+    record = transfer_record(t, vectors, VDD, product_tclk=TCLK / 1.5, lead=LEAD,
+                             levels=LEVELS)
+    assert record.level == pytest.approx(levels, abs=1e-12)
+
+
 def test_transfer_record_fails_on_a_short_record():
     t, vectors, *_ = staircase()
     keep = t < (LEAD + LEVELS - 1) * TCLK
@@ -157,4 +176,3 @@ def test_harmonic_dbc_refuses_what_it_cannot_tell():
         harmonic_dbc(samples, 61, 1)
     with pytest.raises(MeasureError, match="outside"):
         harmonic_dbc(samples, 64, 3)
-
