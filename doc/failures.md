@@ -512,3 +512,25 @@ fixed that point and broke ss_cold at 5 MS/s, where each .ac analysis solved its
 operating point and landed in another state. Each tied node now also has 1 kohm to vss,
 which holds it in the fallback as well and draws nothing while pd is low. All twelve points
 of 5, 2.5 and 1.25 MS/s then gave a margin (`signoff sim runs/rates.toml stability`).
+
+## The model's frequency term (E3)
+
+The transistors lose 1.25 dB of SFDR from bin 5 to bin 61 at tt and the model 0.09 dB, so the
+model sits 1.20 dB above them at bin 61 (model bench at tt on commit 98f9225's decks). The
+third harmonic that the model misses is about -2.7e-6 of the fundamental, in phase with a
+static cubic. Block simulations ruled out the nonlinear capacitance charged through the
+source (the source cut to 1 ohm leaves the harmonic unchanged, and the charged capacitance
+varies by 0.1 % over the input range), the input-dependent turn-off instant, memory between
+samples and the simulator's tolerance.
+
+The first attempt gave the switch resistance a term in the input's slope, because the boosted
+gate leads a moving input by about 1.1 ns. Measured with ramps, the part of it that survives
+the differential output has the opposite sign to a regression over the sine runs, and the
+model moved to 1.43 dB from the transistors. It was taken out.
+
+The second attempt traced the gap to the bootstrap network. Two bootswitches alone at bin 61
+give a third harmonic of -1.25e-6 -0.63e-6j against -0.11e-6 -1.78e-6j from the model's track
+equation, while the same switch with an ideal gate drive follows a static resistance. The
+charge on the boosted gate is set when the track begins, so its gate-source voltage depends
+on how far the input has moved since then. A term linear in that move did not help in a
+standalone integration, and no term went into the model in that attempt.
