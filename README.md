@@ -45,7 +45,7 @@ capacitor is left floating. With clk stopped, pd waits for the next rising edge.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit abe0be9 with an empty
+Every figure below comes from `.ci/run` in a fresh clone of commit 139ae4a with an empty
 HOME, which ran `make test` and so `signoff run` on `signoff/azohold.toml` at the
 four corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
 Five cells are drawn and simulated from their extracted netlists in every row: the two
@@ -55,7 +55,7 @@ clock generator and the bias are still schematics, and so are the wires between 
 which `circuits/azohold.sp` estimates. Because two cells are schematics, signoff reports
 every row as "met on the schematic". Rows that the specification states at one corner or
 condition were run there only. The last four rows are the project's own, for the power-down
-mode and the clock phases.
+mode, the clock phases and the slowest scaled rate.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
@@ -76,6 +76,7 @@ mode and the clock phases.
 | p1 to p1b crossing skew, whole circuit (clock_p1_skew) | at most 20 ps | 11.3 ps (ff_hot); 8.5 tt, 4.3 ss_cold, 10.7 ss_hot | every corner | met |
 | Supply current in power-down, clock running (pd_current) | at most 1 uA | 0.22 uA; 0.06 ss_cold, 0.44 ss_hot, 5.25 ff_hot (printed) | tt | met |
 | Wake-up, held difference within 0.3 mV (wakeup) | at most 5 us | 0.75 us | ss_cold | met |
+| Phase margin, differential loop, 1.25 MS/s with iref 2.5 uA (pm_dm_1m25) | at least 55 deg | 66.2 deg | ff_hot | met |
 
 The OTA's second stage and its loads were widened before it was drawn, because at 1.08 V
 the top and bottom of the output swing pushed them out of saturation and the OTA's static
@@ -114,6 +115,15 @@ The p1 to p1b skew of the row is read over the 128 measured periods of the full-
 The clkgen bench, which times the same whole circuit over 15 periods, reads
 8.3, 4.0, 10.1, 11.3 ps at tt, ss_cold, ss_hot and ff_hot, within
 0.6 ps of the row's figures.
+
+At a slower clock with a proportionally smaller iref, azohold draws less power: 0.65 mW at
+2.5 MS/s with 5 uA and 0.39 mW at 1.25 MS/s with 2.5 uA, at tt. `make rates` ran every corner
+at both rates on commit 262278e (`doc/corners.md`). SFDR, settling, both phase margins, the
+clock phases, stress, wake-up and noise are met at every point, with at least 85.4 dB of SFDR
+and 66.2 degrees of differential margin (both at ff_hot and 1.25 MS/s), so the OTA keeps its
+fixed nulling resistor. CI keeps that margin as the row `pm_dm_1m25`. One figure misses:
+start-up takes 5.4 us at 1.25 MS/s, against the 5 us of the start-up row at 5 MS/s, because
+the common-mode loop needs six to seven clock periods from the bench's preset.
 
 Each drawn cell signs off on its own in a configuration of kind analog (`signoff/bootswitch.toml`,
 `sampcap.toml`, `ota.toml`, `cmfb.toml`, `passgate.toml`): zero errors in the kit's DRC, an
