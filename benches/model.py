@@ -17,7 +17,8 @@ from measure import MeasureError  # noqa: E402
 from measure.fullscale import RECORD, SIGNAL_BIN, measure_record  # noqa: E402
 from measure.loopgain import phase_margin, read_ac  # noqa: E402
 from measure import powerdown  # noqa: E402
-from measure.model_params import fit_polynomial, track_resistance, transfer_record  # noqa: E402
+from measure.model_params import (fit_polynomial, start_terms, track_resistance,  # noqa: E402
+                                  transfer_record)
 from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment,  # noqa: E402
                              operating_point_problems, rate_values, read_values, run_deck,
                              write_spiceinit)
@@ -27,6 +28,9 @@ from model import driver  # noqa: E402
 
 R_SOURCE = 200.0           # per side, as in fullscale.sp
 RON_ORDER = 4
+RON_START_ORDER = 3
+# model_ron_start.sp: the input's move into each level early in the track
+RON_START_DELTA = 0.1
 PEDESTAL_ORDER = 5
 TRANSFER_ORDER = 7
 RON_READ_BEFORE_HOLD = 5e-9
@@ -92,20 +96,36 @@ def noise_run(run_dir):
     return values["track_uvrms"] * 1e-6, values["hold_uvrms"] * 1e-6
 
 
-def ron_curve(folder, vdd, tclk):
-    t, vectors = read_wrdata(folder / "ron.dat", ["v(in)", "i(vboot)"])
+def ron_readings(path, vdd, tclk, pairs):
+    """Ron = 10 mV / current at the end of each track of the staircase, for each (input,
+    current) pair of vectors."""
+    t, vectors = read_wrdata(path, [name for pair in pairs for name in pair])
     times = (np.arange(RON_LEVELS) + 1) * tclk - RON_READ_BEFORE_HOLD
-    levels = value_at(t, vectors["v(in)"], times, name="v(in)")
     expected = vdd / 2 - RON_FIRST_BELOW_VCM + RON_STEP * np.arange(RON_LEVELS)
-    if np.abs(levels - expected).max() > 1e-3:
-        raise MeasureError(f"{folder / 'ron.dat'}: the input levels are not the staircase "
-                           "of model_ron.sp")
-    current = value_at(t, vectors["i(vboot)"], times, name="i(vboot)")
-    return track_resistance(levels, 0.01 / np.abs(current))
+    readings = []
+    for level_name, current_name in pairs:
+        levels = value_at(t, vectors[level_name], times, name=level_name)
+        if np.abs(levels - expected).max() > 1e-3:
+            raise MeasureError(f"{path}: {level_name} does not reach the staircase's levels")
+        current = value_at(t, vectors[current_name], times, name=current_name)
+        readings.append(0.01 / np.abs(current))
+    return expected, readings
+
+
+def ron_curve(folder, vdd, tclk):
+    levels, (ron,) = ron_readings(folder / "ron.dat", vdd, tclk, [("v(in)", "i(vboot)")])
+    return track_resistance(levels, ron)
+
+
+def ron_start_curve(folder, vdd, tclk, ron_static):
+    levels, (rise, fall) = ron_readings(folder / "ron_start.dat", vdd, tclk,
+                                        [("v(rise)", "i(vrise)"), ("v(fall)", "i(vfall)")])
+    return start_terms(levels, ron_static, rise, fall, RON_START_DELTA)
 
 
 DECKS = {"fullscale": "fullscale.sp", "transfer": "model_transfer.sp", "ron": "model_ron.sp",
-         "cs": "model_cs.sp", "stability": "stability.sp", "powerdown": "powerdown.sp"}
+         "ron_start": "model_ron_start.sp", "cs": "model_cs.sp", "stability": "stability.sp",
+         "powerdown": "powerdown.sp"}
 # the model's own power-down check: pd over periods 10 to 20 of 40
 PD_FROM, PD_TO, PD_PERIODS = 10, 20, 40
 
@@ -135,6 +155,9 @@ def evaluate(run_dir, results, vdd, rate, signal):
     # bootstrapped switch and the capacitance it charges
     levels, ron = ron_curve(results["ron"], vdd, tclk)
     ron_fit = fit_polynomial(levels - vcm, ron, RON_ORDER)
+    start = ron_start_curve(results["ron_start"], vdd, tclk, ron)
+    g_fit = fit_polynomial(start.level - vcm, start.g, RON_START_ORDER)
+    h_fit = fit_polynomial(start.level - vcm, start.h, RON_START_ORDER)
     cs = read_values(results["cs"] / "cs.txt", ["c_p_f", "c_n_f"])
     c_sample = (cs["c_p_f"] + cs["c_n_f"]) / 2
 
@@ -164,7 +187,8 @@ def evaluate(run_dir, results, vdd, rate, signal):
                "slew_v_per_s": record.slew, "f_unity_hz": loop.f_unity_hz,
                "noise_track_v": noise_track, "noise_hold_v": noise_hold, "vdd_v": vdd,
                "wake_s": wake["wake_us"] * 1e-6}
-    polynomials = {"ron": ron_fit.coefficients, "ped": ped_fit.coefficients,
+    polynomials = {"ron": ron_fit.coefficients, "ron_g": g_fit.coefficients,
+                   "ron_h": h_fit.coefficients, "ped": ped_fit.coefficients,
                    "tf": tf_fit.coefficients}
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     params = run_dir / "params.txt"
@@ -178,15 +202,16 @@ def evaluate(run_dir, results, vdd, rate, signal):
     long_spectrum = analyse(noisy, driver.long_bin(signal), driver.LONG_RECORD)
 
     # each nonlinear term alone, the others made linear
-    linear_ron = (float(ron_fit(0.0)),)
-    linear_tf = (0.0, tf_fit.coefficients[1])
-    alone = {"track": (ron_fit.coefficients, (0.0,), linear_tf),
-             "pedestal": (linear_ron, ped_fit.coefficients, linear_tf),
-             "transfer": (linear_ron, (0.0,), tf_fit.coefficients)}
+    linear = {"ron": (float(ron_fit(0.0)),), "ron_g": (0.0,), "ron_h": (0.0,), "ped": (0.0,),
+              "tf": (0.0, tf_fit.coefficients[1])}
+    alone = {"track": {"ron": ron_fit.coefficients},
+             "start": {"ron_g": g_fit.coefficients, "ron_h": h_fit.coefficients},
+             "pedestal": {"ped": ped_fit.coefficients},
+             "transfer": {"tf": tf_fit.coefficients}}
     hd3 = {"model": harmonic_dbc(held, signal, 3)}
-    for term, (ron_c, ped_c, tf_c) in alone.items():
+    for term, nonlinear in alone.items():
         path = run_dir / f"params_{term}.txt"
-        driver.write_params(path, scalars, {"ron": ron_c, "ped": ped_c, "tf": tf_c},
+        driver.write_params(path, scalars, {**linear, **nonlinear},
                             f"only the {term} term nonlinear")
         alone_held = driver.run(binary, path, run_dir / f"held_{term}.txt", RECORD,
                                 signal, driver.FULL_SCALE, vcm, tclk=tclk)
@@ -234,6 +259,12 @@ def evaluate(run_dir, results, vdd, rate, signal):
         "ron_max_ohm": ron.max(),
         "ron_fit_rms_ohm": ron_fit.rms_residual,
         **{f"ron_c{k}": c for k, c in enumerate(ron_fit.coefficients)},
+        "ron_g_at_vcm_ohm_per_v": g_fit(0.0),
+        "ron_h_at_vcm_ohm_per_v2": h_fit(0.0),
+        "ron_g_fit_rms_ohm_per_v": g_fit.rms_residual,
+        "ron_h_fit_rms_ohm_per_v2": h_fit.rms_residual,
+        **{f"ron_g_c{k}": c for k, c in enumerate(g_fit.coefficients)},
+        **{f"ron_h_c{k}": c for k, c in enumerate(h_fit.coefficients)},
         "t_sample_ns": record.t_sample * 1e9,
         "t_hold_ns": record.t_hold * 1e9,
         "pedestal_mean_uv": pedestal.mean() * 1e6,

@@ -1,5 +1,6 @@
 """The model's parameters, measured from the block simulations of the model bench."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -145,3 +146,30 @@ def track_resistance(levels, ron):
     if np.any(np.diff(levels) <= 0):
         raise MeasureError("the Ron levels do not rise")
     return levels, ron
+
+
+@dataclass(frozen=True)
+class StartTerms:
+    """Ron(v, m) = ron(v) + g(v) m + h(v) m^2 at each level v, m the input's move since the
+    track began."""
+    level: np.ndarray
+    g: np.ndarray           # ohm/V
+    h: np.ndarray           # ohm/V^2
+
+
+def start_terms(levels, ron_static, ron_rise, ron_fall, delta):
+    """g and h at each level from Ron with m = 0, m = +delta (the input rose into the level)
+    and m = -delta (it fell into it)."""
+    if not (math.isfinite(delta) and delta > 0):
+        raise MeasureError(f"the start offset must be positive, not {delta}")
+    levels, ron_static = track_resistance(levels, ron_static)
+    readings = []
+    for name, ron in (("rising", ron_rise), ("falling", ron_fall)):
+        ron = np.asarray(ron, dtype=float)
+        if ron.shape != levels.shape:
+            raise MeasureError(f"{levels.size} levels against {ron.size} {name} readings of Ron")
+        readings.append(track_resistance(levels, ron)[1])
+    ron_rise, ron_fall = readings
+    g = (ron_rise - ron_fall) / (2 * delta)
+    h = ((ron_rise + ron_fall) / 2 - ron_static) / delta**2
+    return StartTerms(level=levels, g=g, h=h)

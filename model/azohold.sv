@@ -1,12 +1,13 @@
 // Real-number model of azohold, one equation for each block, stepped every DT by tick.
 // In track each bottom plate follows its input through the source and the bootstrapped
-// switch, the sample is taken t_sample after clk falls, and from t_hold after clk falls the
-// OTA drives the held value, pedestal and static transfer applied, from the reset output with
-// its slew rate and bandwidth. pd is taken at rising clk edges by two flip-flops, as in the
-// clock generator: in power-down both outputs sit at vdd, and after pd falls valid stays low
-// until wake_s has passed and a held value is out. The parameters are measured by the model
-// bench at one corner and read from the file named by +params; +noise adds seeded track and
-// hold noise.
+// switch, whose Ron depends on the plate's level and on how far the input has moved since
+// the track began. The sample is taken t_sample after clk falls, and from t_hold after clk
+// falls the OTA drives the held value, pedestal and static transfer applied, from the reset
+// output with its slew rate and bandwidth. pd is taken at rising clk edges by two
+// flip-flops, as in the clock generator: in power-down both outputs sit at vdd, and after pd
+// falls valid stays low until wake_s has passed and a held value is out. The parameters are
+// measured by the model bench at one corner and read from the file named by +params; +noise
+// adds seeded track and hold noise.
 
 module azohold_model #(
     parameter real DT = 25e-12      // model time step (s), one step per rising edge of tick
@@ -27,8 +28,9 @@ module azohold_model #(
     real par[string];
     real vcm, r_source, c_sample, t_sample, t_hold, slew, f_unity, noise_track, noise_hold;
     real vdd, t_wake;
-    real ron_c[MAX_ORDER + 1], ped_c[MAX_ORDER + 1], tf_c[MAX_ORDER + 1];
-    int ron_order, ped_order, tf_order;
+    real ron_c[MAX_ORDER + 1], ron_g_c[MAX_ORDER + 1], ron_h_c[MAX_ORDER + 1];
+    real ped_c[MAX_ORDER + 1], tf_c[MAX_ORDER + 1];
+    int ron_order, ron_g_order, ron_h_order, ped_order, tf_order;
     bit noise_on;
     longint unsigned rng_state;
 
@@ -55,11 +57,13 @@ module azohold_model #(
     function automatic bit known(input string name);
         string names[$] = '{"vcm", "r_source_ohm", "c_sample_f", "t_sample_s", "t_hold_s",
                             "slew_v_per_s", "f_unity_hz", "noise_track_v", "noise_hold_v",
-                            "vdd_v", "wake_s", "ron_order", "ped_order", "tf_order"};
+                            "vdd_v", "wake_s", "ron_order", "ron_g_order", "ron_h_order",
+                            "ped_order", "tf_order"};
         foreach (names[i]) if (name == names[i]) return 1;
-        // polynomial coefficients: ron_c3, ped_c0, tf_c7 ...
+        // polynomial coefficients: ron_c3, ron_g_c1, ped_c0, tf_c7 ...
         for (int k = 0; k <= MAX_ORDER; k++)
-            if (name == $sformatf("ron_c%0d", k) || name == $sformatf("ped_c%0d", k)
+            if (name == $sformatf("ron_c%0d", k) || name == $sformatf("ron_g_c%0d", k)
+                || name == $sformatf("ron_h_c%0d", k) || name == $sformatf("ped_c%0d", k)
                 || name == $sformatf("tf_c%0d", k)) return 1;
         return 0;
     endfunction
@@ -125,6 +129,8 @@ module azohold_model #(
         vdd = need(path, "vdd_v");
         t_wake = need(path, "wake_s");
         read_polynomial(path, "ron", ron_order, ron_c);
+        read_polynomial(path, "ron_g", ron_g_order, ron_g_c);
+        read_polynomial(path, "ron_h", ron_h_order, ron_h_c);
         read_polynomial(path, "ped", ped_order, ped_c);
         read_polynomial(path, "tf", tf_order, tf_c);
         if (c_sample <= 0 || slew <= 0 || f_unity <= 0 || noise_track < 0 || noise_hold < 0
@@ -141,14 +147,18 @@ module azohold_model #(
 
     // block equations
 
-    // bootswitch: Ron(v) = sum ron_c[k] (v - vcm)^k
-    function automatic real ron(input real v);
-        return polynomial(ron_c, ron_order, v - vcm);
+    // bootswitch: Ron(v, m) = ron(v) + g(v) m + h(v) m^2, each a polynomial in v - vcm
+    // The boosted gate's charge is set as the track begins, so Vgs follows m, the input's
+    // change since then, as well as the plate's level v.
+    function automatic real ron(input real v, input real m);
+        real x = v - vcm;
+        return polynomial(ron_c, ron_order, x) + polynomial(ron_g_c, ron_g_order, x) * m
+               + polynomial(ron_h_c, ron_h_order, x) * m * m;
     endfunction
 
-    // track: Cs dv/dt = (vin - v) / (Rsource + Ron(v))
-    function automatic real track_rate(input real vin, input real v);
-        return (vin - v) / ((r_source + ron(v)) * c_sample);
+    // track: Cs dv/dt = (vin - v) / (Rsource + Ron(v, vin - vin at track start))
+    function automatic real track_rate(input real vin, input real start, input real v);
+        return (vin - v) / ((r_source + ron(v, vin - start)) * c_sample);
     endfunction
 
     // top plate: charge left as p1e opens, ped(vs) = sum ped_c[k] vs^k
@@ -194,7 +204,7 @@ module azohold_model #(
     phase_t phase;
     // time is counted in whole steps since clk last fell, so every sample falls on the same step
     longint since_fall, sample_step, since_wake, wake_step;
-    real vp, vn, inp_last, inn_last, y, y_inf, n_hold;
+    real vp, vn, inp_last, inn_last, inp_start, inn_start, y, y_inf, n_hold;
     logic clk_last, pd_last, pd_first, pd_second, awake;
 
     initial begin
@@ -215,6 +225,8 @@ module azohold_model #(
         vn = vcm;
         inp_last = vcm;
         inn_last = vcm;
+        inp_start = vcm;
+        inn_start = vcm;
         y = 0.0;
         clk_last = 1'b1;
         pd_last = 1'b0;
@@ -270,6 +282,8 @@ module azohold_model #(
             end
             phase = TRACK;
             y = 0.0;
+            inp_start = inp_last;
+            inn_start = inn_last;
         end else if (!clk && clk_last) begin
             since_fall = -1;
         end
@@ -278,10 +292,10 @@ module azohold_model #(
 
         if (phase == TRACK) begin
             // Heun's step over the last DT, the input taken at both ends
-            kp1 = track_rate(inp_last, vp);
-            kn1 = track_rate(inn_last, vn);
-            kp2 = track_rate(inp, vp + DT * kp1);
-            kn2 = track_rate(inn, vn + DT * kn1);
+            kp1 = track_rate(inp_last, inp_start, vp);
+            kn1 = track_rate(inn_last, inn_start, vn);
+            kp2 = track_rate(inp, inp_start, vp + DT * kp1);
+            kn2 = track_rate(inn, inn_start, vn + DT * kn1);
             vp = vp + DT * (kp1 + kp2) / 2;
             vn = vn + DT * (kn1 + kn2) / 2;
             if (!clk && since_fall >= sample_step) begin

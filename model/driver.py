@@ -17,7 +17,7 @@ BINARY = "azohold_tb"
 # every parameter that the model reads, besides its polynomials
 SCALARS = ["vcm", "r_source_ohm", "c_sample_f", "t_sample_s", "t_hold_s", "slew_v_per_s",
            "f_unity_hz", "noise_track_v", "noise_hold_v", "vdd_v", "wake_s"]
-POLYNOMIALS = ["ron", "ped", "tf"]
+POLYNOMIALS = ["ron", "ron_g", "ron_h", "ped", "tf"]
 
 # the SFDR record matches the transistor run, the SNDR record is long and noisy
 LONG_RECORD = 4096

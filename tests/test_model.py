@@ -27,7 +27,8 @@ LINEAR = {
                 "t_sample_s": 0.2e-9, "t_hold_s": T_HOLD, "slew_v_per_s": 30e6,
                 "f_unity_hz": 40e6, "noise_track_v": 50e-6, "noise_hold_v": 100e-6,
                 "vdd_v": 1.2, "wake_s": 1.0e-6},
-    "polynomials": {"ron": (35.0,), "ped": (0.0,), "tf": (0.0, 1.0)},
+    "polynomials": {"ron": (35.0,), "ron_g": (0.0,), "ron_h": (0.0,), "ped": (0.0,),
+                    "tf": (0.0, 1.0)},
 }
 
 
@@ -95,6 +96,25 @@ def test_even_ron_term_gives_the_tracking_third_harmonic(model):
 
 def test_odd_ron_term_cancels_differentially(model):
     held = model(polynomials={"ron": (35.0, 60.0)})
+    assert harmonic_dbc(held, BIN, 3) < -100
+    assert harmonic_dbc(held, BIN, 2) < -150
+
+
+def test_even_start_term_gives_its_third_harmonic(model):
+    # Ron = 35 + h m^2 with m = vin(t) - vin(track start). Quasi-statically the differential
+    # error at the sample is Cs h m^2 dvd/dt, and over a track of T/2 + t_sample the third
+    # harmonic is w Cs h A^2 sin^2(w T_track / 2) / 4 of the fundamental.
+    h = 100.0
+    held = model(polynomials={"ron_h": (h,)})
+    w = 2 * math.pi * F_IN
+    track = 100e-9 + LINEAR["scalars"]["t_sample_s"]
+    expected = 20 * math.log10(w * C_SAMPLE * h * AMPLITUDE**2
+                               * math.sin(w * track / 2) ** 2 / 4)
+    assert harmonic_dbc(held, BIN, 3) == pytest.approx(expected, abs=0.3)
+
+
+def test_linear_start_term_cancels_differentially(model):
+    held = model(polynomials={"ron_g": (-40.0,)})
     assert harmonic_dbc(held, BIN, 3) < -100
     assert harmonic_dbc(held, BIN, 2) < -150
 
@@ -193,6 +213,8 @@ def test_missing_parameter_file_fails(binary, tmp_path):
     (lambda text: text.replace("tf_c1 1.0", "tf_c1 nan"), "is not 'name number'"),
     (lambda text: text.replace("slew_v_per_s 30000000.0\n", ""), "has no parameter slew_v_per_s"),
     (lambda text: text.replace("tf_c1 1.0\n", ""), "has no parameter tf_c1"),
+    (lambda text: text.replace("ron_h_c0 0.0\n", ""), "has no parameter ron_h_c0"),
+    (lambda text: text.replace("ron_g_order 0", "ron_g_order two"), "is not 'name number'"),
     (lambda text: text + "gain 2.0\n", "unknown parameter gain"),
     (lambda text: text + "vcm 0.5\n", "vcm is given twice"),
     (lambda text: text.replace("tf_order 1", "tf_order 1.5"), "not a whole number"),
@@ -221,7 +243,12 @@ def test_parameter_writer_refuses_gaps_and_strangers(tmp_path):
         driver.write_params(tmp_path / "p", {**LINEAR["scalars"], "gain": 1.0},
                             LINEAR["polynomials"])
     with pytest.raises(MeasureError, match="tf is missing"):
-        driver.write_params(tmp_path / "p", LINEAR["scalars"], {"ron": (35.0,), "ped": (0.0,)})
+        driver.write_params(tmp_path / "p", LINEAR["scalars"],
+                            {**LINEAR["polynomials"], "tf": ()})
+    with pytest.raises(MeasureError, match="ron_h is missing"):
+        polynomials = dict(LINEAR["polynomials"])
+        del polynomials["ron_h"]
+        driver.write_params(tmp_path / "p", LINEAR["scalars"], polynomials)
     with pytest.raises(MeasureError, match="is nan"):
         driver.write_params(tmp_path / "p", {**LINEAR["scalars"], "vcm": math.nan},
                             LINEAR["polynomials"])
@@ -333,3 +360,45 @@ def test_bench_parameters_go_in_before_end():
     assert text.splitlines()[-2:] == [".param tclk=8e-07", ".end"]
     with pytest.raises(MeasureError, match="does not end in .end"):
         bench.with_params("title\nr1 a 0 1k\n", {"tclk": "8e-07"})
+
+
+def staircase_record(path, columns, levels=None):
+    """A model_ron_start record: each input at the staircase's level from 20 ns into each
+    track, with the given currents at the read instants."""
+    t = np.arange(0, 31 * 200e-9 + 1e-12, 1e-9)
+    level = 0.24 + 0.024 * np.clip(np.floor((t - 10e-9) / 200e-9), 0, 30)
+    names = list(columns)
+    if levels is not None:
+        level = np.full(t.shape, levels)
+    rows = [t] + [level for _ in names] + \
+        [np.full(t.shape, columns[name]) for name in names]
+    header = ["time"] + [f"v({name})" for name in names] + [f"i(v{name})" for name in names]
+    lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row)
+                                  for row in np.column_stack(rows)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_bench_reads_the_start_terms(tmp_path):
+    bench = model_bench()
+    # Ron 35 ohm at m = 0, 36.0 ohm rising into the level and 34.2 ohm falling into it
+    staircase_record(tmp_path / "ron_start.dat", {"rise": 0.01 / 36.0, "fall": 0.01 / 34.2})
+    start = bench.ron_start_curve(tmp_path, 1.2, 200e-9, np.full(31, 35.0))
+    assert start.g == pytest.approx(np.full(31, 9.0))
+    assert start.h == pytest.approx(np.full(31, 10.0))
+
+
+def test_bench_refuses_a_missing_or_garbled_start_record(tmp_path):
+    bench = model_bench()
+    with pytest.raises(FileNotFoundError):
+        bench.ron_start_curve(tmp_path, 1.2, 200e-9, np.full(31, 35.0))
+    staircase_record(tmp_path / "ron_start.dat", {"rise": 1e-3})
+    with pytest.raises(MeasureError, match="v\\(fall\\)"):
+        bench.ron_start_curve(tmp_path, 1.2, 200e-9, np.full(31, 35.0))
+    staircase_record(tmp_path / "ron_start.dat", {"rise": 1e-3, "fall": 1e-3}, levels=0.6)
+    with pytest.raises(MeasureError, match="does not reach the staircase"):
+        bench.ron_start_curve(tmp_path, 1.2, 200e-9, np.full(31, 35.0))
+    text = (tmp_path / "ron_start.dat").read_text().splitlines()
+    text[50] = text[50].replace("e-", "x-", 1)
+    (tmp_path / "ron_start.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError, match="not a row of numbers"):
+        bench.ron_start_curve(tmp_path, 1.2, 200e-9, np.full(31, 35.0))

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.model_params import fit_polynomial, track_resistance, transfer_record
+from measure.model_params import fit_polynomial, start_terms, track_resistance, transfer_record
 from measure.spectrum import harmonic_dbc
 
 VDD = 1.2
@@ -54,6 +54,33 @@ def test_track_resistance_checks_its_readings():
         track_resistance([0.6, 0.3], [35.0, 36.0])
     with pytest.raises(MeasureError, match="levels against"):
         track_resistance([0.3, 0.6], [35.0])
+
+
+def test_start_terms_recover_known_slope_and_curvature():
+    levels = np.linspace(0.24, 0.96, 31)
+    x = levels - 0.6
+    static = 32.4 + 10.4 * x + 1.3 * x**2
+    g = -1.34 - 2.6 * x**2
+    h = -0.29 + 2.6 * x
+    delta = 0.1
+    rise = static + g * delta + h * delta**2
+    fall = static - g * delta + h * delta**2
+    start = start_terms(levels, static, rise, fall, delta)
+    assert start.g == pytest.approx(g, abs=1e-9)
+    assert start.h == pytest.approx(h, abs=1e-9)
+    assert fit_polynomial(x, start.h, 3).coefficients == pytest.approx([-0.29, 2.6, 0, 0],
+                                                                      abs=1e-9)
+
+
+@pytest.mark.parametrize("rise, fall, delta, message", [
+    ([36.0, 35.0, 37.0], [34.0, 35.0], 0.1, "falling readings"),
+    ([36.0, math.nan, 37.0], [34.0, 35.0, 36.0], 0.1, "positive finite"),
+    ([36.0, 35.0, 37.0], [34.0, -35.0, 36.0], 0.1, "positive finite"),
+    ([36.0, 35.0, 37.0], [34.0, 35.0, 36.0], 0.0, "must be positive"),
+])
+def test_start_terms_refuse_bad_readings(rise, fall, delta, message):
+    with pytest.raises(MeasureError, match=message):
+        start_terms([0.3, 0.6, 0.9], [35.0, 35.0, 35.0], rise, fall, delta)
 
 
 def staircase(pedestal=1e-5, gain=0.99, slew_time=20e-9, t_sample=0.2e-9, t_p1=1.2e-9,
