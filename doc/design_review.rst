@@ -233,8 +233,13 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
      - The model misses a term that grows with input frequency (0.65 dB lost by the
        transistors from bin 5 to bin 61, 0.05 dB by the model).
      - minor
-     - Planned with the rate-scaled work, which adds the model's frequency term.
-     - Planned: the ``model`` bench at ss_hot and the sweep.
+     - The term is the bootstrapped switch's start of track: the boosted gate's charge is set
+       as the track begins, so Ron also follows the input's move since then,
+       Ron(v, m) = ron(v) + g(v) m + h(v) m^2, measured by ``benches/model_ron_start.sp``.
+       The model is 0.65 dB from the transistors at tt (1.20 dB without the term), 0.53 dB at
+       ss_hot and 0.18 dB at 1.25 MS/s. Two earlier attempts are in ``doc/failures.md``.
+     - The ``model`` bench at tt, ss_hot and tt_1m25 on commit 459dfb5, and in CI at tt.
+       ``make sweep`` ran on commit 9093b8c, before the term, and not since.
    * - E4
      - CI took 21 minutes with only the core extracted, and ``tgcompare`` ran its two
        full-scale decks one after the other.

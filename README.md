@@ -188,6 +188,7 @@ same corner, side by side, each ngspice on one thread:
 | deck | parameters |
 |---|---|
 | `model_ron.sp` | switch on-resistance against input, a 4th-order polynomial (fit within 0.002 ohm rms) |
+| `model_ron_start.sp` | how the on-resistance follows the input's move since the track began (below) |
 | `model_cs.sp` | capacitance charged in track (4.13 pF at tt) |
 | `model_transfer.sp` | a dc staircase through the whole circuit: pedestal (5th order), static transfer (7th order, fit within 0.09 uV rms), slew rate, sample and hold instants |
 | `powerdown.sp` | the wake-up time after pd falls, and vdd for the outputs in power-down |
@@ -197,11 +198,25 @@ same corner, side by side, each ngspice on one thread:
 
 It then builds the model, runs it on 128 samples with the noise off and on 4096 samples with
 the noise on (seed 1), and once with each nonlinear term alone. At tt the model's SFDR is
-95.0 dB against 93.8 dB on the transistors. Alone, the OTA's static transfer gives a third
-harmonic of -99.2 dBc, the pedestal -103.6 dBc and the switch -114.9 dBc. These figures are from the model bench in the CI run named under Results,
-whose log (`build/signoff/azohold/spec/model/tt/command.log`) lists every parameter. `tests/test_model.py` runs the model on cases with known answers (a
-cubic transfer, an even Ron term, slew and bandwidth limits, the noise rms of a long run,
-and missing or garbled parameter files).
+94.4 dB against 93.8 dB on the transistors (0.65 dB apart). Alone, the OTA's static transfer
+gives a third harmonic of -99.2 dBc, the pedestal -103.6 dBc, the switch's static
+on-resistance -115.0 dBc and its start-of-track term -117.7 dBc. These figures are from the
+model bench at tt on commit 459dfb5, whose log (`spec/model/tt/command.log` of the run)
+lists every parameter.
+
+The boosted gate's charge is set as the track begins, so the switch's gate-source voltage,
+and with it Ron, also depends on how far the input has moved since then (m). The model
+takes Ron(v, m) = ron(v) + g(v) m + h(v) m^2, with g and h measured by `model_ron_start.sp`
+(two switches that start each track 0.1 V below or above the level and step to it 10 ns in).
+At tt g is -1.34 ohm/V and h -0.33 ohm/V^2 at mid-rail. Without the term the model lost
+0.09 dB of SFDR from bin 5 to bin 61 where the transistors lose 1.25 dB, and sat 1.20 dB
+above them at tt (design review E3). With it the model is 0.53 dB from the transistors at
+ss_hot and 0.18 dB at 1.25 MS/s (tt_1m25), where the bench runs every block deck and the
+model at the corner's clock period and iref. The attempts that led to the term are in
+`doc/failures.md`. `tests/test_model.py` runs the model on cases with known answers (a
+cubic transfer, an even Ron term, a start-of-track term against its closed-form third
+harmonic, slew and bandwidth limits, the noise rms of a long run, and missing or garbled
+parameter files).
 
 The planted fault `fault-miller-model` applies the same patch as `fault-miller` (the Miller
 caps a decade small, in the schematic and in the OTA's layout script) to the model bench.
@@ -211,15 +226,13 @@ degrees of margin, and the held outputs still moved by 0.45 mV at the read insta
 
 `make sweep` runs the model over input frequency (bins 1 to 63 of 128 at full scale) and
 amplitude (-40 to 0 dBFS at bin 61) at tt, with transistor points at bins 5 and 31 and at
--6 and -20 dBFS, and writes `doc/sweep.csv`. Run on commit 8606ee6, the model's SFDR stays
-between 94.9 and 95.4 dB over frequency at full scale (apart from bin 32, whose third
-harmonic folds onto the signal), and its SNDR over 4096 samples is 72.0 dB. The transistor
-points lie within 1.3 dB of the model's SFDR, except at -20 dBFS where the transistors read
-121.1 dB, near the numerical floor of a 128-sample transient, against 133.6 dB. The
-transistors lose 1.3 dB of SFDR from bin 5 (94.9 dB) to bin 61 (93.6 dB) and the model only
-0.1 dB, so a term that grows with frequency in track is not in the model. It sets most of
-the model's error at tt now that the OTA's part is smaller. No point misses the 66 dB SFDR
-limit.
+-6 and -20 dBFS, and writes `doc/sweep.csv`. It was run on commit 9093b8c, before the
+start-of-track term went in, and not again since. The model's SFDR then stayed between
+94.99 and 95.55 dB over frequency at full scale (apart from bin 32, whose third harmonic
+folds onto the signal), and its SNDR over 4096 samples was 72.0 dB. Against the transistor
+points it was 0.04 dB apart at bin 5, 0.38 dB at bin 31, 1.21 dB at bin 61 and 1.61 dB at
+-6 dBFS. At -20 dBFS the transistors read 127.2 dB, near the numerical floor of a 128-sample
+transient, against 136.1 dB. No point misses the 66 dB SFDR limit.
 
 The model has a pd input and a valid output. pd is taken at rising clk edges by two
 flip-flops, as in the clock generator. In power-down both outputs sit at vdd, the bottom

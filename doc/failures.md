@@ -534,3 +534,10 @@ equation, while the same switch with an ideal gate drive follows a static resist
 charge on the boosted gate is set when the track begins, so its gate-source voltage depends
 on how far the input has moved since then. A term linear in that move did not help in a
 standalone integration, and no term went into the model in that attempt.
+
+The third attempt measured that dependence directly and put it in the model as
+Ron(v, m) = ron(v) + g(v) m + h(v) m^2, with m the input's change since the track began.
+`benches/model_ron_start.sp` starts two switches each track 0.1 V below or above the level
+and steps them to it 10 ns in; g is -1.34 ohm/V and h -0.33 ohm/V^2 at mid-rail at tt. The
+squared part is what closes the in-phase gap. The model is now 0.65 dB from the transistors
+at tt, 0.53 dB at ss_hot and 0.18 dB at 1.25 MS/s (model bench on commit 459dfb5).
