@@ -238,8 +238,9 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
        Ron(v, m) = ron(v) + g(v) m + h(v) m^2, measured by ``benches/model_ron_start.sp``.
        The model is 0.65 dB from the transistors at tt (1.20 dB without the term), 0.53 dB at
        ss_hot and 0.18 dB at 1.25 MS/s. Two earlier attempts are in ``doc/failures.md``.
-     - The ``model`` bench at tt, ss_hot and tt_1m25 on commit 459dfb5, and in CI at tt.
-       ``make sweep`` ran on commit 9093b8c, before the term, and not since.
+     - The ``model`` bench at ss_hot and tt_1m25 on commit 459dfb5, in the CI run of commit
+       cd23186 at tt (0.65 dB), and the sweep with that run's model: 0.04 to 0.65 dB from the
+       transistor points over frequency, 1.07 dB at -6 dBFS.
    * - E4
      - CI took 21 minutes with only the core extracted, and ``tgcompare`` ran its two
        full-scale decks one after the other.

@@ -45,7 +45,7 @@ capacitor is left floating. With clk stopped, pd waits for the next rising edge.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone of commit 139ae4a with an empty
+Every figure below comes from `.ci/run` in a fresh clone of commit cd23186 with an empty
 HOME, which ran `make test` and so `signoff run` on `signoff/azohold.toml` at the
 four corners (tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_hot 1.32 V 85 C).
 Five cells are drawn and simulated from their extracted netlists in every row: the two
@@ -71,7 +71,7 @@ mode, the clock phases and the slowest scaled rate.
 | Start-up to 1 mV | at most 5 us | 3.199 us | ss_cold | met |
 | Held value 60 ns into hold against the end of hold | at most 0.3 mV | 0.176 mV | ss_cold | met |
 | SFDR at typical, extracted (stretch) | at least 74 dB | 93.8 dB | tt | met |
-| Model SFDR against transistors (model_agreement) | at most 3 dB | 1.20 dB (model 95.0, transistors 93.8 dB) | tt | met |
+| Model SFDR against transistors (model_agreement) | at most 3 dB | 0.65 dB (model 94.4, transistors 93.8 dB) | tt | met |
 | Model SNDR over 4096 samples, noise on (stretch) | at least 68 dB | 72.0 dB | tt | met |
 | p1 to p1b crossing skew, whole circuit (clock_p1_skew) | at most 20 ps | 11.3 ps (ff_hot); 8.5 tt, 4.3 ss_cold, 10.7 ss_hot | every corner | met |
 | Supply current in power-down, clock running (pd_current) | at most 1 uA | 0.22 uA; 0.06 ss_cold, 0.44 ss_hot, 5.25 ff_hot (printed) | tt | met |
@@ -159,20 +159,20 @@ against 93.6 dB and 78.4 degrees from the joined ones (84.5 against 85.0 dB at s
 
 ![OTA layout](doc/ota_layout.png)
 
-`signoff/pending` is empty: every row of the specification is met and every part of it is
-built. `doc/failures.md` has every design failure met so far, and `doc/corners.md` the
-corner crossings and mismatch runs made outside CI. `doc/datasheet.md` is the datasheet,
+`signoff/pending` holds one item of the project's own, start-up at 1.25 MS/s (above): every
+row of the specification is met and every part of it is built. `doc/failures.md` has every
+design failure met so far, and `doc/corners.md` the corner crossings and mismatch runs made outside CI. `doc/datasheet.md` is the datasheet,
 with the typical performance curves. The spectrum at tt below is from
 `make sim` on the same circuit (copied from `build/` into `doc/`).
 
 ![Spectrum of the 128 held samples at tt](doc/fullscale_tt.png)
 
-That run passed all 224 pytest cases and ended `SIGNOFF PASS` on all six configurations
+That run passed all 264 pytest cases and ended `SIGNOFF PASS` on all six configurations
 (`azohold`, `bootswitch`, `sampcap`, `ota`, `cmfb`, `passgate`), every planted fault caught.
-It took 28 minutes on the 8 cores of this machine. The longest runs were the stress scan
-(8.0 to 8.4 minutes a corner), the full-scale run (6.8 to 7.2 minutes a corner) and the
-comparison with the transmission gate (7.0 minutes), and the planted faults took 7 minutes
-after the rows. `make test` prints every bench's run time.
+It took 29 minutes on the 8 cores of this machine. The longest runs were the stress scan
+(7.6 to 7.9 minutes a corner), the model bench (7.5 minutes), the full-scale run (6.5 to 7.0
+minutes a corner) and the comparison with the transmission gate (6.7 minutes), and the
+planted faults took 7.6 minutes after the rows. `make test` prints every bench's run time.
 
 ## Model
 
@@ -201,8 +201,8 @@ the noise on (seed 1), and once with each nonlinear term alone. At tt the model'
 94.4 dB against 93.8 dB on the transistors (0.65 dB apart). Alone, the OTA's static transfer
 gives a third harmonic of -99.2 dBc, the pedestal -103.6 dBc, the switch's static
 on-resistance -115.0 dBc and its start-of-track term -117.7 dBc. These figures are from the
-model bench at tt on commit 459dfb5, whose log (`spec/model/tt/command.log` of the run)
-lists every parameter.
+model bench in the CI run of commit cd23186, whose log
+(`build/signoff/azohold/spec/model/tt/command.log`) lists every parameter.
 
 The boosted gate's charge is set as the track begins, so the switch's gate-source voltage,
 and with it Ron, also depends on how far the input has moved since then (m). The model
@@ -226,13 +226,14 @@ degrees of margin, and the held outputs still moved by 0.45 mV at the read insta
 
 `make sweep` runs the model over input frequency (bins 1 to 63 of 128 at full scale) and
 amplitude (-40 to 0 dBFS at bin 61) at tt, with transistor points at bins 5 and 31 and at
--6 and -20 dBFS, and writes `doc/sweep.csv`. It was run on commit 9093b8c, before the
-start-of-track term went in, and not again since. The model's SFDR then stayed between
-94.99 and 95.55 dB over frequency at full scale (apart from bin 32, whose third harmonic
-folds onto the signal), and its SNDR over 4096 samples was 72.0 dB. Against the transistor
-points it was 0.04 dB apart at bin 5, 0.38 dB at bin 31, 1.21 dB at bin 61 and 1.61 dB at
--6 dBFS. At -20 dBFS the transistors read 127.2 dB, near the numerical floor of a 128-sample
-transient, against 136.1 dB. No point misses the 66 dB SFDR limit.
+-6 and -20 dBFS, and writes `doc/sweep.csv`. Its transistor points were run on commit
+9093b8c, and the model was then swept by `model/sweep.py` with the parameters of the model
+bench in the CI run of commit cd23186 (the circuits are the same). The model's SFDR stays
+between 94.4 and 95.5 dB over frequency at full scale (apart from bin 32, whose third
+harmonic folds onto the signal), and its SNDR over 4096 samples is 72.0 dB. Against the
+transistor points it is 0.04 dB apart at bin 5, 0.32 dB at bin 31, 0.65 dB at bin 61 and
+1.07 dB at -6 dBFS. At -20 dBFS the transistors read 127.2 dB, near the numerical floor of
+a 128-sample transient, against 135.6 dB. No point misses the 66 dB SFDR limit.
 
 The model has a pd input and a valid output. pd is taken at rising clk edges by two
 flip-flops, as in the clock generator. In power-down both outputs sit at vdd, the bottom

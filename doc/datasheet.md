@@ -289,7 +289,7 @@ measures every parameter from block simulations of the extracted cells at the sa
 then compares the model with the transistors on SFDR. The switch's on-resistance follows
 the input's level and how far the input has moved since the track began, because the
 boosted gate's charge is set as the track begins. At tt the model gives 94.4 dB against
-93.8 dB on the transistors (run G). Alone in the model, the OTA's static transfer gives a
+93.8 dB on the transistors (run I). Alone in the model, the OTA's static transfer gives a
 third harmonic of -99.2 dBc, the pedestal -103.6 dBc, the switch's static on-resistance
 -115.0 dBc and its start-of-track term -117.7 dBc. At ss_hot the model is 0.53 dB from the
 transistors and at 1.25 MS/s (tt) 0.18 dB, each with its block decks at that corner and rate. The model
@@ -298,27 +298,25 @@ after pd falls until the wake-up time measured at the same corner has passed.
 
 Records too long for a transistor run come from the model. `make sweep` (run H) runs it at
 tt over input frequency, bins 1 to 63 of 128 at full scale, and over amplitude, -40 to
-0 dBFS at bin 61, with transistor points beside it, and writes `doc/sweep.csv`. It was run
-before the start-of-track term went into the model, which moves the model's SFDR at bin 61
-from 95.0 to 94.4 dB at tt.
+0 dBFS at bin 61, with transistor points beside it, and writes `doc/sweep.csv`.
 
 | input | model SFDR | model SNDR, 4096 samples | transistor SFDR |
 |---|---|---|---|
 | bin 5 (0.195 MHz), 0 dBFS | 95.1 dB | 72.0 dB | 95.1 dB |
-| bin 31 (1.211 MHz), 0 dBFS | 95.1 dB | 72.0 dB | 94.7 dB |
-| bin 61 (2.383 MHz), 0 dBFS | 95.0 dB | 72.0 dB | 93.8 dB |
-| bin 63 (2.461 MHz), 0 dBFS | 95.0 dB | 72.0 dB | |
-| bin 61, -6 dBFS | 108.2 dB | 66.0 dB | 106.6 dB |
-| bin 61, -20 dBFS | 136.1 dB | 52.0 dB | 127.2 dB |
+| bin 31 (1.211 MHz), 0 dBFS | 95.0 dB | 72.0 dB | 94.7 dB |
+| bin 61 (2.383 MHz), 0 dBFS | 94.5 dB | 72.0 dB | 93.8 dB |
+| bin 63 (2.461 MHz), 0 dBFS | 94.4 dB | 72.0 dB | |
+| bin 61, -6 dBFS | 107.6 dB | 66.0 dB | 106.6 dB |
+| bin 61, -20 dBFS | 135.6 dB | 52.0 dB | 127.2 dB |
 | bin 61, -40 dBFS | 170.2 dB | 32.0 dB | |
 
-Over frequency the model's SFDR in that run stays between 95.0 and 95.6 dB, apart from bin
-32, whose third harmonic folds onto the signal, and no point misses the 66 dB limit. The
-transistors lose 1.25 dB from bin 5 to bin 61 where that model lost 0.09 dB. The
-start-of-track term is what the model was missing (design review E3), and at bin 61 it
-brings the model to within 0.65 dB. At -20 dBFS the transistor figure sits near the
-numerical floor of a 128-sample transient. The SNDR falls 1 dB for each dB of amplitude
-below full scale, because the noise (107 uV rms at tt and 27 C) sets it there.
+Over frequency the model's SFDR stays between 94.4 and 95.5 dB, apart from bin 32, whose
+third harmonic folds onto the signal, and no point misses the 66 dB limit. The transistors
+lose 1.25 dB from bin 5 to bin 61 and the model 0.64 dB, since its switch now follows the
+input's move since the track began (design review E3). At -6 dBFS the model is 1.07 dB
+above the transistors. At -20 dBFS the transistor figure sits near the numerical floor of a
+128-sample transient. The SNDR falls 1 dB for each dB of amplitude below full scale,
+because the noise (107 uV rms at tt and 27 C) sets it there.
 
 ## Runs
 
@@ -330,5 +328,6 @@ below full scale, because the noise (107 uV rms at tt and 27 C) sets it there.
 | D | `make sweep` (the model bench and `sweep_points` at tt, then `model/sweep.py`), on the circuits and decks of run A |
 | E | `.ci/run` in a fresh clone of commit abe0be9, with power-down and the transmission-gate flip-flops (`signoff run signoff/azohold.toml`, every corner) |
 | F | `make rates` on commit 262278e (`runs/rates.toml`, every corner at 2.5 and 1.25 MS/s, and `fullscale` and `stability` at 5 MS/s), with `noise` at the scaled points on commit ee21976, tabulated in `doc/rates.csv` |
-| G | the model bench at tt, ss_hot and tt_1m25 on commit 459dfb5 (`signoff sim signoff/azohold.toml model` and `signoff sim runs/rates.toml model`) |
-| H | `make sweep` on commit 9093b8c, before the model's start-of-track term |
+| G | the model bench at ss_hot and tt_1m25 on commit 459dfb5 (`signoff sim signoff/azohold.toml model` and `signoff sim runs/rates.toml model`) |
+| H | `make sweep` on commit 9093b8c for the transistor points, then `model/sweep.py` with the model bench of run I |
+| I | `.ci/run` in a fresh clone of commit cd23186 (`signoff run signoff/azohold.toml`, every corner), 29 min |
