@@ -18,7 +18,8 @@ supply, a 10 uA reference current and one clock.
 - held value valid 60 ns after the sampling edge, settled within 0.18 mV
 - every device within 1.40 V at a 1.32 V supply, power-up and power-down included
 - a power-down mode, entered and left at rising clk edges, under 1 uA at typical
-- a real-number SystemVerilog model that agrees with the transistors within 1.2 dB of SFDR
+- rate-scaled operation at 2.5 and 1.25 MS/s with a proportionally smaller reference current, 0.39 mW at 1.25 MS/s
+- a real-number SystemVerilog model that agrees with the transistors within 0.65 dB of SFDR
 
 ## Block diagram
 
@@ -106,7 +107,7 @@ and maximum means that the row is stated at typical only.
 | power | reference current included | | 1.132 | | mW | extracted | E |
 | start-up | supply ramp end to held output within 1 mV | 1.2 | 1.2 | 3.2 | us | extracted | E |
 | peak device voltage | vdd 1.32 V, power-up and power-down included | 1.376 | | 1.381 | V | extracted | E |
-| model SFDR against transistors | absolute difference | | 1.20 | | dB | model | E |
+| model SFDR against transistors | absolute difference | | 0.65 | | dB | model | I |
 
 The noise rows add the track-phase noise sampled on the capacitors to the hold-phase output
 noise, each integrated from 1 kHz from .noise with the loops closed at dc by the testbench.
