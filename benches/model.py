@@ -21,7 +21,7 @@ from measure.model_params import (fit_polynomial, start_terms, track_resistance,
                                   transfer_record)
 from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment,  # noqa: E402
                              operating_point_problems, rate_values, read_values, run_deck,
-                             write_spiceinit)
+                             with_parameters, write_spiceinit)
 from measure.spectrum import analyse, harmonic_dbc  # noqa: E402
 from measure.waveform import read_wrdata, value_at  # noqa: E402
 from model import driver  # noqa: E402
@@ -63,21 +63,12 @@ def corner_rate():
     return values.get("tclk", TCLK), values.get("iref_dc", IREF_DC)
 
 
-def with_params(text, params):
-    """The deck with .param lines added before .end, where they win over the deck's own."""
-    lines = text.rstrip("\n").split("\n")
-    if lines[-1].strip().lower() != ".end":
-        raise MeasureError("a deck of the model bench does not end in .end")
-    added = " ".join(f"{name}={value}" for name, value in params.items())
-    return "\n".join(lines[:-1] + [f".param {added}", ".end"]) + "\n"
-
-
 def simulate(run_dir, name, source, header, netlist, params):
     folder = run_dir / name
     folder.mkdir(exist_ok=True)
     write_spiceinit(folder)
     text = bench_deck(ROOT / source, header, netlist, f"model bench: {name}", ["azohold"], ROOT)
-    run_deck(folder, name, with_params(text, params))
+    run_deck(folder, name, with_parameters(text, params))
     return folder
 
 

@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.ngspice import (OP_ERRORS, bench_environment, operating_point_problems,  # noqa: E402
-                             rate_parameters, read_values, run_deck, write_spiceinit)
+                             rate_values, read_values, run_deck, with_parameters,
+                             write_spiceinit)
 from measure.noise import combine, integrate, ota_groups  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
@@ -26,7 +27,6 @@ HOLD_DECK = """noise_hold: azohold output noise in hold
 .include {netlist}
 .include {root}/circuits/azohold.sp
 .include {root}/benches/hold.inc
-{rate}
 .control
 save v(outp) v(outn)
 tran 0.2n $&hold_end
@@ -62,7 +62,6 @@ TRACK_DECK = """noise_track: azohold sampled noise in track
 * takes the dc value. A transient from an operating point failed to converge at ss_cold and
 * ss_hot at 85 C once the clock generator had its power-down flip-flops.
 .param tclk=200n iref_dc=10u
-{rate}
 .csparam track_end={{16.45*tclk}}
 vdd vdd 0 dc {{vdd}} pwl(0 0 10n {{vdd}})
 iref vdd iref {{iref_dc}}
@@ -176,12 +175,13 @@ def grouped(parts, ota):
 def main():
     try:
         run_dir, header, netlist, vdd = bench_environment()
-        fields = dict(header=header, netlist=netlist, root=ROOT, f_low=F_LOW,
-                      rate=rate_parameters())
+        fields = dict(header=header, netlist=netlist, root=ROOT, f_low=F_LOW)
+        rate = rate_values()
         write_spiceinit(run_dir)
 
         # hold
-        run_deck(run_dir, "noise_hold", HOLD_DECK.format(f_high=F_HIGH_HOLD, **fields))
+        run_deck(run_dir, "noise_hold",
+                 with_parameters(HOLD_DECK.format(f_high=F_HIGH_HOLD, **fields), rate))
         op_check = read_values(run_dir / "op_check.txt", OP_ERRORS)
         freq, vectors = read_wrdata(run_dir / "hold_noise.dat", ["onoise_spectrum"])
         hold = integrate(freq, vectors["onoise_spectrum"], F_LOW, F_HIGH_HOLD)
@@ -189,13 +189,13 @@ def main():
         parts = grouped(device_parts(run_dir / "hold_parts.txt"), ota)
 
         # track, boosted gates set from the transient
-        run_deck(run_dir, "track_tran", TRACK_DECK.format(
-            gate_ties="", clock_dc="0", analysis=TRACK_TRAN, **fields))
+        run_deck(run_dir, "track_tran", with_parameters(TRACK_DECK.format(
+            gate_ties="", clock_dc="0", analysis=TRACK_TRAN, **fields), rate))
         gate = read_values(run_dir / "gate_tran.txt", ["gate_p", "gate_n"])
-        run_deck(run_dir, "noise_track", TRACK_DECK.format(
+        run_deck(run_dir, "noise_track", with_parameters(TRACK_DECK.format(
             gate_ties=GATE_TIES.format(vgs_p=gate["gate_p"], vgs_n=gate["gate_n"]),
             clock_dc="{vdd}",
-            analysis=TRACK_NOISE.format(f_low=F_LOW, f_high=F_HIGH_TRACK), **fields))
+            analysis=TRACK_NOISE.format(f_low=F_LOW, f_high=F_HIGH_TRACK), **fields), rate))
         gate_op = read_values(run_dir / "gate_op.txt", ["gate_p_op", "gate_n_op"])
         freq, vectors = read_wrdata(run_dir / "track_noise.dat", ["onoise_spectrum"])
         track = integrate(freq, vectors["onoise_spectrum"], F_LOW, F_HIGH_TRACK)

@@ -61,12 +61,16 @@ def rate_values():
     return values
 
 
-def rate_parameters():
-    """.param line of rate_values(), or '' at the specification's rate. It goes after the
-    deck's own defaults, so it wins."""
-    values = rate_values()
-    return ".param " + " ".join(f"{name}={value!r}" for name, value in values.items()) \
-        if values else ""
+def with_parameters(text, params):
+    """The deck with a .param line of params added before .end, where it wins over the deck's
+    own defaults. No params leave the deck as it is."""
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise MeasureError("the deck does not end in .end")
+    if not params:
+        return text
+    added = " ".join(f"{name}={value}" for name, value in params.items())
+    return "\n".join(lines[:-1] + [f".param {added}", ".end"]) + "\n"
 
 
 def write_spiceinit(run_dir):

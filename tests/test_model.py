@@ -354,14 +354,6 @@ def test_bench_refuses_a_garbled_rate_or_bin(monkeypatch, name, text, message):
         bench.signal_bin() if name == "SIGNOFF_SIGNAL_BIN" else bench.corner_rate()
 
 
-def test_bench_parameters_go_in_before_end():
-    bench = model_bench()
-    text = bench.with_params("title\n.param tclk=200n\nr1 a 0 1k\n.end\n", {"tclk": "8e-07"})
-    assert text.splitlines()[-2:] == [".param tclk=8e-07", ".end"]
-    with pytest.raises(MeasureError, match="does not end in .end"):
-        bench.with_params("title\nr1 a 0 1k\n", {"tclk": "8e-07"})
-
-
 def staircase_record(path, columns, levels=None):
     """A model_ron_start record: each input at the staircase's level from 20 ns into each
     track, with the given currents at the read instants."""

@@ -2,7 +2,7 @@ import pytest
 
 from measure import MeasureError
 from measure.ngspice import (OP_ERRORS, bench_deck, bench_environment, operating_point_problems,
-                             rate_parameters,
+                             rate_values, with_parameters,
                              read_values)
 
 
@@ -90,21 +90,36 @@ def test_bench_environment_refuses_gaps(monkeypatch, name, value, message):
         bench_environment()
 
 
-def test_rate_parameters_of_a_slow_corner(monkeypatch):
+def test_rate_values_of_a_slow_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TCLK", "8e-07")
     monkeypatch.setenv("SIGNOFF_IREF_DC", "2.5e-06")
-    assert rate_parameters() == ".param tclk=8e-07 iref_dc=2.5e-06"
+    assert rate_values() == {"tclk": 8e-07, "iref_dc": 2.5e-06}
 
 
-def test_rate_parameters_absent_at_the_specification_corners(monkeypatch):
+def test_rate_values_absent_at_the_specification_corners(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TCLK", raising=False)
     monkeypatch.delenv("SIGNOFF_IREF_DC", raising=False)
-    assert rate_parameters() == ""
+    assert rate_values() == {}
 
 
 @pytest.mark.parametrize("value, message", [("fast", "not a number"), ("-2e-7", "must be positive"),
                                             ("nan", "must be positive")])
-def test_rate_parameters_refuse_garbled_values(monkeypatch, value, message):
+def test_rate_values_refuse_garbled_values(monkeypatch, value, message):
     monkeypatch.setenv("SIGNOFF_TCLK", value)
     with pytest.raises(MeasureError, match=message):
-        rate_parameters()
+        rate_values()
+
+
+def test_parameters_go_in_before_end():
+    text = with_parameters("title\n.param tclk=200n\nr1 a 0 1k\n.end\n", {"tclk": "8e-07"})
+    assert text.splitlines()[-2:] == [".param tclk=8e-07", ".end"]
+
+
+def test_no_parameters_leave_the_deck():
+    deck = "title\nr1 a 0 1k\n.end\n"
+    assert with_parameters(deck, {}) == deck
+
+
+def test_parameters_need_the_end_line():
+    with pytest.raises(MeasureError, match="does not end in .end"):
+        with_parameters("title\nr1 a 0 1k\n", {"tclk": "8e-07"})
