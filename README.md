@@ -118,7 +118,8 @@ The clkgen bench, which times the same whole circuit over 15 periods, reads
 
 At a slower clock with a proportionally smaller iref, azohold draws less power: 0.65 mW at
 2.5 MS/s with 5 uA and 0.39 mW at 1.25 MS/s with 2.5 uA, at tt. `make rates` ran every corner
-at both rates on commit 262278e (`doc/corners.md`). SFDR, settling, both phase margins, the
+at both rates on commit 262278e, with the core extracted and the clock generator and bias
+as schematics (`doc/corners.md`). SFDR, settling, both phase margins, the
 clock phases, stress, wake-up and noise are met at every point, with at least 85.4 dB of SFDR
 and 66.2 degrees of differential margin (both at ff_hot and 1.25 MS/s), so the OTA keeps its
 fixed nulling resistor. CI keeps that margin as the row `pm_dm_1m25`. One figure misses:

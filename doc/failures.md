@@ -541,3 +541,11 @@ Ron(v, m) = ron(v) + g(v) m + h(v) m^2, with m the input's change since the trac
 and steps them to it 10 ns in; g is -1.34 ohm/V and h -0.33 ohm/V^2 at mid-rail at tt. The
 squared part is what closes the in-phase gap. The model is now 0.65 dB from the transistors
 at tt, 0.53 dB at ss_hot and 0.18 dB at 1.25 MS/s (model bench on commit 459dfb5).
+
+## Start-up at 1.25 MS/s
+
+`make rates` (commit 262278e) read 5.4 us of start-up at 1.25 MS/s at tt, ss_cold and ff_hot,
+against 5 us. The common-mode loop removes a fixed share of its error each clock period, so
+start-up is counted in periods (six to seven from the bench's 0.3 V preset on cmc), and a
+period four times as long makes it four times as slow. It is not mended yet: larger refresh
+caps in the drawn CMFB are the likely fix, and the item stands in `signoff/pending`.
