@@ -4,10 +4,10 @@ VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := bootswitch sampcap passgate cmfb ota
+DRAWN := bootswitch sampcap passgate cmfb ota clkgen bias
 GDS := $(DRAWN:%=build/gds/%.gds)
-MERGED := bootswitch passgate ota
-NETLISTS := $(MERGED:%=build/merged/%.spice)
+MERGED := bootswitch passgate ota clkgen
+NETLISTS := $(MERGED:%=build/merged/%.spice) $(filter-out $(MERGED:%=build/extracted/%.spice),$(DRAWN:%=build/extracted/%.spice))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # posts and command benches run "python3" from PATH, so the venv goes first
@@ -41,8 +41,13 @@ build/gds/%.gds: layout/%.py layout/draw.py
 # every finger as a device of its own, which made the full-scale run four times slower.
 netlists: layout $(NETLISTS)
 
-build/merged/%.spice: build/gds/%.gds layout/merge_parallel.py
+# every drawn cell extracted, also for the decks of a drawn block's own configuration
+.PRECIOUS: build/gds/%.gds build/extracted/%.spice
+
+build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_parallel.py
 	mkdir -p build/merged
 	python3 layout/merge_parallel.py build/extracted/$*.spice --out $@
 
