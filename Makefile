@@ -13,7 +13,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # posts and command benches run "python3" from PATH, so the venv goes first
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit layout netlists layout-png rules signoff venv mismatch crossings sweep datasheet pdsweep rates
+.PHONY: sim test unit layout netlists layout-png rules antenna signoff venv mismatch crossings sweep datasheet pdsweep rates
 
 venv: $(VENV)/.installed
 
@@ -28,7 +28,7 @@ sim: venv netlists
 	@echo "spectrum: build/fullscale_tt.png"
 
 # what CI runs: measurement tests, the drawn cells and our own rule checks, then sign-off
-test: unit rules signoff
+test: unit rules antenna signoff
 
 # drawn cells, from their KLayout scripts
 layout: $(GDS)
@@ -61,14 +61,40 @@ layout-png: $(GDS)
 rules: $(GDS)
 	$(PYTHON_EXE) layout/check_rules.py $(GDS)
 
+# The kit's antenna rules, which signoff's DRC leaves out, on every drawn cell. The deck takes
+# its thread count from --density_thr, so that is set to one.
+# A cell passes only when the deck ran and its log says that it found no violation.
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+antenna: $(GDS)
+	@status=0; \
+	for cell in $(DRAWN); do \
+		folder=build/antenna/$$cell; rm -rf $$folder; mkdir -p $$folder; \
+		if $(PYTHON_EXE) $(ANTENNA_DECK) --path=build/gds/$$cell.gds --topcell=$$cell \
+				--run_dir=$$folder --antenna_only --mp=1 --density_thr=1 > $$folder/run.log 2>&1 \
+			&& grep -q "No DRC violations detected" $$folder/run.log; then \
+			echo "antenna $$cell: no violation"; \
+		else \
+			echo "antenna $$cell: FAILED, see $$folder/run.log"; tail -n 5 $$folder/run.log; status=1; \
+		fi; \
+	done; \
+	exit $$status
+
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# The whole circuit's run is the long one, and its fault runs leave most cores idle, so the
+# drawn blocks' configurations run beside it, one after another. Each log is printed at the end.
+LEAF_CONFIGS := $(filter-out signoff/azohold.toml,$(CONFIGS))
 signoff: venv netlists
-	@status=0; \
+	@mkdir -p build/logs; status=0; \
+	signoff run signoff/azohold.toml > build/logs/azohold.log 2>&1 & whole=$$!; \
+	for config in $(LEAF_CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$whole || status=1; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
