@@ -33,7 +33,7 @@ COLUMNS = [
     (("XMG4P", 1, 0.13, 1, ("master2_n", "f2_n"), "clk_ff_n"), ("XMG4N", 0.5, 0.13, 1, ("master2_n", "f2_n"), "clk_ff")),
     (("XMG6P", 0.15, 0.5, 1, ("f2_n", "vdd"), "f2"), ("XMG6N", 0.15, 0.5, 1, ("f2_n", "vss"), "f2")),
     (("XMG5P", 1, 0.13, 1, ("vdd", "f2"), "f2_n"), ("XMG5N", 0.5, 0.13, 1, ("vss", "f2"), "f2_n")),
-    # pdt, pde and their delay
+    # pdt and its delay to pde
     (("XMP1P", 1, 0.13, 1, ("vdd", "stack_p1"), "f1"), ("XMP1K", 0.3, 0.13, 1, ("vss", "stack_p1"), "f1")),
     (("XMP2P", 1, 0.13, 1, ("stack_p1", "pdt_n"), "f2"), ("XMP2N", 0.5, 0.13, 1, ("vss", "pdt_n"), "f2")),
     (None, ("XMP1N", 0.5, 0.13, 1, ("pdt_n", "vss"), "f1")),
@@ -42,28 +42,11 @@ COLUMNS = [
     (("XMP7P", 1, 0.13, 1, ("vdd", "pdt_d1"), "pdt"), ("XMP7N", 0.5, 0.13, 1, ("vss", "pdt_d1"), "pdt")),
     (("XMP8P", 1, 0.13, 1, ("vdd", "pdt_d2"), "pdt_d1"), ("XMP8N", 0.5, 0.13, 1, ("vss", "pdt_d2"), "pdt_d1")),
     (("XMP9P", 1, 0.13, 1, ("vdd", "pdt_late_n"), "pdt_d2"), ("XMP9N", 0.5, 0.13, 1, ("vss", "pdt_late_n"), "pdt_d2")),
-    (("XMP4P", 1, 0.13, 1, ("vdd", "stack_p2"), "pdt_late_n"), ("XMP2K", 0.3, 0.13, 1, ("vss", "stack_p2"), "pdt_late_n")),
-    (("XMP5P", 1, 0.13, 1, ("stack_p2", "pde"), "hold_fb"), ("XMP5N", 0.5, 0.13, 1, ("vss", "pde"), "hold_fb")),
-    (None, ("XMP4N", 0.5, 0.13, 1, ("pde", "vss"), "pdt_late_n")),
-    (("XMP6P", 4, 0.13, 2, ("vdd", "pde_n"), "pde"), ("XMP6N", 2, 0.13, 1, ("vss", "pde_n"), "pde")),
-    TAP,
     # power-down outputs
     (("XMO1P", 2, 0.13, 1, ("vdd", "pdib"), "f1"), ("XMO1N", 1, 0.13, 1, ("vss", "pdib"), "f1")),
     (("XMO2P", 2, 0.13, 1, ("vdd", "pdi"), "pdib"), ("XMO2N", 1, 0.13, 1, ("vss", "pdi"), "pdib")),
     (("XMO3P", 2, 0.13, 1, ("vdd", "pdpb"), "pdt"), ("XMO3N", 1, 0.13, 1, ("vss", "pdpb"), "pdt")),
     (("XMO4P", 2, 0.13, 1, ("vdd", "pdp"), "pdpb"), ("XMO4N", 1, 0.13, 1, ("vss", "pdp"), "pdpb")),
-    TAP,
-    # clock inverter and non-overlap latch
-    (("XMI1P", 1, 0.13, 1, ("vdd", "clk_inv"), "clk"), ("XMI1N", 0.5, 0.13, 1, ("vss", "clk_inv"), "clk")),
-    (("XMA1P", 1, 0.13, 1, ("vdd", "track_x"), "clk_inv"), ("XMA1N", 0.5, 0.13, 1, ("vss", "track_en"), "clk_inv")),
-    (("XMA2P", 2, 0.13, 1, ("track_x", "track_y"), "hold_fb"), ("XMA2N", 0.5, 0.13, 1, ("track_en", "vss"), "hold_fb")),
-    (("XMA3P", 2, 0.13, 1, ("track_y", "track_en"), "pdt"), ("XMA3N", 0.5, 0.13, 1, ("vss", "track_en"), "pdt")),
-    (("XMA4P", 0.3, 0.13, 1, ("track_y", "vdd"), "pdt_n"), None),
-    TAP,
-    (("XMB1P", 2, 0.13, 1, ("vdd", "hold_x"), "clk"), ("XMB1N", 0.5, 0.13, 1, ("vss", "hold_en"), "clk")),
-    (("XMB2P", 2, 0.13, 1, ("hold_x", "hold_y"), "track_fb"), ("XMB2N", 0.5, 0.13, 1, ("hold_en", "vss"), "track_fb")),
-    (("XMB3P", 2, 0.13, 1, ("hold_y", "hold_en"), "pdt"), ("XMB3N", 0.5, 0.13, 1, ("vss", "hold_en"), "pdt")),
-    (("XMB4P", 0.3, 0.13, 1, ("hold_y", "vdd"), "pdt_n"), None),
     TAP,
     # early track phase
     (("XME1P", 3, 0.13, 2, ("vdd", "early_n"), "clk"), ("XME1N", 2, 0.13, 1, ("early_n", "early_x"), "clk")),
@@ -79,34 +62,51 @@ COLUMNS = [
     (("XME5P", 1, 0.13, 1, ("vdd", "early_w"), "track_en"), ("XME5N", 1, 0.13, 1, ("early_y", "p1eb"), "track_en")),
     (("XME7P", 0.3, 0.13, 1, ("vdd", "early_y"), "clk"), None),
     TAP,
-    # track delay, phase and complement
-    (("XMT1P", 2, 0.13, 1, ("vdd", "track_d"), "track_en"), ("XMT1N", 1, 0.13, 1, ("vss", "track_d"), "track_en")),
-    (("XMT2P", 1, 0.13, 1, ("vdd", "track_s"), "track_r"), ("XMT2N", 0.5, 0.13, 1, ("vss", "track_s"), "track_r")),
-    (("XMT3P", 4, 0.13, 2, ("vdd", "track_q"), "track_s"), ("XMT3N", 2, 0.13, 1, ("vss", "track_q"), "track_s")),
-    (("XMT4P", 3, 0.13, 2, ("track_q", "track_t"), "vss"), ("XMT4N", 2, 0.13, 1, ("track_q", "track_t"), "vdd")),
-    (("XMT6P", 5, 0.13, 2, ("vdd", "track_i"), "track_q"), ("XMT6N", 2, 0.13, 1, ("vss", "track_i"), "track_q")),
+    # clock inverter and non-overlap latch
+    (("XMI1P", 1, 0.13, 1, ("vdd", "clk_inv"), "clk"), ("XMI1N", 0.5, 0.13, 1, ("vss", "clk_inv"), "clk")),
+    (("XMA1P", 1, 0.13, 1, ("vdd", "track_x"), "clk_inv"), ("XMA1N", 0.5, 0.13, 1, ("vss", "track_en"), "clk_inv")),
+    (("XMA2P", 2, 0.13, 1, ("track_x", "track_y"), "hold_fb"), ("XMA2N", 0.5, 0.13, 1, ("track_en", "vss"), "hold_fb")),
+    (("XMA3P", 2, 0.13, 1, ("track_y", "track_en"), "pdt"), ("XMA3N", 0.5, 0.13, 1, ("vss", "track_en"), "pdt")),
+    (("XMA4P", 0.3, 0.13, 1, ("track_y", "vdd"), "pdt_n"), None),
     TAP,
-    (("XMT5P", 12, 0.13, 6, ("vdd", "p1"), "track_t"), ("XMT5N", 6, 0.13, 3, ("vss", "p1"), "track_t")),
-    (("XMT7P", 12, 0.13, 6, ("vdd", "p1b"), "track_i"), ("XMT7N", 9, 0.13, 3, ("vss", "p1b"), "track_i")),
+    (("XMB1P", 2, 0.13, 1, ("vdd", "hold_x"), "clk"), ("XMB1N", 0.5, 0.13, 1, ("vss", "hold_en"), "clk")),
+    (("XMB2P", 2, 0.13, 1, ("hold_x", "hold_y"), "track_fb"), ("XMB2N", 0.5, 0.13, 1, ("hold_en", "vss"), "track_fb")),
+    (("XMB3P", 2, 0.13, 1, ("hold_y", "hold_en"), "pdt"), ("XMB3N", 0.5, 0.13, 1, ("vss", "hold_en"), "pdt")),
+    (("XMB4P", 0.3, 0.13, 1, ("hold_y", "vdd"), "pdt_n"), None),
+    TAP,
+    # pde, and the receivers of the feedback delays
+    (("XMP4P", 1, 0.13, 1, ("vdd", "stack_p2"), "pdt_late_n"), ("XMP2K", 0.3, 0.13, 1, ("vss", "stack_p2"), "pdt_late_n")),
+    (("XMP5P", 1, 0.13, 1, ("stack_p2", "pde"), "hold_fb"), ("XMP5N", 0.5, 0.13, 1, ("vss", "pde"), "hold_fb")),
+    (None, ("XMP4N", 0.5, 0.13, 1, ("pde", "vss"), "pdt_late_n")),
+    (("XMP6P", 4, 0.13, 2, ("vdd", "pde_n"), "pde"), ("XMP6N", 2, 0.13, 1, ("vss", "pde_n"), "pde")),
     (("XMTFP", 1, 0.13, 1, ("vdd", "track_fb"), "track_fr"), ("XMTFN", 0.5, 0.13, 1, ("vss", "track_fb"), "track_fr")),
+    (("XMHFP", 1, 0.13, 1, ("vdd", "hold_fb"), "hold_fr"), ("XMHFN", 0.5, 0.13, 1, ("vss", "hold_fb"), "hold_fr")),
+    TAP,
+    # hold phase and complement, with the track delay's driver
+    (("XMT1P", 2, 0.13, 1, ("vdd", "track_d"), "track_en"), ("XMT1N", 1, 0.13, 1, ("vss", "track_d"), "track_en")),
+    (("XMH1P", 4, 0.13, 2, ("vdd", "hold_q"), "hold_en"), ("XMH1N", 2, 0.13, 1, ("vss", "hold_q"), "hold_en")),
+    (("XMH2P", 3, 0.13, 2, ("hold_q", "hold_t"), "vss"), ("XMH2N", 2, 0.13, 1, ("hold_q", "hold_t"), "vdd")),
+    (("XMH4P", 4, 0.13, 2, ("vdd", "hold_i"), "hold_q"), ("XMH4N", 2, 0.13, 1, ("vss", "hold_i"), "hold_q")),
+    (("XMH3P", 12, 0.13, 6, ("vdd", "p2"), "hold_t"), ("XMH3N", 6, 0.13, 3, ("vss", "p2"), "hold_t")),
+    (("XMH5P", 12, 0.13, 6, ("vdd", "p2b"), "hold_i"), ("XMH5N", 6, 0.13, 3, ("vss", "p2b"), "hold_i")),
     TAP,
     RESISTORS,
     TAP,
-    # hold phase and complement
-    (("XMH5P", 12, 0.13, 6, ("vdd", "p2b"), "hold_i"), ("XMH5N", 6, 0.13, 3, ("vss", "p2b"), "hold_i")),
-    (("XMH3P", 12, 0.13, 6, ("vdd", "p2"), "hold_t"), ("XMH3N", 6, 0.13, 3, ("vss", "p2"), "hold_t")),
-    (("XMH4P", 4, 0.13, 2, ("vdd", "hold_i"), "hold_q"), ("XMH4N", 2, 0.13, 1, ("vss", "hold_i"), "hold_q")),
-    (("XMH2P", 3, 0.13, 2, ("hold_q", "hold_t"), "vss"), ("XMH2N", 2, 0.13, 1, ("hold_q", "hold_t"), "vdd")),
-    (("XMH1P", 4, 0.13, 2, ("vdd", "hold_q"), "hold_en"), ("XMH1N", 2, 0.13, 1, ("vss", "hold_q"), "hold_en")),
-    (("XMHFP", 1, 0.13, 1, ("vdd", "hold_fb"), "hold_fr"), ("XMHFN", 0.5, 0.13, 1, ("vss", "hold_fb"), "hold_fr")),
+    # track phase and complement
+    (("XMT7P", 12, 0.13, 6, ("vdd", "p1b"), "track_i"), ("XMT7N", 9, 0.13, 3, ("vss", "p1b"), "track_i")),
+    (("XMT5P", 12, 0.13, 6, ("vdd", "p1"), "track_t"), ("XMT5N", 6, 0.13, 3, ("vss", "p1"), "track_t")),
+    (("XMT6P", 5, 0.13, 2, ("vdd", "track_i"), "track_q"), ("XMT6N", 2, 0.13, 1, ("vss", "track_i"), "track_q")),
+    (("XMT4P", 3, 0.13, 2, ("track_q", "track_t"), "vss"), ("XMT4N", 2, 0.13, 1, ("track_q", "track_t"), "vdd")),
+    (("XMT3P", 4, 0.13, 2, ("vdd", "track_q"), "track_s"), ("XMT3N", 2, 0.13, 1, ("vss", "track_q"), "track_s")),
+    (("XMT2P", 1, 0.13, 1, ("vdd", "track_s"), "track_r"), ("XMT2N", 0.5, 0.13, 1, ("vss", "track_s"), "track_r")),
     TAP,
 ]
 
 # delay resistors left to right, (name, net at the bottom end, net at the top end), with a
 # shorted dummy on either side
 RPPD = (0.5, 38.0)
-STRIPS = [None, ("XRT", "track_d", "track_r"), ("XRTF", "p1b", "track_fr"),
-          ("XRHF", "p2b", "hold_fr"), None]
+STRIPS = [None, ("XRHF", "p2b", "hold_fr"), ("XRT", "track_d", "track_r"),
+          ("XRTF", "p1b", "track_fr"), None]
 STRIP_PITCH = 2.0
 
 # MIM caps, top plate (the held node) first in the schematic, bottom plate on vss
@@ -253,8 +253,10 @@ for x, _, _, net, channel in resistor_joins:
     land(channel, net, x)
 
 # p1 gets as long a track as p1b, which also reaches its resistor
-p1b_reach = max(points[BOTTOM]["p1b"]) - max(x for x in points[BOTTOM]["p1b"] if x < resistor_left)
-land(BOTTOM, "p1", min(points[BOTTOM]["p1"]) - p1b_reach)
+join = next(x for x, _, _, net, _ in resistor_joins if net == "p1b")
+drivers = [x for x in points[BOTTOM]["p1b"] if x != join]
+reach = min(abs(join - x) for x in drivers)
+land(BOTTOM, "p1", max(points[BOTTOM]["p1"]) + reach if join < min(drivers) else min(points[BOTTOM]["p1"]) - reach)
 
 # input pins on the left edge
 land(GATE, "clk", cell_left - EDGE)
