@@ -55,6 +55,7 @@ PAD = 0.29                  # Metal1 around a Via1
 CUT = 0.19
 TRACK_END = 0.2
 STRIP_GAP = 1.0             # resistor body to body, clear of the SalBlock and EXTBlock rules
+NARROW_GAP = 0.36           # the same with their implants and blocks merged
 DEVICE_GAP = 0.8
 WELL = 0.31
 WELL_CLEARANCE = 1.5
@@ -64,14 +65,12 @@ TOP_SPACE = 1.64            # TopMetal1 to TopMetal1
 STACK_TOP = 0.82            # half the TopMetal1 pad of a via stack
 
 # Heights of the device band. Gates drop to the tracks below the row and sources and
-# drains rise to the tracks above it. The supply and decap nets run along the top edge,
-# clear of the Metal5 plates, where their via stacks reach TopMetal1.
+# drains rise to the tracks above it. vcm shares the pbcm height to the right of where
+# that ends, and vcmi runs over the NMOS row, which keeps its stack 3.4 um below vcm's.
 ROW = 28.0
 BELOW = {"pdi": 27.0, "pdib": 26.4, "ngate": 25.8, "ci_top": 25.2, "cm_top": 24.6}
-ABOVE = {"vss": 33.0, "iref": 33.6, "ngate": 34.2, "pbp": 34.8, "pbcm": 35.4,
-         "cm_top": 36.0, "ci_top": 36.6}
-# Two rows of stacks, 0.8 apart, so that a stack's Metal2 pad keeps clear of the other row's track.
-EDGE = {"vdd": 38.0, "vcm": 38.0, "vbn": 38.8, "vcmi": 38.8}
+ABOVE = {"vcmi": 31.0, "vss": 33.0, "iref": 33.6, "ngate": 34.2, "pbp": 34.8, "pbcm": 35.4,
+         "vcm": 35.4, "cm_top": 36.0, "ci_top": 36.6, "vdd": 37.2}
 
 # Metal2 tracks grow over every point landed on them and are drawn at the end
 tracks = {}
@@ -90,10 +89,6 @@ def via1(x, y):
 
 def via2(x, y):
     box("Via2", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-
-
-def level(net):
-    return ABOVE[net] if net in ABOVE else EDGE[net]
 
 
 def stub(x, y_from, y, net):
@@ -154,7 +149,7 @@ def transistor(name, x, strips, gate, tied=None):
     top = ROW + height(cell)
     xs = columns(cell, "Metal1", x)
     for strip, net in zip(xs, strips):
-        stub(strip, top, level(net), net)
+        stub(strip, top, ABOVE[net], net)
     fingers = columns(cell, "GatPoly", x)
     length = MOS[name][2]
     if tied is None:
@@ -174,7 +169,7 @@ def tap(kind, x, net):
     if kind not in tap_cells:
         tap_cells[kind] = drawing.pcell(kind, w="1u", l="2u")
     place(tap_cells[kind], x, ROW)
-    stub(x + 0.5, ROW + 1.98, level(net), net)
+    stub(x + 0.5, ROW + 1.98, ABOVE[net], net)
     return x + 1.0 + DEVICE_GAP
 
 
@@ -225,9 +220,9 @@ X_VCM = snap(right_low.center().x)
 box("Metal1", right_low.left, right_low.bottom, right_low.right, right_high.top)
 Y_VCM_FOOT = snap((right_low.top + right_high.bottom) / 2)
 stack("Metal1", "Metal3", X_VCM, Y_VCM_FOOT)
-box("Metal3", X_VCM - 0.18, Y_VCM_FOOT, X_VCM + 0.18, EDGE["vcm"] + 0.2)
-via2(X_VCM, EDGE["vcm"])
-land("vcm", EDGE["vcm"], X_VCM)
+box("Metal3", X_VCM - 0.18, Y_VCM_FOOT, X_VCM + 0.18, ABOVE["vcm"] + 0.2)
+via2(X_VCM, ABOVE["vcm"])
+land("vcm", ABOVE["vcm"], X_VCM)
 X_VSS_RIGHT = snap(right_low.right + 0.8)
 for _, right, (_, net) in cm_heads:
     if net == "vss":
@@ -245,11 +240,11 @@ CI_LEFT = snap(X_VSS_RIGHT + 1.4)
 CI_BOTTOM = 0.6
 ci_heads = []
 for index in range(7):
-    x = CI_LEFT + index * (ci_width + STRIP_GAP)
+    x = CI_LEFT + index * (ci_width + NARROW_GAP)
     place(ci_strip, x, CI_BOTTOM)
     low, high = placed(ci_strip, "Metal1", x, CI_BOTTOM)
     ci_heads.append((low, high))
-CI_RIGHT = CI_LEFT + 7 * (ci_width + STRIP_GAP) - STRIP_GAP
+CI_RIGHT = CI_LEFT + 7 * (ci_width + NARROW_GAP) - NARROW_GAP
 
 
 def join_heads(first, second):
@@ -277,7 +272,7 @@ for index, net in ((0, "vss"), (1, "ci_top"), (6, "vss")):
     high = ci_heads[index][1]
     stub(snap(high.center().x), high.top, ABOVE[net], net)
 X_VCMI_DIVIDER = snap((ci_heads[4][1].right + ci_heads[5][1].left) / 2)
-stub(X_VCMI_DIVIDER, ci_heads[4][1].top, EDGE["vcmi"], "vcmi")
+stub(X_VCMI_DIVIDER, ci_heads[4][1].top, ABOVE["vcmi"], "vcmi")
 
 # mirror resistors, upright on the row at the left end
 # XRBP's vbp end and XRBC's vbcm end each take a via stack up into their decap's bottom
@@ -285,7 +280,7 @@ stub(X_VCMI_DIVIDER, ci_heads[4][1].top, EDGE["vcmi"], "vcmi")
 rb_width, rb_length = MIRROR_R
 rb = drawing.pcell("rppd", w=f"{rb_width}u", l=f"{rb_length}u", b="0")
 X_RB = {"XRBP": 2.5, "XRBC": 4.5, "XRBN": 6.5}
-Y_VBP = 24.6
+Y_VBP = 22.6
 for name, x in X_RB.items():
     place(rb, x, ROW)
     low, high = placed(rb, "Metal1", x, ROW)
@@ -310,10 +305,8 @@ for name, x in X_RB.items():
         foot = snap(middle + 1.0)
         box("Metal1", middle, low.bottom, foot, low.top)
         stack("Metal1", "Metal3", foot, snap(low.center().y))
-        box("Metal3", foot - 0.18, low.center().y, foot + 0.18, EDGE["vbn"] + 0.2)
-        via2(foot, EDGE["vbn"])
-        land("vbn", EDGE["vbn"], foot)
 X_VBN_FOOT = foot
+Y_VBN_FOOT = snap(low.center().y)
 
 # PMOS switches and references in one well, tie at the left
 pmos_left = snap(X_VBN_FOOT + 0.6 + WELL + 0.2)
@@ -351,51 +344,64 @@ riser("ngate", x_ngate_riser, BELOW["ngate"], ABOVE["ngate"])
 riser("ci_top", x_ci_riser, BELOW["ci_top"], ABOVE["ci_top"])
 
 # Decaps over everything, top plate first in the schematic
-# The three 10 um decaps stand in a column at the left: XCBC (vdd over vbcm) at the top,
-# XCBP (vdd over vbp) below it with the top plates joined, and XCBN (vbn over vss) at the
-# bottom. XCBN's top plate leaves to the right and climbs a TopMetal1 strap to the top edge.
+# The three 10 um decaps stand in a column at the left: XCBN (vbn over vss) at the bottom,
+# XCBP (vdd over vbp) and XCBC (vdd over vbcm) above it with their top plates joined. The
+# gap under XCBC takes the vdd stack. XCBN's top plate leaves to the right on a TopMetal1
+# strap, which meets its stack beside XCBP.
 decap = drawing.pcell("cmim", w=f"{DECAP}u", l=f"{DECAP}u")
 DECAP_LEFT = 0.6
-DECAP_BOTTOMS = {"XCBN": 2.6, "XCBP": 14.6, "XCBC": 26.6}
+DECAP_BOTTOMS = {"XCBN": 0.6, "XCBP": 12.6, "XCBC": 26.6}
 for bottom in DECAP_BOTTOMS.values():
     place(decap, DECAP_LEFT, bottom)
 decap_right = DECAP_LEFT + DECAP
+CAP_TOP = DECAP_BOTTOMS["XCBC"] + DECAP
 box("TopMetal1", DECAP_LEFT - TOP_PLATE, DECAP_BOTTOMS["XCBP"] + DECAP,
     decap_right + TOP_PLATE, DECAP_BOTTOMS["XCBC"])
 
+# vdd: stack in the gap between XCBP and XCBC, Metal3 up to the vdd track
+X_VDD_STACK = 9.5
+Y_VDD_STACK = snap((DECAP_BOTTOMS["XCBP"] + DECAP + DECAP_BOTTOMS["XCBC"]) / 2)
+stack("Metal3", "TopMetal1", X_VDD_STACK, Y_VDD_STACK)
+box("Metal3", X_VDD_STACK - 0.18, Y_VDD_STACK, X_VDD_STACK + 0.18, ABOVE["vdd"] + 0.2)
+via2(X_VDD_STACK, ABOVE["vdd"])
+land("vdd", ABOVE["vdd"], X_VDD_STACK)
+
+# vbn: Metal3 from XRBN's foot down and across to the strap, clear of the vdd stack
+Y_VBN = snap(Y_VDD_STACK - 1.0)
 X_VBN_STRAP = snap(decap_right + TOP_PLATE + TOP_SPACE + 0.12 + STACK_TOP)
 strap_right = X_VBN_STRAP + STACK_TOP
+box("Metal3", X_VBN_FOOT - 0.18, Y_VBN - 0.18, X_VBN_FOOT + 0.18, Y_VBN_FOOT)
+box("Metal3", X_VBN_FOOT - 0.18, Y_VBN - 0.18, X_VBN_STRAP, Y_VBN + 0.18)
+stack("Metal3", "TopMetal1", X_VBN_STRAP, Y_VBN)
 box("TopMetal1", decap_right, DECAP_BOTTOMS["XCBN"] - TOP_PLATE, strap_right,
     DECAP_BOTTOMS["XCBN"] + DECAP + TOP_PLATE)
 box("TopMetal1", X_VBN_STRAP - STACK_TOP, DECAP_BOTTOMS["XCBN"] - TOP_PLATE, strap_right,
-    EDGE["vbn"])
-stack("Metal2", "TopMetal1", X_VBN_STRAP, EDGE["vbn"])
-land("vbn", EDGE["vbn"], X_VBN_STRAP)
+    Y_VBN + STACK_TOP)
+drawing.label("Metal3", "vbn", X_VBN_STRAP - 2.0, Y_VBN)
 
 # XCBN's bottom plate on the vss bar at the left heads, beside XRCM2
 stack("Metal1", "Metal5", X_VSS_LEFT, snap(cm_heads[1][0].center().y))
 
-# XCCM and XCCI, their top plates up to stacks on the top edge
+# XCCM and XCCI, with the stacks of their top plates in the gap between them
 cap_cm = drawing.pcell("cmim", w=f"{CAP_CM}u", l=f"{CAP_CM}u")
 cap_ci = drawing.pcell("cmim", w=f"{CAP_CI}u", l=f"{CAP_CI}u")
-CAP_TOP = DECAP_BOTTOMS["XCBC"] + DECAP
 CM_CAP_LEFT = snap(strap_right + TOP_SPACE + TOP_PLATE + 0.12)
+cm_cap_right = CM_CAP_LEFT + CAP_CM
 place(cap_cm, CM_CAP_LEFT, CAP_TOP - CAP_CM)
 CI_CAP_LEFT = snap(CI_RIGHT + 0.2 - PLATE - CAP_CI)
 place(cap_ci, CI_CAP_LEFT, CAP_TOP - CAP_CI)
 
-
-def top_stack(net, x, y):
-    stack("Metal2", "TopMetal1", x, y)
-    box("TopMetal1", x - STACK_TOP, CAP_TOP - 1.0, x + STACK_TOP, y)
+# Each stack keeps 0.21 um of Metal5 from the plates and joins its own top plate, which
+# the PCell draws 0.4 um inside the MIM on these sizes. The vcm stack sits 0.2 um further
+# out, clear of the end of the pbcm track.
+M5_CLEAR = PLATE + 0.21 + 0.35
+for net, x, plate_edge in (("vcm", snap(cm_cap_right + M5_CLEAR + 0.2), cm_cap_right - 1.0),
+                           ("vcmi", snap(CI_CAP_LEFT - M5_CLEAR), CI_CAP_LEFT + 1.0)):
+    y = ABOVE[net]
+    stack("Metal3", "TopMetal1", x, y)
+    via2(x, y)
     land(net, y, x)
-
-
-X_VDD_STACK = 5.0
-top_stack("vdd", X_VDD_STACK, EDGE["vdd"])
-X_VCM_STACK = snap(CM_CAP_LEFT + CAP_CM - 2.0)
-top_stack("vcm", X_VCM_STACK, EDGE["vcm"])
-top_stack("vcmi", X_VCMI_DIVIDER, EDGE["vcmi"])
+    box("TopMetal1", plate_edge, y - STACK_TOP, x, y + STACK_TOP)
 
 # bottom plates of XCCM and XCCI down to the vss track
 for x in (CM_CAP_LEFT + 1.2, CI_CAP_LEFT + 20.0):
@@ -406,12 +412,11 @@ for x in (CM_CAP_LEFT + 1.2, CI_CAP_LEFT + 20.0):
 for (net, y), (x1, x2) in tracks.items():
     box("Metal2", x1 - TRACK_END, y - TRACK / 2, x2 + TRACK_END, y + TRACK / 2)
 
-for net in ("vdd", "vss", "iref", "vbn", "vcmi", "vcm"):
-    y = level(net)
-    x1, x2 = tracks[(net, snap(y))]
-    drawing.label("Metal2", net, snap((x1 + x2) / 2), y)
+for net in ("vdd", "vss", "iref", "vcmi", "vcm"):
+    x1, x2 = tracks[(net, ABOVE[net])]
+    drawing.label("Metal2", net, snap((x1 + x2) / 2), ABOVE[net])
 for net in ("pdi", "pdib"):
-    x1, x2 = tracks[(net, snap(BELOW[net]))]
+    x1, x2 = tracks[(net, BELOW[net])]
     drawing.label("Metal2", net, snap((x1 + x2) / 2), BELOW[net])
 
-drawing.write(globals().get("gds", "build/gds/bias.gds"), globals().get("png"), 640, 480)
+drawing.write(globals().get("gds", "build/gds/bias.gds"), globals().get("png"), 640, 320)
