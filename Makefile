@@ -33,9 +33,11 @@ test: unit rules antenna signoff
 # drawn cells, from their KLayout scripts
 layout: $(GDS)
 
+# The kit's PCell library writes a preprocessed module under the temporary folder at start-up,
+# by the same name in every run, so each run gets a folder of its own for make -j.
 build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
-	$(KLAYOUT) -r $< -rd gds=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $< -rd gds=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # Extracted netlists with each device's fingers joined, for the whole circuit. Magic lists
 # every finger as a device of its own, which made the full-scale run four times slower.
