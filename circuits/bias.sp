@@ -4,7 +4,7 @@
 * reference diode
 * Its node biases the first-stage cascodes directly. At 1.3 um it sits 65 mV lower than at
 * 1 um (0.67 V at ss_hot), which gives the cascodes more drain voltage at the hot corners.
-XMN0 iref iref vss vss sg13_lv_nmos w=1.3u l=3u
+XMN0 iref iref vss vss sg13_lv_nmos w=1.3u l=3u ng=2
 
 * mirror gates, cut from the diode in power-down
 * The switch carries no dc current, so it adds no mirror error. iref keeps flowing into
@@ -14,8 +14,11 @@ XMG1P iref pdi ngate vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMG2N ngate pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * NMOS mirrors, 10 uA each
-XMN1 pbp ngate vss vss sg13_lv_nmos w=1.3u l=3u
-XMN2 pbcm ngate vss vss sg13_lv_nmos w=1.3u l=3u
+* Two fingers a device, so that the layout can interleave them with the reference's in a
+* common centroid. Fingers of 0.65 um move the diode's voltage by 2 mV at tt and 10 mV at
+* ss_cold against one 1.3 um finger, alike in all three.
+XMN1 pbp ngate vss vss sg13_lv_nmos w=1.3u l=3u ng=2
+XMN2 pbcm ngate vss vss sg13_lv_nmos w=1.3u l=3u ng=2
 
 * tail reference, two fingers of the OTA tail at the same density
 XMP1 pbp pbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2

@@ -184,11 +184,12 @@ XMF2P master1_n master1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * keeper, weak so the transmission gate overrides it
 XMF3N master1 master1_n vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMF3P master1 master1_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
-* MIM caps of about 10 fF on every latch node
+* MIM caps of about 10 fF on every latch node, 20 fF on master1_n
 * They damp the clock and gate-drain couplings into these small nodes. Bare, master1_n was
-* lifted 60 mV over vdd as master1 switched (1.383 V on XMF2N at ss_cold and 1.32 V).
+* lifted 60 mV over vdd as master1 switched (1.383 V on XMF2N at ss_cold and 1.32 V). With
+* 10 fF and the clock generator drawn it still gave the IP's worst device, 1.370 V.
 XCF1 master1 vss cap_cmim w=2.5u l=2.5u
-XCF3 master1_n vss cap_cmim w=2.5u l=2.5u
+XCF3 master1_n vss cap_cmim w=3.6u l=3.6u
 
 * f1 slave, open while clk is high
 XMF4N f1_n clk_ff master1_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -206,11 +207,11 @@ XMG1N master2 clk_ff_n f1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMG1P master2 clk_ff f1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMG2N master2_n master2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMG2P master2_n master2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* keeper and MIM caps
+* keeper and MIM caps, as in the f1 master
 XMG3N master2 master2_n vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 XMG3P master2 master2_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 XCG1 master2 vss cap_cmim w=2.5u l=2.5u
-XCG3 master2_n vss cap_cmim w=2.5u l=2.5u
+XCG3 master2_n vss cap_cmim w=3.6u l=3.6u
 
 * f2 slave
 XMG4N f2_n clk_ff master2_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -34,14 +34,17 @@ def placed(cell, layer, x, y, rotation=0):
 
 # Device sizes from the schematic (kind, width, length, fingers)
 MOS = {
-    "XMN0": ("nmos", 1.3, 3, 1), "XMN1": ("nmos", 1.3, 3, 1), "XMN2": ("nmos", 1.3, 3, 1),
+    "XMN0": ("nmos", 0.65, 3, 1), "XMN1": ("nmos", 0.65, 3, 1), "XMN2": ("nmos", 0.65, 3, 1),
     "XMG1N": ("nmos", 1, 0.13, 1), "XMG1P": ("pmos", 1, 0.13, 1), "XMG2N": ("nmos", 0.5, 0.13, 1),
     "XMP1": ("pmos", 8, 0.5, 2), "XMP2": ("pmos", 3.4, 0.5, 1),
     "XMU1": ("pmos", 1, 0.13, 1), "XMU2": ("pmos", 1, 0.13, 1),
     "XMCM": ("pmos", 4, 0.13, 1), "XMCMC": ("nmos", 4, 1, 1),
     "XMCI": ("pmos", 4, 0.13, 1), "XMCIC": ("nmos", 4, 1, 1),
-    "XMCD": ("nmos", 1, 0.13, 1), "dummy": ("nmos", 1.3, 3, 1),
+    "XMCD": ("nmos", 1, 0.13, 1), "dummy": ("nmos", 0.65, 3, 1),
 }
+# The mirror's two fingers a device, common-centroid between dummies, the second half the
+# mirror image of the first: (device, drain) left to right
+MIRROR = [("XMN1", "pbp"), ("XMN0", "iref"), ("XMN2", "pbcm")]
 DIVIDER_CM = (5, 68)        # XRCM1 and XRCM2, width and length
 DIVIDER_CI = (1, 34)        # XRCI1 to XRCI5
 MIRROR_R = (0.5, 4)         # XRBN, XRBP, XRBC
@@ -65,12 +68,17 @@ TOP_SPACE = 1.64            # TopMetal1 to TopMetal1
 STACK_TOP = 0.82            # half the TopMetal1 pad of a via stack
 
 # Heights of the device band. Gates drop to the tracks below the row and sources and
-# drains rise to the tracks above it. vcm shares the pbcm height to the right of where
-# that ends, and vcmi runs over the NMOS row, which keeps its stack 3.4 um below vcm's.
+# drains rise to the tracks above it. vcm shares the cm_top height to the right of where
+# that ends, and vcmi runs over the NMOS row, which keeps its stack 4 um below vcm's.
+# pbcm keeps a track away from cm_top: beside it, 3.8 fF carried the divider top's rise at
+# wake-up into pbcm, which only off devices hold then, and put 1.399 V across XMN2 at
+# 1.32 V (stress bench at ff_hot on the first drawing). ngate runs between pdi and pdib:
+# side by side they had 6.4 fF, and the slow rise of pdib at wake-up lifted pdi 51 mV over
+# vdd before its inverter answered (1.371 V on the clock generator's XMO2N at ss_cold).
 ROW = 28.0
-BELOW = {"pdi": 27.0, "pdib": 26.4, "ngate": 25.8, "ci_top": 25.2, "cm_top": 24.6}
-ABOVE = {"vcmi": 31.0, "vss": 33.0, "iref": 33.6, "ngate": 34.2, "pbp": 34.8, "pbcm": 35.4,
-         "vcm": 35.4, "cm_top": 36.0, "ci_top": 36.6, "vdd": 37.2}
+BELOW = {"pdi": 27.0, "ngate": 26.4, "pdib": 25.8, "ci_top": 25.2, "cm_top": 24.6}
+ABOVE = {"vcmi": 31.0, "vss": 33.0, "iref": 33.6, "pbcm": 34.2, "pbp": 34.8, "ngate": 35.4,
+         "vcm": 36.0, "cm_top": 36.0, "ci_top": 36.6, "vdd": 37.2}
 
 # Metal2 tracks grow over every point landed on them and are drawn at the end
 tracks = {}
@@ -228,51 +236,8 @@ for _, right, (_, net) in cm_heads:
     if net == "vss":
         middle = snap(right.center().y)
         box("Metal1", right.left, middle - 0.35, X_VSS_RIGHT + 0.15, middle + 0.35)
-box("Metal1", X_VSS_RIGHT - 0.15, 0.3, X_VSS_RIGHT + 0.15, ABOVE["vss"])
-via1(X_VSS_RIGHT, ABOVE["vss"])
-land("vss", ABOVE["vss"], X_VSS_RIGHT)
-
-# vcmi divider: seven upright strips right of the vcm divider, a dummy at each end, XRCI1
-# to XRCI5 in series from left to right with their joints alternating bottom and top
-ci_width, ci_length = DIVIDER_CI
-ci_strip = drawing.pcell("rhigh", w=f"{ci_width}u", l=f"{ci_length}u", b="0")
-CI_LEFT = snap(X_VSS_RIGHT + 1.4)
-CI_BOTTOM = 0.6
-ci_heads = []
-for index in range(7):
-    x = CI_LEFT + index * (ci_width + NARROW_GAP)
-    place(ci_strip, x, CI_BOTTOM)
-    low, high = placed(ci_strip, "Metal1", x, CI_BOTTOM)
-    ci_heads.append((low, high))
-CI_RIGHT = CI_LEFT + 7 * (ci_width + NARROW_GAP) - NARROW_GAP
-
-
-def join_heads(first, second):
-    box("Metal1", first.left, first.bottom, second.right, first.top)
-
-
-# bottom joints ci1 (XRCI1, XRCI2) and ci3 (XRCI3, XRCI4); top joints ci2 and vcmi
-join_heads(ci_heads[1][0], ci_heads[2][0])
-join_heads(ci_heads[3][0], ci_heads[4][0])
-join_heads(ci_heads[2][1], ci_heads[3][1])
-join_heads(ci_heads[4][1], ci_heads[5][1])
-
-# XRCI5 and the right dummy to vss along the bottom in Metal2, the left dummy to the bar
-join_heads(ci_heads[5][0], ci_heads[6][0])
-low = ci_heads[0][0]
-box("Metal1", X_VSS_RIGHT - 0.15, low.bottom, low.right, low.top)
-y = snap(low.center().y)
-x = snap(ci_heads[6][0].center().x)
-via1(x, y)
-via1(X_VSS_RIGHT, y)
-box("Metal2", X_VSS_RIGHT - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
-
-# top heads up to their tracks
-for index, net in ((0, "vss"), (1, "ci_top"), (6, "vss")):
-    high = ci_heads[index][1]
-    stub(snap(high.center().x), high.top, ABOVE[net], net)
-X_VCMI_DIVIDER = snap((ci_heads[4][1].right + ci_heads[5][1].left) / 2)
-stub(X_VCMI_DIVIDER, ci_heads[4][1].top, ABOVE["vcmi"], "vcmi")
+# the bar ends below the NMOS row, and vss rises to its track right of the row (below)
+box("Metal1", X_VSS_RIGHT - 0.15, 0.3, X_VSS_RIGHT + 0.15, cm_heads[-1][1].top)
 
 # mirror resistors, upright on the row at the left end
 # XRBP's vbp end and XRBC's vbcm end each take a via stack up into their decap's bottom
@@ -321,15 +286,20 @@ x = transistor("XMCI", x, ["vdd", "ci_top"], "pdi")
 well_right = x - DEVICE_GAP + WELL
 box("NWell", pmos_left - WELL, ROW - WELL, well_right, ROW + 4 + WELL)
 
-# NMOS row: the MOS cap on cm_top, the mirror between dummies, the switches and the
-# MOS cap on ci_top, substrate ties at both ends and in the middle
+# NMOS row: the MOS cap on cm_top, the mirror in common centroid (XMN1 XMN0 XMN2 XMN2 XMN0
+# XMN1) between dummies, the switches and the MOS cap on ci_top, substrate ties at both ends
+# and in the middle
 x = tap("ptap1", well_right + WELL_CLEARANCE, "vss")
 x = transistor("XMCMC", x, ["vss", "vss"], "cm_top")
 x_cm_riser = x - DEVICE_GAP / 2
 x = transistor("dummy", x, ["vss", "vss"], None, tied=0)
-x = transistor("XMN1", x, ["pbp", "vss"], "ngate")
-x = transistor("XMN0", x, ["iref", "vss"], None, tied=0)
-x = transistor("XMN2", x, ["pbcm", "vss"], "ngate")
+for half in (MIRROR, MIRROR[::-1]):
+    for name, drain in half:
+        strips = [drain, "vss"] if half is MIRROR else ["vss", drain]
+        if name == "XMN0":
+            x = transistor(name, x, strips, None, tied=strips.index("iref"))
+        else:
+            x = transistor(name, x, strips, "ngate")
 x = transistor("dummy", x, ["vss", "vss"], None, tied=0)
 x_ngate_riser = x - DEVICE_GAP / 2
 x = tap("ptap1", x, "vss")
@@ -339,9 +309,56 @@ x = transistor("XMCD", x, ["vcmi", "vss"], "pdi")
 x = transistor("XMCIC", x, ["vss", "vss"], "ci_top")
 x_ci_riser = x - DEVICE_GAP / 2
 x = tap("ptap1", x, "vss")
+ROW_END = x
 riser("cm_top", x_cm_riser, BELOW["cm_top"], ABOVE["cm_top"])
 riser("ngate", x_ngate_riser, BELOW["ngate"], ABOVE["ngate"])
 riser("ci_top", x_ci_riser, BELOW["ci_top"], ABOVE["ci_top"])
+
+# vcmi divider: seven upright strips right of the vcm divider and the NMOS row, a dummy at
+# each end, XRCI1 to XRCI5 in series from left to right with their joints alternating bottom
+# and top
+ci_width, ci_length = DIVIDER_CI
+ci_strip = drawing.pcell("rhigh", w=f"{ci_width}u", l=f"{ci_length}u", b="0")
+CI_LEFT = snap(max(X_VSS_RIGHT + 1.4, ROW_END + 1.0))
+CI_BOTTOM = 0.6
+ci_heads = []
+for index in range(7):
+    x = CI_LEFT + index * (ci_width + NARROW_GAP)
+    place(ci_strip, x, CI_BOTTOM)
+    low, high = placed(ci_strip, "Metal1", x, CI_BOTTOM)
+    ci_heads.append((low, high))
+CI_RIGHT = CI_LEFT + 7 * (ci_width + NARROW_GAP) - NARROW_GAP
+
+
+def join_heads(first, second):
+    box("Metal1", first.left, first.bottom, second.right, first.top)
+
+
+# bottom joints ci1 (XRCI1, XRCI2) and ci3 (XRCI3, XRCI4); top joints ci2 and vcmi
+join_heads(ci_heads[1][0], ci_heads[2][0])
+join_heads(ci_heads[3][0], ci_heads[4][0])
+join_heads(ci_heads[2][1], ci_heads[3][1])
+join_heads(ci_heads[4][1], ci_heads[5][1])
+
+# XRCI5 and the right dummy to vss along the bottom in Metal2, the left dummy to the bar
+join_heads(ci_heads[5][0], ci_heads[6][0])
+low = ci_heads[0][0]
+box("Metal1", X_VSS_RIGHT - 0.15, low.bottom, low.right, low.top)
+y = snap(low.center().y)
+x = snap(ci_heads[6][0].center().x)
+via1(x, y)
+via1(X_VSS_RIGHT, y)
+box("Metal2", X_VSS_RIGHT - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+X_VSS_UP = snap(CI_LEFT - 0.9)
+via1(X_VSS_UP, y)
+stub(X_VSS_UP, y, ABOVE["vss"], "vss")
+
+# top heads up to their tracks
+for index, net in ((0, "vss"), (1, "ci_top"), (6, "vss")):
+    high = ci_heads[index][1]
+    stub(snap(high.center().x), high.top, ABOVE[net], net)
+X_VCMI_DIVIDER = snap((ci_heads[4][1].right + ci_heads[5][1].left) / 2)
+stub(X_VCMI_DIVIDER, ci_heads[4][1].top, ABOVE["vcmi"], "vcmi")
 
 # Decaps over everything, top plate first in the schematic
 # The three 10 um decaps stand in a column at the left: XCBN (vbn over vss) at the bottom,
@@ -392,16 +409,19 @@ CI_CAP_LEFT = snap(CI_RIGHT + 0.2 - PLATE - CAP_CI)
 place(cap_ci, CI_CAP_LEFT, CAP_TOP - CAP_CI)
 
 # Each stack keeps 0.21 um of Metal5 from the plates and joins its own top plate, which
-# the PCell draws 0.4 um inside the MIM on these sizes. The vcm stack sits 0.2 um further
-# out, clear of the end of the pbcm track.
+# the PCell draws 0.4 um inside the MIM on these sizes. A stack stays low enough for its
+# TopMetal1 strap to meet the plate along its whole height, with Metal3 up to its track.
 M5_CLEAR = PLATE + 0.21 + 0.35
-for net, x, plate_edge in (("vcm", snap(cm_cap_right + M5_CLEAR + 0.2), cm_cap_right - 1.0),
+STACK_HIGHEST = snap(CAP_TOP - 1.2)
+for net, x, plate_edge in (("vcm", snap(cm_cap_right + M5_CLEAR), cm_cap_right - 1.0),
                            ("vcmi", snap(CI_CAP_LEFT - M5_CLEAR), CI_CAP_LEFT + 1.0)):
     y = ABOVE[net]
-    stack("Metal3", "TopMetal1", x, y)
+    y_stack = min(y, STACK_HIGHEST)
+    stack("Metal3", "TopMetal1", x, y_stack)
+    box("Metal3", x - 0.18, y_stack, x + 0.18, y + 0.2)
     via2(x, y)
     land(net, y, x)
-    box("TopMetal1", plate_edge, y - STACK_TOP, x, y + STACK_TOP)
+    box("TopMetal1", plate_edge, y_stack - STACK_TOP, x, y_stack + STACK_TOP)
 
 # bottom plates of XCCM and XCCI down to the vss track
 for x in (CM_CAP_LEFT + 1.2, CI_CAP_LEFT + 20.0):

@@ -112,9 +112,9 @@ STRIP_PITCH = 2.0
 # MIM caps, top plate (the held node) first in the schematic, bottom plate on vss
 CAPS = {"XCAD": ("track_en", 3.6), "XCAC": ("track_x", 3.6), "XCEC": ("early_x", 3.6),
         "XCEZ": ("early_z", 3.6), "XCT": ("track_r", 6.6), "XCTF": ("track_fr", 10.3),
-        "XCHF": ("hold_fr", 6.6), "XCF1": ("master1", 2.5), "XCF3": ("master1_n", 2.5),
+        "XCHF": ("hold_fr", 6.6), "XCF1": ("master1", 2.5), "XCF3": ("master1_n", 3.6),
         "XCF2": ("f1_n", 2.5), "XCF4": ("f1", 2.5), "XCG1": ("master2", 2.5),
-        "XCG3": ("master2_n", 2.5), "XCG2": ("f2_n", 2.5), "XCG4": ("f2", 2.5),
+        "XCG3": ("master2_n", 3.6), "XCG2": ("f2_n", 2.5), "XCG4": ("f2", 2.5),
         "XCP7": ("pdt_d1", 3.6), "XCP8": ("pdt_d2", 3.6), "XCP9": ("pdt_late_n", 3.6),
         "XCP2": ("stack_p2", 3.6), "XCP6": ("pde_n", 3.6)}
 
@@ -122,6 +122,14 @@ CLOCKS = {"clk", "clk_inv", "clk_ff", "clk_ff_n", "p1", "p1b", "p1e", "p1eb", "p
 QUIET = {"track_x", "track_y", "hold_x", "hold_y", "early_x", "early_y", "early_z", "early_w",
          "stack_p1", "stack_p2", "master1", "master1_n", "f1_n", "f1", "master2", "master2_n",
          "f2_n", "f2"}
+# Pairs whose tracks never run side by side: a fast edge of the first, coupled through the
+# wire, kicked the second past the rail before its own driver answered. clk beside clk_ff_n
+# gave 4.2 fF and 1.427 V on XMK1N at ss_cold, pde_n beside pdt_n 4.1 fF and 1.424 V on
+# XMP2N at ff_hot, both at 1.32 V (stress bench on the first drawing). pde took the place
+# beside pdt_n once pde_n left it, and clk_ff, which follows clk through a transmission gate
+# while the inverter's clk_ff_n answers later, the place beside clk_ff_n (3.3 fF, 1.390 V
+# on XMK1N at ss_cold).
+APART = {("clk", "clk_ff_n"), ("clk_ff", "clk_ff_n"), ("pde_n", "pdt_n"), ("pde", "pdt_n")}
 INPUTS = ("clk", "pd")
 OUTPUTS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "pdi", "pdib", "pdp", "pdpb")
 
@@ -340,7 +348,7 @@ def pack(channel, fixed):
     """Level of every net in the channel, 0 next to the devices.
 
     Quiet nets take the levels nearest the devices, and no clock runs on a level next to a
-    quiet net where their spans come within 1 um."""
+    quiet net, nor a net next to its pair in APART, where their spans come within 1 um."""
     levels = dict(fixed)
     spans = {net: (min(xs) - TRACK_END, max(xs) + TRACK_END) for net, xs in points[channel].items()}
 
@@ -355,7 +363,8 @@ def pack(channel, fixed):
             clash = any(levels[other] == level and near(net, other, 0.5) for other in levels)
             for other in levels:
                 if abs(levels[other] - level) == 1 and near(net, other, 1.0) and (
-                        (net in QUIET and other in CLOCKS) or (net in CLOCKS and other in QUIET)):
+                        (net in QUIET and other in CLOCKS) or (net in CLOCKS and other in QUIET)
+                        or (net, other) in APART or (other, net) in APART):
                     clash = True
             if not clash:
                 break

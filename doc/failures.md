@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure here
-is from the schematic. Runs are `signoff sim signoff/azohold.toml BENCH --corner CORNER`
-unless named otherwise.
+is from the schematic unless the entry names drawn cells. Runs are
+`signoff sim signoff/azohold.toml BENCH --corner CORNER` unless named otherwise.
 
 ## Cascode bias left open
 
@@ -547,5 +547,56 @@ at tt, 0.53 dB at ss_hot and 0.18 dB at 1.25 MS/s (model bench on commit 459dfb5
 `make rates` (commit 262278e) read 5.4 us of start-up at 1.25 MS/s at tt, ss_cold and ff_hot,
 against 5 us. The common-mode loop removes a fixed share of its error each clock period, so
 start-up is counted in periods (six to seven from the bench's 0.3 V preset on cmc), and a
-period four times as long makes it four times as slow. It is not mended yet: larger refresh
-caps in the drawn CMFB are the likely fix, and the item stands in `signoff/pending`.
+period four times as long makes it four times as slow.
+
+Read hold by hold (`signoff sim runs/rates.toml startup --corner tt_1m25`, all seven leaves
+extracted), the held common mode starts 241 mV from its final value and keeps 0.378 of its
+error each period, so the fifth hold, 4.6 us after the ramp, is still 1.79 mV out and the
+sixth (5.4 us) is the first within 1 mV. Meeting 5 us needs the fifth hold within 1 mV, so
+a ratio of at most 0.33 from the same start. Three attempts, each with the same bench and
+corner, did not reach it:
+
+1. Refresh caps of 2.5 times the sense caps (36.5 um MIMs in the schematic and the drawn
+   CMFB, which signed off): the ratio fell to 0.356, the fifth hold read 1.32 mV, and
+   start-up stayed 5.399 us.
+2. Three times the sense caps (40 um): 0.352, 1.22 mV, 5.399 us. The ratio went from 0.378
+   to 0.356 to 0.352 as the refresh caps grew from 2 to 2.5 to 3 times the sense caps, so it
+   levels off above 0.33, and larger refresh caps alone cannot meet the row.
+3. vbcm, on which the refresh caps' cmc side is charged in each hold, behind four times
+   the decap (XCBC 20 um, the bias as a schematic): 0.381 against 0.378 for the same
+   schematic without it, 5.399 us.
+
+No attempt went in, and the row stays in `signoff/pending` with its best figure, 5.4 us.
+
+## Parallel layout builds sharing a file
+
+`make netlists -j 4` failed now and then in the KLayout run of a block. The kit's PCell
+library writes a helper module into the temporary folder under a fixed name
+(via_stack_code_pre.py), and two scripts running at once overwrote each other's. Each
+KLayout run of make now gets a temporary folder of its own (TMPDIR).
+
+## Clock and pd wires coupling on the first drawings
+
+With the clock generator and the bias first drawn and extracted, the stress bench at 1.32 V
+read 1.427 V at ss_cold and 1.424 V at ff_hot, over the 1.40 V row, where the schematics had
+read 1.3785 V at worst. Each worst device sat on a net that a neighbouring track kicked past
+the rail before the net's own driver answered:
+
+- clk_ff_n, the flip-flops' inverted clock, ran beside clk in the gate channel (4.2 fF):
+  clk's edge lifted it over vdd, 1.427 V across XMK1N at ss_cold.
+- pdt_n, which two stacked PMOS hold high, ran beside pde_n (4.1 fF): 1.424 V across XMP2N
+  at ff_hot, in the pd runs.
+
+The track packing of `layout/clkgen.py` now keeps named pairs off neighbouring levels
+(APART). With those two pairs apart, the worst was 1.399 V at ff_hot, now in the bias:
+pbcm ran beside cm_top (3.8 fF), the divider top that rises from 0 to vdd at wake-up while
+only off devices hold pbcm, and XMN2 saw 1.399 V. pbcm moved to a track between iref and pbp.
+Next came XMK1N again at 1.390 V (ss_cold), from clk_ff, which follows clk through a
+transmission gate while the inverter's clk_ff_n answers later (3.3 fF, added to APART with
+pde and pdt_n), and XMO2N in the clock generator at 1.371 V (ss_cold): in the bias, pdi ran
+beside pdib (6.4 fF), whose slow rise at wake-up lifted pdi 51 mV over vdd. ngate now runs
+between them. The last worst device, XMF2N at 1.370 V (ss_cold), is the latch node
+master1_n lifted by its own gate-drain capacitance, and master1_n and master2_n now carry
+20 fF MIM caps instead of 10 fF. The full stress bench at each corner, with all seven leaves
+extracted, reads the figures given in the README.
+
