@@ -27,8 +27,19 @@ sim: venv netlists
 	AZOHOLD_PLOT=$(CURDIR)/build/fullscale_tt.png signoff sim signoff/azohold.toml fullscale --corner tt
 	@echo "spectrum: build/fullscale_tt.png"
 
-# what CI runs: measurement tests, the drawn cells and our own rule checks, then sign-off
-test: unit rules antenna signoff
+# What CI runs: the drawn cells and their netlists, four at a time, then sign-off, with the
+# measurement tests, our own rule checks and the kit's antenna rules beside it at a lower
+# priority, so that they take the cores that the sign-off runs leave idle. Their log is
+# printed after sign-off's.
+test: venv
+	$(MAKE) --no-print-directory -j 4 netlists
+	@mkdir -p build/logs; \
+	nice -n 10 $(MAKE) --no-print-directory unit rules antenna > build/logs/checks.log 2>&1 & checks=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$checks; checked=$$?; \
+	echo "== make unit rules antenna"; cat build/logs/checks.log; \
+	if [ $$checked != 0 ]; then echo "make unit rules antenna FAILED"; status=1; fi; \
+	exit $$status
 
 # drawn cells, from their KLayout scripts
 layout: $(GDS)
@@ -85,13 +96,14 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # The whole circuit's run is the long one, and its fault runs leave most cores idle, so the
-# drawn blocks' configurations run beside it, one after another. Each log is printed at the end.
+# drawn blocks' configurations run beside it, one after another, at a lower priority: they
+# take the cores that the whole circuit's run leaves idle. Each log is printed at the end.
 LEAF_CONFIGS := $(filter-out signoff/azohold.toml,$(CONFIGS))
 signoff: venv netlists
 	@mkdir -p build/logs; status=0; \
 	signoff run signoff/azohold.toml > build/logs/azohold.log 2>&1 & whole=$$!; \
 	for config in $(LEAF_CONFIGS); do \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+		nice -n 10 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
 	wait $$whole || status=1; \
 	for config in $(CONFIGS); do \

@@ -127,9 +127,11 @@ XMT7N p1b track_i vss vss sg13_lv_nmos w=9u l=0.13u ng=3
 XMT7P p1b track_i vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * track feedback delay
-* 20 kohm with 159 fF, about 2.3 ns, centres p2_wait between 2 and 5 ns
+* 20 kohm with 127 fF, about 1.8 ns, centres p2_wait between 2 and 5 ns in the drawn block,
+* whose wiring adds to the node. With the 159 fF that centred it on the schematic, the
+* extracted block read 5.25 ns at ss_cold.
 XRTF p1b track_fr vss rppd w=0.5u l=38u
-XCTF track_fr vss cap_cmim w=10.3u l=10.3u
+XCTF track_fr vss cap_cmim w=9.2u l=9.2u
 * minimum size to limit the crowbar current on the slow ramp
 XMTFN track_fb track_fr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMTFP track_fb track_fr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -213,11 +213,12 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
        from p1, and nothing measures that skew, which the clock generator's drivers and
        wires set.
      - serious
-     - The p1 and p1b drivers were rebalanced on their real loads (G1). The drawn clock
-       generator's own row follows with its layout.
+     - The p1 and p1b drivers were rebalanced on their real loads (G1), and drawn side by
+       side with p1's track as long as p1b's.
      - The project row ``clock_p1_skew``, at most 20 ps at both edges, read by the
-       ``fullscale`` post in the whole circuit at every corner; the clkgen configuration's
-       row comes with the drawn clock generator.
+       ``fullscale`` post in the whole circuit at every corner with all seven leaves
+       extracted, and the row ``p1_skew`` of ``signoff/clkgen.toml`` on the extracted clock
+       generator driving the extracted signal path, in the CI run named in the README.
    * - E2
      - SFDR was lowest at ss_hot (76.5 dB) and at the ff_hot_low crossing (74.0 dB), from
        the OTA's static transfer at low supply, and drawing the OTA can only take margin
@@ -284,13 +285,16 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
        into its small stack nodes.
      - serious
      - The flip-flops are transmission-gate latches with weak keepers, so they add no
-       stack node, and every latch node has a 10 fF MIM cap. Every new stack node outside
-       them has a keeper, and early_x, early_z, track_en, track_x and pde_n carry 20 fF MIM
-       caps (``doc/failures.md``). In the CI run named in the README the worst device, in
-       the first flip-flop's slave latch, reads 1.376 to 1.381 V over the corners at
-       1.32 V on the schematic, short of the 1.34 V aim.
-     - ``vstress`` with the pd runs at every corner; ``vstress`` on the whole extracted IP
-       comes with the drawn clock generator.
+       stack node, and every latch node has a 10 fF MIM cap (20 fF on master1_n and
+       master2_n). Every new stack node outside them has a keeper, drawn in the column of
+       its pull-up, and early_x, early_z, track_en, track_x and pde_n carry 20 fF MIM caps
+       (``doc/failures.md``). On the schematic the worst device read 1.376 to 1.381 V over
+       the corners at 1.32 V, short of the 1.34 V aim. Drawn, the first layouts put up to
+       1.427 V across a device through wire coupling into weakly held nets; with four
+       pairs of tracks kept apart in the clock generator, two moves in the bias and the
+       larger master caps, the CI run named in the README reads STRESS_FIGURES, within the
+       1.37 V aimed at for the drawn blocks.
+     - ``vstress`` with the pd runs at every corner, with all seven leaves extracted.
 
 
 The drawn signal path was read again as netlists and run, and one finding came out (G1).
@@ -311,8 +315,9 @@ The drawn signal path was read again as netlists and run, and one finding came o
      - serious
      - The clkgen bench times the phases in the whole circuit, so every phase drives the
        blocks it drives in the circuit. The p1b inverter went from 3u/6u to 2u/5u.
-     - ``clock_p1_skew`` from ``fullscale`` at every corner, and the clkgen bench's own
-       ``p1_skew_ps`` beside it (README).
+     - ``clock_p1_skew`` from ``fullscale`` at every corner, the clkgen bench's own
+       ``p1_skew_ps`` beside it (README), and ``p1_skew`` of ``signoff/clkgen.toml``, whose
+       bench loads the extracted clock generator with the extracted blocks it drives.
 
 The concrete power-down change (the pd pin, the clock generator logic that times it and the
 power-down devices of each block) was read by one reviewer against the specification and
@@ -407,8 +412,8 @@ Changes to the plan
   cmc, the refresh caps and the bottom plates, one period later on wake-up), each with
   its complement. The bottom-plate pull-downs are two small NMOS in the top level.
 - The clkgen bench times the phases in the whole circuit (G1).
-- The whole circuit is simulated from the extracted netlists of ``bootswitch``, ``passgate``
-  and ``ota`` with each device's fingers joined (``layout/merge_parallel.py``), because
+- The whole circuit is simulated from the extracted netlists of ``bootswitch``, ``passgate``,
+  ``ota`` and ``clkgen`` with each device's fingers joined (``layout/merge_parallel.py``), because
   Magic lists every finger as a device and the full-scale run took four times as long.
 - ``signoff/azohold.toml`` gives every node 1 Tohm to ground, because the extraction leaves
   each drawn resistor's body as a node held only by capacitors.

@@ -111,7 +111,7 @@ STRIP_PITCH = 2.0
 
 # MIM caps, top plate (the held node) first in the schematic, bottom plate on vss
 CAPS = {"XCAD": ("track_en", 3.6), "XCAC": ("track_x", 3.6), "XCEC": ("early_x", 3.6),
-        "XCEZ": ("early_z", 3.6), "XCT": ("track_r", 6.6), "XCTF": ("track_fr", 10.3),
+        "XCEZ": ("early_z", 3.6), "XCT": ("track_r", 6.6), "XCTF": ("track_fr", 9.2),
         "XCHF": ("hold_fr", 6.6), "XCF1": ("master1", 2.5), "XCF3": ("master1_n", 3.6),
         "XCF2": ("f1_n", 2.5), "XCF4": ("f1", 2.5), "XCG1": ("master2", 2.5),
         "XCG3": ("master2_n", 3.6), "XCG2": ("f2_n", 2.5), "XCG4": ("f2", 2.5),
@@ -533,4 +533,4 @@ for channel in CHANNELS:
             drawing.label("Metal2", net, snap(min(xs)), track_y(channel, net))
             labelled.add(net)
 
-drawing.write(globals().get("gds", "build/gds/clkgen.gds"), globals().get("png"), 800, 500)
+drawing.write(globals().get("gds", "build/gds/clkgen.gds"), globals().get("png"), 900, 260)

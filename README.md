@@ -259,11 +259,11 @@ On a fresh machine:
 
 ```
 make sim     # full-scale run at tt, figures on the terminal, spectrum in build/fullscale_tt.png
-make test    # what CI runs: pytest, the drawn cells and our rule checks, then signoff run on every configuration
+make test    # what CI runs: pytest, the drawn cells, our rule checks and the kit's antenna rules, then signoff run on every configuration
 ```
 
 Both build a venv under `build/` with the pinned Python packages (numpy, pytest, matplotlib),
-draw the five cells into `build/gds/` and write the extracted netlists with joined fingers
+draw the seven cells into `build/gds/` and write the extracted netlists with joined fingers
 into `build/merged/` first. `.ci/run` checks the machine's tools and
 calls `make test`. No measurement imports scipy, so it is not installed.
 
@@ -284,7 +284,7 @@ Runs outside CI, whose results are recorded in `doc/corners.md`, `doc/sweep.csv`
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on sg13_lv devices (`sampcap.sp` is typed out by `make_sampcap.py`) |
-| layout/ | one KLayout script a drawn cell (`bootswitch`, `sampcap`, `ota`, `cmfb`, `passgate`) with the kit's PCells, their shared primitives (`draw.py`), `merge_parallel.py`, which joins the fingers of an extracted netlist, and `check_rules.py`, our own LU.b and wide-line spacing check |
+| layout/ | one KLayout script a drawn cell (`bootswitch`, `sampcap`, `ota`, `cmfb`, `passgate`, `clkgen`, `bias`) with the kit's PCells, their shared primitives (`draw.py`), `merge_parallel.py`, which joins the fingers of an extracted netlist, and `check_rules.py`, our own LU.b and wide-line spacing check |
 | benches/ | ngspice testbenches, and the command benches `noise.py`, `tgcompare.py`, `model.py` and `sweep_points.py` |
 | model/ | the SystemVerilog model and its testbench, the Python that builds and runs them (`driver.py`) and the sweep (`sweep.py`) |
 | measure/ | the measurements: spectrum, waveform reading, stress scan, loop gain, noise, the model's parameters |

@@ -86,7 +86,8 @@ pdp and pdpb for the outputs, cmc, the refresh caps and the bottom plates.
    that f2 clears, pdt falls, track_en rises with clk high and the first track starts.
    pde lets go of p1e three loaded inverters after pdt, once track_en has taken p1e over.
 
-Every new stack node has a keeper. The latch nodes carry 10 fF MIM caps, and early_x,
+Every new stack node has a keeper. The latch nodes carry 10 fF MIM caps (20 fF on master1_n
+and master2_n, whose overshoot set the IP's worst device once the block was drawn), and early_x,
 early_z, track_en, track_x, pde_n and the pde delay nodes 20 fF ones, because fast
 neighbouring edges pulled them beyond the rails through gate caps and put up to 1.52 V
 across a device at 1.32 V (`doc/failures.md`). The first flip-flops were built from NOR2
@@ -101,3 +102,46 @@ The three delays use the same 20 kohm rppd strip (0.5 by 38 um) so they match in
 Each phase and its complement split from one sharp node. One branch goes through an inverter and the other through an always-on transmission gate of about the same delay, so both drivers switch together. The p1, p2 and p2b drivers use a 12 um PMOS and a 6 um NMOS. p1b carries 210 fF against 130 fF on p1, and most of that is PMOS gate that loads its falling edge, so the p1b NMOS is 9 um. The inverter in front of it is 2u/5u, sized on the real loads. With the p1b driver equal to the p1 driver, p1b fell up to 52 ps after p1 rose at ss_hot. The p1e driver pulls down with 3 um so that the sampling edge stays under 0.1 ns at tt with the real top-plate switches. p1eb comes from its own NAND so that p1e carries no extra gate.
 
 Two details keep the device voltages under 1.4 V. In each NAND, the node between the clk and track_en NMOS is pulled to vdd by a minimum PMOS while track_en is low. Without it, the node floats after clk falls and the falling track_en couples it to about -0.2 V, so the clk NMOS above it saw 1.52 V at ss_cold and 1.32 V. The latch PMOS on clk_inv is 1 um rather than 2 um, because its channel charge lifts track_x above vdd when the fast clk_inv edge turns it off. A 20 fF MIM capacitor on track_x (XCAC) takes up the rest of that charge, which brought XMA2P from 1.390 V to 1.359 V at ss_cold.
+
+## Layout
+
+`layout/clkgen.py` draws the block with the kit's PCells and the shared primitives of
+`layout/draw.py`, and places and wires it from two lists: the device columns and the MIM caps.
+
+- Devices stand in one row of columns, each a PMOS over an NMOS, in signal order from left
+  to right: the flip-flop clocks, f1, f2, pdt and its delay, the power-down outputs, the early
+  track phase, the non-overlap latch, pde and the feedback receivers, the hold drivers, the
+  delay resistors and the track drivers. A substrate tie with an n-well tie over it stands
+  every few columns, so the farthest N+ outside a well is 9.03 um from a tie against the
+  20 um of LU.b (`make rules`).
+- Metal2 tracks run in three channels: sources and drains above the PMOS row and below the
+  NMOS row, gates between the rows. A net that reaches more than one channel is joined by a
+  Metal3 riser where it adds the least track.
+- The packing of each channel puts the quiet nets (the latch and stack nodes) nearest the
+  devices, keeps clocks off the levels next to them where their spans come within 1 um, and
+  keeps four pairs off neighbouring levels (APART): clk and clk_ff_n, clk_ff and clk_ff_n,
+  pde_n and pdt_n, pde and pdt_n. On the first drawing those pairs ran side by side and the
+  stress bench read up to 1.427 V at 1.32 V (`doc/failures.md`).
+- The stack nodes stack_p1 and stack_p2 have their keepers (XMP1K, XMP2K) in the same column
+  as their pull-ups, and like the latch nodes they count as quiet, so no clock wire runs
+  beside them (P5).
+- The p1 and p1b drivers (XMT5, XMT7) stand side by side, as do the p2 and p2b drivers
+  (XMH3, XMH5). p1b's track also reaches its feedback resistor,
+  so p1's track is drawn as long as p1b's. Every output leaves on a Metal3 riser to the
+  bottom edge, where it is labelled; clk and pd enter on Metal2 at the left edge.
+- The three delay resistors (XRHF, XRT, XRTF) are equal 0.5 by 38 um rppd strips at a 2 um
+  pitch, between shorted dummy strips of the same size.
+- The MIM caps stand over the wiring, their bottom plates on a Metal5 sheet tied to vss at
+  every substrate tie, each top plate on its own via stack. The caps of the three delay nodes
+  reach only gates and a resistor, so their plates are joined in TopMetal2, the last layer
+  made, which keeps the kit's antenna ratio (`make antenna` finds no violation).
+
+Every net is labelled. The cell is 151.44 by 39.51 um (5,983 um²), 141 devices. Its row,
+`p1_skew` in `signoff/clkgen.toml`, holds the p1 to p1b crossing skew of the extracted block
+within 20 ps at both edges and every corner, with the extracted signal path of the whole
+circuit as its load (`benches/clkgen_drawn.sp`, design review E1 and G1). The README gives
+the figure of the CI run. The planted fault `fault-keeper-open` gives XMP1K's drain strip a
+net of its own in the script, so the keeper holds nothing; LVS fails in
+`signoff/clkgen.toml`.
+
+![clkgen layout, written by layout/clkgen.py](clkgen_layout.png)
