@@ -27,19 +27,11 @@ sim: venv netlists
 	AZOHOLD_PLOT=$(CURDIR)/build/fullscale_tt.png signoff sim signoff/azohold.toml fullscale --corner tt
 	@echo "spectrum: build/fullscale_tt.png"
 
-# What CI runs: the drawn cells and their netlists, four at a time, then sign-off, with the
-# measurement tests, our own rule checks and the kit's antenna rules beside it at a lower
-# priority, so that they take the cores that the sign-off runs leave idle. Their log is
-# printed after sign-off's.
+# What CI runs: the drawn cells and their netlists, four at a time, then sign-off with the
+# measurement tests, our own rule checks and the kit's antenna rules (below).
 test: venv
 	$(MAKE) --no-print-directory -j 4 netlists
-	@mkdir -p build/logs; \
-	nice -n 10 $(MAKE) --no-print-directory unit rules antenna > build/logs/checks.log 2>&1 & checks=$$!; \
-	$(MAKE) --no-print-directory signoff; status=$$?; \
-	wait $$checks; checked=$$?; \
-	echo "== make unit rules antenna"; cat build/logs/checks.log; \
-	if [ $$checked != 0 ]; then echo "make unit rules antenna FAILED"; status=1; fi; \
-	exit $$status
+	$(MAKE) --no-print-directory signoff CHECKS="unit rules antenna"
 
 # drawn cells, from their KLayout scripts
 layout: $(GDS)
@@ -95,16 +87,21 @@ antenna: $(GDS)
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# The whole circuit's run is the long one, and its fault runs leave most cores idle, so the
-# drawn blocks' configurations run beside it, one after another, at a lower priority: they
-# take the cores that the whole circuit's run leaves idle. Each log is printed at the end.
+# The whole circuit's rows take every core for most of the run, and its planted faults then
+# leave most of them idle. So the drawn blocks' configurations, and the targets in CHECKS,
+# start once the whole circuit's spec line is in its log (or once its run has ended), all
+# side by side. Each log is printed at the end.
 LEAF_CONFIGS := $(filter-out signoff/azohold.toml,$(CONFIGS))
+ROWS_DONE := grep -qE '^[A-Z/]+ +spec ' build/logs/azohold.log
 signoff: venv netlists
-	@mkdir -p build/logs; status=0; \
+	@mkdir -p build/logs; rm -f build/logs/azohold.log; status=0; leaves=""; \
 	signoff run signoff/azohold.toml > build/logs/azohold.log 2>&1 & whole=$$!; \
+	while kill -0 $$whole 2>/dev/null && ! $(ROWS_DONE); do sleep 5; done; \
 	for config in $(LEAF_CONFIGS); do \
-		nice -n 10 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & leaves="$$leaves $$!"; \
 	done; \
+	if [ -n "$(CHECKS)" ]; then $(MAKE) --no-print-directory $(CHECKS) > build/logs/checks.log 2>&1 & checks=$$!; fi; \
+	for leaf in $$leaves; do wait $$leaf || status=1; done; \
 	wait $$whole || status=1; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -114,6 +111,11 @@ signoff: venv netlists
 	cat signoff/pending; \
 	echo "== bench run times"; \
 	$(PYTHON) .ci/bench_times.py build/signoff || status=1; \
+	if [ -n "$(CHECKS)" ]; then \
+		wait $$checks; checked=$$?; \
+		echo "== make $(CHECKS)"; cat build/logs/checks.log; \
+		if [ $$checked != 0 ]; then echo "make $(CHECKS) FAILED"; status=1; fi; \
+	fi; \
 	exit $$status
 
 # outside CI: ten mismatch samples of the full-scale run at tt and ss_hot

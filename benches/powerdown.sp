@@ -36,7 +36,9 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save v(vdd) v(clk) v(pd) v(outp) v(outn) i(vdd)
-tran 0.5n $&t_stop 0 0.5n uic
+* steps of at most 1 ns, as in the full-scale run: at ss_cold the wake-up times read the same
+* as with 0.5 ns steps, and the power-down current 0.15 % lower, in 15 % less time
+tran 0.5n $&t_stop 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.dat v(vdd) v(clk) v(pd) v(outp) v(outn) i(vdd)

@@ -46,7 +46,7 @@ vstep2 step2 0 pulse(0 1 {26*tclk} 2.5p 2.5p 2.5p 10p 800)
 vstep3 step3 0 pulse(0 1 {26.5*tclk} 2.5p 2.5p 2.5p 10p 800)
 
 * the times of the runs below, in periods (the values at 5 MS/s in the comments)
-.csparam t_up={10.5*tclk} t_fine_from={25.5*tclk-1n} t_fine_to={26.5*tclk+8n}
+.csparam t_fine_to={26.5*tclk+8n}
 .csparam t2_pd={5*tclk+3.4n} t2_wake={9.75*tclk} t2_from={5*tclk} t2_to={21*tclk}
 .csparam t3_pd={5.65*tclk} t3_wake={8*tclk+0.6n} t3_from={5.5*tclk} t3_to={13*tclk}
 .csparam t4_high={5.25*tclk} t4_high_end={7.25*tclk} t4_low={8.75*tclk} t4_low_end={10.75*tclk}
@@ -63,13 +63,9 @@ listing expand > listing.txt
 save nointernals
 set filetype=binary
 
-* power-up and the first ten holds at the normal step (2.1 us)
-tran 0.2n $&t_up 0 0.2n uic
-write stress_0.raw allv
-destroy all
-
-* the three fine windows, kept from 1 ns before the first (5.099 to 5.308 us)
-tran 0.2n $&t_fine_to $&t_fine_from uic
+* power-up, the lead-in periods at the normal step and the three fine windows, in one run
+* from 0 to 5.308 us: the fine windows follow the same power-up, so it is run only once
+tran 0.2n $&t_fine_to 0 0.2n uic
 write stress_1.raw allv
 destroy all
 

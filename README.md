@@ -135,7 +135,7 @@ LVS match, extraction, and one row on the cell alone.
 | bootswitch | predicted differential HD3 | at most -85 dBc | -98.7 dBc (ss_cold) | 1,657 um² |
 | sampcap | top-plate capacitance mismatch | at most 1 fF | 0.0 fF | 30,695 um² |
 | ota | systematic offset at unity gain | at most 0.2 mV | below 1 nV | 22,874 um² |
-| cmfb | sense-cap mismatch, outp against outn to cmc | at most 1 fF | below 1 aF | 5,105 um² |
+| cmfb | sense-cap mismatch, outp against outn to cmc | at most 1 fF | below 1 aF | 5,147 um² |
 | passgate | largest Ron over 0.2 to 0.9 V | at most 300 ohm | 285.8 ohm (ss_cold) | 179 um² |
 
 Planted faults, each a patch in `tests/faults/` applied to a copy, are caught in every run:

@@ -238,8 +238,8 @@ so the converter must read them only in hold.
 ### Layout of the drawn cells
 
 The bootstrapped switches (`bootswitch`, 1,657 um² each), the sampling capacitors
-(`sampcap`, 30,695 um²), the OTA (`ota`, 22,380 um²), the common-mode feedback (`cmfb`,
-5,105 um²) and the flip and reset switch (`passgate`, 179 um², placed three times) are
+(`sampcap`, 30,695 um²), the OTA (`ota`, 22,874 um²), the common-mode feedback (`cmfb`,
+5,147 um²) and the flip and reset switch (`passgate`, 179 um², placed three times) are
 drawn with the kit's PCells by one script each in `layout/`. Each is clean in the kit's DRC,
 matches its schematic in LVS, and meets the latch-up rule LU.b and the spacing beside wide
 lines in our own check (`make rules`). The capacitor array is common-centroid with a ring

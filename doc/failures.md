@@ -600,3 +600,33 @@ master1_n lifted by its own gate-drain capacitance, and master1_n and master2_n 
 20 fF MIM caps instead of 10 fF. The full stress bench at each corner, with all seven leaves
 extracted, reads the figures given in the README.
 
+
+## p2_wait over its window with the clock generator drawn
+
+The CI run of commit 0077d75, the first with the clock generator extracted in every row, read
+5.25 ns of p2_wait at ss_cold against the 2 to 5 ns of `clock_flip_wait`, where the schematic
+had read 4.35 ns. The wiring of the drawn block adds to every delay node, and p1e_lead and
+p2_lead grew by a fifth as well. The track feedback cap XCTF went from 159 to 127 fF, which
+reads 2.29 ns at ff_hot and 4.51 ns at ss_cold (`signoff sim signoff/azohold.toml clkgen`).
+
+## The pd polarity fault on a drawn clock generator
+
+In the same run the planted fault `fault-pd-polarity` was not caught: its patch changed only
+`circuits/clkgen.sp`, and signoff refused the unchanged extraction as not being one of the
+patched cell. The patch now adds the same inverter to `layout/clkgen.py`, and its build
+remakes the clock generator's GDS and netlists, so the powerdown bench runs the patched
+layout.
+
+## CI over 30 minutes with every leaf drawn
+
+That run took 39 minutes and the next (commit bc89103) 32, against the 30 minutes allowed.
+The two new configurations each run the whole circuit at four corners, and the whole
+circuit's own rows already kept every core busy for 23 minutes before its planted faults
+ran for 8.6 minutes on two or three cores. Full-scale runs that take 6.9 minutes with three
+beside them took 10.2 to 10.6 minutes with every core loaded. Four changes went in: the
+drawn blocks' configurations and the tests wait for the whole circuit's rows and run in the
+time its faults leave idle; the clock-phase rows moved to `signoff/clkgen.toml`, whose bench
+runs the same circuit as the whole circuit's clkgen bench did, so it runs once; the stress
+bench's power-up run and its fine-window run, which began with the same power-up, became one
+run; and the offset, start-up and power-down decks take steps of at most 1 ns, as the
+full-scale deck does, after their figures read the same at their worst corner.

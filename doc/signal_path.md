@@ -33,7 +33,7 @@ and its model as 0.677 um, so no bent resistor can match both within 1 %. The st
 splits the difference, and both read 0.9 % from the schematic's 170 um.
 
 Extraction gives 105.6 fF on each of d1 and d2 and 27.3 fF on each input, with 0.08 fF from
-`track` to an input. The cell is 249.5 x 89.7 um (22,380 um²). Its row, `offset`, holds the
+`track` to an input. The cell is 249.5 x 91.7 um (22,874 um²). Its row, `offset`, holds the
 systematic differential offset of the extracted OTA at unity gain within 0.2 mV, with the
 inputs at vcmi and the output common mode held by the testbench (`benches/ota_offset.sp`).
 The two halves extract alike, so the figure is below 1 nV at every corner. A pair finger
@@ -47,7 +47,7 @@ The refresh caps sit above the sense caps, and the N half mirrors the P half, so
 outn see the same wiring. The sense caps' bottom plates (cmc) join across the axis on Metal5.
 All sixteen switches stand in one row under the caps, the NMOS outside and the PMOS in one
 n-well across the axis. The inner nets rtp, rbp, rtn and rbn are labelled, because the
-start-up testbench presets them. The cell is 69.6 x 73.35 um (5,105 um²). Its row,
+start-up testbench presets them. The cell is 69.6 x 73.95 um (5,147 um²). Its row,
 `sense_match`, holds the extracted capacitance from outp to cmc within 1 fF of that from
 outn to cmc with every switch off (`benches/cmfb_sense.sp`). Both read 801.1 fF at tt.
 
