@@ -90,7 +90,7 @@ unit: venv
 # The whole circuit's rows take every core for most of the run, and its planted faults then
 # leave most of them idle. So the drawn blocks' configurations, and the targets in CHECKS,
 # start once the whole circuit's spec line is in its log (or once its run has ended), all
-# side by side. Each log is printed at the end.
+# side by side and at a lower priority than the faults' runs. Each log is printed at the end.
 LEAF_CONFIGS := $(filter-out signoff/azohold.toml,$(CONFIGS))
 ROWS_DONE := grep -qE '^[A-Z/]+ +spec ' build/logs/azohold.log
 signoff: venv netlists
@@ -98,9 +98,9 @@ signoff: venv netlists
 	signoff run signoff/azohold.toml > build/logs/azohold.log 2>&1 & whole=$$!; \
 	while kill -0 $$whole 2>/dev/null && ! $(ROWS_DONE); do sleep 5; done; \
 	for config in $(LEAF_CONFIGS); do \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & leaves="$$leaves $$!"; \
+		nice -n 10 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & leaves="$$leaves $$!"; \
 	done; \
-	if [ -n "$(CHECKS)" ]; then $(MAKE) --no-print-directory $(CHECKS) > build/logs/checks.log 2>&1 & checks=$$!; fi; \
+	if [ -n "$(CHECKS)" ]; then nice -n 10 $(MAKE) --no-print-directory $(CHECKS) > build/logs/checks.log 2>&1 & checks=$$!; fi; \
 	for leaf in $$leaves; do wait $$leaf || status=1; done; \
 	wait $$whole || status=1; \
 	for config in $(CONFIGS); do \

@@ -292,9 +292,12 @@ the netlists. Four findings came from the first reading (E1 to E4) and five from
        the corners at 1.32 V, short of the 1.34 V aim. Drawn, the first layouts put up to
        1.427 V across a device through wire coupling into weakly held nets; with four
        pairs of tracks kept apart in the clock generator, two moves in the bias and the
-       larger master caps, the CI run named in the README reads STRESS_FIGURES, within the
-       1.37 V aimed at for the drawn blocks.
-     - ``vstress`` with the pd runs at every corner, with all seven leaves extracted.
+       larger master caps, the CI run named in the README reads 1.363 V at tt, 1.368 V at
+       ss_cold, 1.364 V at ss_hot and 1.365 V at ff_hot, within the 1.37 V aimed at for
+       the drawn blocks.
+     - ``vstress`` with the pd runs at every corner, with all seven leaves extracted; the
+       planted fault ``fault-keeper-open`` (a keeper drawn with its drain on a net of its
+       own) fails LVS in ``signoff/clkgen.toml``.
 
 
 The drawn signal path was read again as netlists and run, and one finding came out (G1).

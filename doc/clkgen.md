@@ -19,7 +19,7 @@ p1e is made apart from the latch. It is a NAND of clk and the track enable, foll
 
 ## Timing
 
-Here is one period at the typical corner, with clk crossing mid-rail at t = 0 on its rising edge.
+Here is one period at the typical corner, with clk crossing mid-rail at t = 0 on its rising edge, as the schematic gave it before the block was drawn; the table under "Testbench and loads" gives the drawn block's figures.
 
 1. clk rises at 0 ns. p2 falls at 0.40 ns and p2b rises with it.
 2. p1e rises at 1.97 ns, 1.57 ns after p2 has fallen. This is p2_lead, the shorter of the two gaps.
@@ -36,35 +36,41 @@ The phases drive the gates of both bootswitches, the output reset and flip passg
 CMFB's switches, the OTA's Miller reset and the top-plate switches. The gate charge of a
 passgate depends on where its channel sits, and the drawn cells add their own wiring, so a
 bench with lumped capacitors in their place read 2 to 11 ps of p1 to p1b skew where the
-whole circuit gave up to 41 ps (design review G1). The testbench (benches/clkgen.sp) therefore
-runs the whole circuit on the full-scale input, with the drawn cells extracted, and its post
-(measure/clkgen.py) times the last six of 15 periods at mid-rail crossings. p1_skew_ps is the
-larger of the two edges' p1 to p1b skew, and each other figure is the worst of the six
-periods. The row clock_p1_skew takes the same skew from the 128 measured periods of the
-full-scale run.
+whole circuit gave up to 41 ps (design review G1). The testbench (`benches/clkgen_drawn.sp`,
+in `signoff/clkgen.toml`) therefore runs the whole circuit on the full-scale input, with every
+leaf extracted, and its post (`measure/clkgen.py`) times the last six of 15 periods at
+mid-rail crossings. p1_skew_ps is the larger of the two edges' p1 to p1b skew, and each other
+figure is the worst of the six periods. The rows p1_skew, clock_early_lead, clock_flip_wait
+and clock_hold_lead of `signoff/clkgen.toml` hold them at every corner, and the row
+clock_p1_skew of `signoff/azohold.toml` takes the same skew from the 128 measured periods of
+the full-scale run. `benches/clkgen.sp` is the same circuit with the leaves that the
+configuration gives, for the runs outside CI (`runs/clock.toml`).
 
 The p1b inverter (XMT6) was resized on these loads from 3u/6u to 2u/5u
 (`doc/failures.md`). Before, p1b crossed 43 ps before p1 at the hold edge and 17 ps at the
 track edge at ss_cold.
 
-The figures below are from the clkgen bench in the CI run named in the README (ota and cmfb
-extracted, clkgen and bias schematics), one column a corner. p1b crosses after p1 where a
-skew is positive.
+The figures below are from the clock generator's bench in `signoff/clkgen.toml`, in the CI
+run named in the README (every leaf extracted but the bias, whose schematic sets no clock
+edge), one column a corner. p1b crosses after p1 where a skew is positive.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| p1e_lead_ns | at least 0.8 | 1.87 | 2.89 | 2.69 | 1.40 |
-| p2_wait_ns | 2 to 5 | 3.06 | 4.35 | 4.07 | 2.39 |
-| p2_lead_ns | at least 0.8 | 1.91 | 2.97 | 2.77 | 1.40 |
-| p1e_early_rise_ns |  | 1.33 | 2.00 | 1.82 | 1.02 |
-| clk_to_p1e_ns |  | 0.192 | 0.292 | 0.275 | 0.132 |
-| p1_skew_ps | at most 20 (row on fullscale) | 8.34 | 3.98 | 10.1 | 11.3 |
-| p1_skew_track_ps |  | -1.31 | -3.98 | -2.78 | 0.81 |
-| p1_skew_hold_ps |  | 8.34 | 3.82 | 10.1 | 11.3 |
-| p1e_skew_ps |  | 195 | 327 | 332 | 120 |
-| p2_skew_ps |  | 31.9 | 46.6 | 49.2 | 25.2 |
-| track_ns |  | 98.4 | 97.6 | 97.8 | 98.8 |
-| p1_skew_ps in the full-scale run | at most 20 | 8.45 | 4.33 | 10.7 | 11.3 |
+| p1e_lead_ns | at least 0.8 | 2.30 | 3.57 | 3.33 | 1.72 |
+| p2_wait_ns | 2 to 5 | 3.03 | 4.54 | 4.17 | 2.31 |
+| p2_lead_ns | at least 0.8 | 2.55 | 4.04 | 3.75 | 1.83 |
+| p1e_early_rise_ns |  | 1.60 | 2.41 | 2.19 | 1.23 |
+| clk_to_p1e_ns |  | 0.211 | 0.318 | 0.303 | 0.145 |
+| p1_skew_ps | at most 20 | 9.42 | 7.30 | 11.0 | 12.8 |
+| p1_skew_track_ps |  | -3.59 | -7.30 | -6.13 | -0.21 |
+| p1_skew_hold_ps |  | 9.42 | 2.66 | 11.0 | 12.8 |
+| p1e_skew_ps |  | 198 | 337 | 341 | 118 |
+| p2_skew_ps |  | 32.5 | 48.5 | 51.0 | 25.9 |
+| track_ns |  | 97.9 | 96.8 | 97.0 | 98.4 |
+| p1_skew_ps in the full-scale run (clock_p1_skew) | at most 20 | 8.12 | 9.42 | 9.68 | 10.6 |
+
+The drawn block's wiring lengthened every delay: on the schematic p1e_lead read 1.87 ns at tt
+and p2_lead 1.91 ns.
 
 ## Power-down
 
@@ -97,7 +103,7 @@ of the transmission-gate latches.
 
 ## Sizing
 
-The three delays use the same 20 kohm rppd strip (0.5 by 38 um) so they match in layout. Capacitors of 65 fF set p1e_lead and p2_lead near 0.9 ns of RC each, and 159 fF on the track feedback places p2_wait in the middle of its window. We use rppd and not rhigh. Because rhigh spreads ±25 % and drifts by -2300 ppm/K, its RC with the MIM would change 2.7 times between ss_cold and ff_hot, more than the 2.5 times that the p2_wait window allows. The inverters that drive the resistors are wide enough to be negligible beside 20 kohm, and the receivers that watch the slow ramps are minimum size to limit crowbar current.
+The three delays use the same 20 kohm rppd strip (0.5 by 38 um) so they match in layout. Capacitors of 65 fF set p1e_lead and p2_lead near 0.9 ns of RC each, and 127 fF on the track feedback places p2_wait in the middle of its window in the drawn block (159 fF did on the schematic, and the drawn block's wiring then gave 5.25 ns at ss_cold). We use rppd and not rhigh. Because rhigh spreads ±25 % and drifts by -2300 ppm/K, its RC with the MIM would change 2.7 times between ss_cold and ff_hot, more than the 2.5 times that the p2_wait window allows. The inverters that drive the resistors are wide enough to be negligible beside 20 kohm, and the receivers that watch the slow ramps are minimum size to limit crowbar current.
 
 Each phase and its complement split from one sharp node. One branch goes through an inverter and the other through an always-on transmission gate of about the same delay, so both drivers switch together. The p1, p2 and p2b drivers use a 12 um PMOS and a 6 um NMOS. p1b carries 210 fF against 130 fF on p1, and most of that is PMOS gate that loads its falling edge, so the p1b NMOS is 9 um. The inverter in front of it is 2u/5u, sized on the real loads. With the p1b driver equal to the p1 driver, p1b fell up to 52 ps after p1 rose at ss_hot. The p1e driver pulls down with 3 um so that the sampling edge stays under 0.1 ns at tt with the real top-plate switches. p1eb comes from its own NAND so that p1e carries no extra gate.
 

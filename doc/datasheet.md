@@ -10,13 +10,13 @@ supply, a 10 uA reference current and one clock.
 ## Features
 
 - SFDR 93.8 dB at 2.38 MHz and full scale, typical, and at least 85.6 dB at every corner,
-  with the switches, sampling capacitors, OTA and common-mode feedback extracted
+  with every block drawn and extracted
 - 43 dB more SFDR than the same track-and-hold on transmission gates
 - 1.13 mW from 1.2 V, reference current included
 - 116 uV rms output noise at 85 C, typical, and 121 uV at most (estimate from .noise)
 - offset sigma 0.98 mV, untrimmed
 - held value valid 60 ns after the sampling edge, settled within 0.18 mV
-- every device within 1.40 V at a 1.32 V supply, power-up and power-down included
+- every device within 1.37 V at a 1.32 V supply, power-up and power-down included
 - a power-down mode, entered and left at rising clk edges, under 1 uA at typical
 - rate-scaled operation at 2.5 and 1.25 MS/s with a proportionally smaller reference current, 0.39 mW at 1.25 MS/s
 - a real-number SystemVerilog model that agrees with the transistors within 0.65 dB of SFDR
@@ -79,35 +79,35 @@ example), because the pin sits at an NMOS diode voltage of about 0.65 V.
 Conditions are those above, with a full-scale sine (0.6 V peak differential) at bin 61 of a
 128-sample record (2.383 MHz). Minimum and maximum are over the corners tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), each with the
-kit's matching resistor and capacitor corners. "Extracted" means that the bootstrapped
-switches, the sampling capacitors, the OTA, the common-mode feedback and the flip and reset
-switches are simulated from their extracted layout, and the clock generator, the bias and
-the wires between blocks from their schematics with estimated wire loads. An empty minimum
-and maximum means that the row is stated at typical only.
+kit's matching resistor and capacitor corners. "Extracted" means that the drawn blocks are
+simulated from their extracted layout and the wires between blocks from estimated loads. In
+run J all seven blocks are extracted; runs A to I came before the clock generator and the
+bias were drawn and had those two as schematics. An empty minimum and maximum means that the
+row is stated at typical only.
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| SFDR | full scale, 2.383 MHz | 85.6 | 93.8 | 93.8 | dB | extracted | E |
+| SFDR | full scale, 2.383 MHz | 85.6 | 93.8 | 93.8 | dB | extracted | J |
 | largest spur | | | HD3 | | | extracted | A |
-| SFDR gain over transmission gates | same caps, clocks and OTA | | 42.8 | | dB | extracted | E |
+| SFDR gain over transmission gates | same caps, clocks and OTA | | 42.8 | | dB | schematic | J |
 | SNDR, 4096 samples, noise on | full scale, 2.382 MHz | | 72.0 | | dB | model | B |
-| output noise, differential | 85 C, track plus hold | 112.0 | 115.7 | 121.1 | uV rms | extracted, .noise estimate | E |
+| output noise, differential | 85 C, track plus hold | 112.0 | 115.7 | 121.1 | uV rms | extracted, .noise estimate | J |
 | track part of the noise | 85 C | | 48.9 | | uV rms | extracted, .noise estimate | C |
 | hold part of the noise | 85 C | | 104.9 | | uV rms | extracted, .noise estimate | C |
-| offset, differential | sigma of 30 mismatch samples | | 0.98 | | mV | extracted | E |
+| offset, differential | sigma of 30 mismatch samples | | 1.24 | | mV | extracted | J |
 | gain, held output over dc input | | | 0.99875 | | V/V | extracted | B |
 | pedestal, input-referred | span over full scale | | 46.0 | | uV | extracted | B |
-| settling, held value 60 ns after clk falls | against the end of hold | | 0.006 | 0.176 | mV | extracted | E |
+| settling, held value 60 ns after clk falls | against the end of hold | | 0.006 | 0.204 | mV | extracted | J |
 | OTA slew rate in hold, differential | full-scale step | | 29.2 | | V/us | extracted | B |
 | hold loop unity-gain frequency | | 23.3 | 30.5 | 32.3 | MHz | extracted | A |
-| phase margin, differential loop | hold | 72.4 | 78.4 | 84.4 | deg | extracted | E |
-| phase margin, common-mode loop | hold | 119.6 | 121.1 | 122.2 | deg | extracted | E |
+| phase margin, differential loop | hold | 72.4 | 78.3 | 84.2 | deg | extracted | J |
+| phase margin, common-mode loop | hold | 119.9 | 120.9 | 122.1 | deg | extracted | J |
 | input switch on-resistance | input 0.3 to 0.9 V | 29.4 | | 35.7 | ohm | extracted | C |
 | sampling capacitance, each side | bottom plate to top plate | | 4.13 | | pF | extracted | B |
-| power | reference current included | | 1.132 | | mW | extracted | E |
-| start-up | supply ramp end to held output within 1 mV | 1.2 | 1.2 | 3.2 | us | extracted | E |
-| peak device voltage | vdd 1.32 V, power-up and power-down included | 1.376 | | 1.381 | V | extracted | E |
-| model SFDR against transistors | absolute difference | | 0.65 | | dB | model | I |
+| power | reference current included | | 1.131 | | mW | extracted | J |
+| start-up | supply ramp end to held output within 1 mV | 1.2 | 2.0 | 3.2 | us | extracted | J |
+| peak device voltage | vdd 1.32 V, power-up and power-down included | 1.363 | | 1.368 | V | extracted | J |
+| model SFDR against transistors | absolute difference | | 0.63 | | dB | model | J |
 
 The noise rows add the track-phase noise sampled on the capacitors to the hold-phase output
 noise, each integrated from 1 kHz from .noise with the loops closed at dc by the testbench.
@@ -119,14 +119,14 @@ SNDR with noise comes from the model.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| clk falling (vdd/2) to p1e falling, the sampling instant | 0.13 | 0.19 | 0.29 | ns | E |
-| p1e falling to p1 falling | 1.40 | 1.87 | 2.89 | ns | E |
-| p1 falling to p2 rising | 2.39 | 3.06 | 4.35 | ns | E |
-| clk falling to p2 rising | | 5.12 | | ns | E |
+| clk falling (vdd/2) to p1e falling, the sampling instant | 0.145 | 0.211 | 0.318 | ns | J |
+| p1e falling to p1 falling | 1.72 | 2.30 | 3.57 | ns | J |
+| p1 falling to p2 rising | 2.31 | 3.03 | 4.54 | ns | J |
+| clk falling to p2 rising | | 5.54 | | ns | J |
 | held output valid after clk falls | 60 | | | ns | A |
-| p2 falling before p1 and p1e rise | 1.40 | 1.91 | 2.97 | ns | E |
+| p2 falling before p1 and p1e rise | 1.83 | 2.55 | 4.04 | ns | J |
 
-The sample is taken when p1e opens the top plates, 0.19 ns after clk falls at tt, and the aperture
+The sample is taken when p1e opens the top plates, 0.21 ns after clk falls at tt, and the aperture
 does not depend on the input because p1e switches the top plates at vcmi. The held output is
 valid from 60 ns after clk falls until clk rises, and every bench and the model read it 2 ns
 before clk rises. The converter can therefore sample the held output over the last 40 ns
@@ -136,10 +136,10 @@ start-up.
 ## Power-up
 
 From the end of a 10 ns supply ramp, with the clock running, the held output is within
-1 mV of its settled value after 3.2 us at the slowest corner (ss_cold) and 1.2 us at tt.
+1 mV of its settled value after 3.2 us at the slowest corner (ss_cold) and 2.0 us at tt (run J).
 The bias starts from iref, and the switched-capacitor common-mode loop cuts its error to
 about 0.65 of itself each period from whatever charge its capacitors hold. The stress scan starts from the same ramp
-and covers power-up and the first ten holds. No device sees more than 1.370 V on the way.
+and covers power-up and the first 26 periods. No device sees more than 1.368 V on the way (run J).
 
 ## Power-down
 
@@ -178,12 +178,12 @@ and the IP stays in power-down until two rising edges have passed after pd falls
 
 | parameter | condition | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| supply current in power-down | clk running, iref and inputs excluded | | 0.22 | 5.25 | uA | extracted | E |
-| output common mode after wake-up | each output within 1 mV of its settled value | 1.75 | 2.55 | 3.95 | us | extracted | E |
-| wake-up | pd falling to a held difference within 0.3 mV of its settled value | 0.55 | 0.55 | 0.75 | us | extracted | E |
-| entry | pd high before the rising clk edge | | 1 | | clock edge | schematic clkgen | E |
-| exit, first track | after pd falls | | 2 | | clock edges | schematic clkgen | E |
-| peak device voltage | vdd 1.32 V, pd edges in both phases, clk stopped high and low, ten holds after wake-up | | | 1.381 | V | extracted | E |
+| supply current in power-down | clk running, iref and inputs excluded | | 0.33 | 5.37 | uA | extracted | J |
+| output common mode after wake-up | each output within 1 mV of its settled value | 1.75 | 2.55 | 3.95 | us | extracted | J |
+| wake-up | pd falling to a held difference within 0.3 mV of its settled value | 0.55 | 0.55 | 0.75 | us | extracted | J |
+| entry | pd high before the rising clk edge | | 1 | | clock edge | extracted | J |
+| exit, first track | after pd falls | | 2 | | clock edges | extracted | J |
+| peak device voltage | vdd 1.32 V, pd edges in both phases, clk stopped high and low, ten holds after wake-up | | | 1.368 | V | extracted | J |
 
 The wake-up figure is read with a 0.3 V dc differential input after 1.65 us in power-down.
 The stress scan wakes the IP with the first track near the positive input peak, where the
@@ -199,19 +199,20 @@ the period, and the held value is valid from 0.3 of the period after clk falls (
 
 | parameter | 5 MS/s, 10 uA | 2.5 MS/s, 5 uA | 1.25 MS/s, 2.5 uA | unit | source | run |
 |---|---|---|---|---|---|---|
-| power at tt | 1.132 | 0.65 | 0.39 | mW | extracted | E, F |
-| SFDR, worst corner | 85.6 (ss_hot) | 89.8 (ff_hot) | 85.4 (ff_hot) | dB | extracted | E, F |
-| SFDR at tt | 93.8 | 98.1 | 100.1 | dB | extracted | E, F |
-| differential phase margin, worst corner | 72.4 | 68.0 | 66.2 | deg | extracted | E, F |
-| wake-up, worst corner | 0.75 | 1.15 | 2.35 | us | extracted | E, F |
-| start-up, worst corner | 3.2 | 3.0 | 5.4 | us | extracted | E, F |
-| peak device voltage at 1.32 V | 1.381 | 1.380 | 1.381 | V | extracted | E, F |
-| output noise at 85 C, worst corner | 121.1 | 118.9 | 117.2 | uV | extracted | E, F |
+| power at tt | 1.131 | 0.65 | 0.39 | mW | extracted | J, F |
+| SFDR, worst corner | 85.6 (ss_hot) | 89.8 (ff_hot) | 85.4 (ff_hot) | dB | extracted | J, F |
+| SFDR at tt | 93.8 | 98.1 | 100.1 | dB | extracted | J, F |
+| differential phase margin, worst corner | 72.4 | 68.0 | 66.2 | deg | extracted | J, F |
+| wake-up, worst corner | 0.75 | 1.15 | 2.35 | us | extracted | J, F |
+| start-up, worst corner | 3.2 | 3.0 | 5.4 | us | extracted | J, F |
+| peak device voltage at 1.32 V | 1.368 | 1.380 | 1.381 | V | extracted | J, F |
+| output noise at 85 C, worst corner | 121.1 | 118.9 | 117.2 | uV | extracted | J, F |
 
 Start-up is counted in clock periods (about seven, as the CMFB takes the common mode in), so at
 1.25 MS/s it takes 5.4 us, more than the 5 us stated at 5 MS/s. Every other figure of the
 electrical characteristics holds at the scaled rates at every corner. The 5 MS/s column is
-from run E, and `doc/corners.md` gives every figure at every corner of run F.
+from run J, with every block extracted, and the scaled columns from run F, with the clock
+generator and bias as schematics; `doc/corners.md` gives every figure at every corner of run F.
 
 ![Power, SFDR and differential phase margin against sample rate](datasheet_rates.png)
 
@@ -248,7 +249,12 @@ OTA's input pair is a common centroid with dummies at both row ends, and the OTA
 common-mode feedback are each drawn as two mirrored halves. Keep the top-plate wires
 (TopMetal1, the OTA inputs) short and matched between the sides, because capacitance added
 to one side only unbalances the two halves of the differential circuit. The clock generator
-and bias are not drawn yet, so the wiring between blocks is an estimate.
+(`clkgen`, 5,983 um²) stands in one row of PMOS over NMOS columns, with its p1 and p1b
+drivers side by side, its delay resistors between dummies and its MIM caps over the wiring;
+the bias (`bias`, 3,215 um²) has its mirror in common centroid and its dividers as equal
+units between dummies (`doc/clkgen.md`, `doc/bias.md`). The kit's antenna rules find no
+violation on any block. The blocks are not yet assembled into one macro, so the wiring
+between them is an estimate.
 
 ![bootswitch layout](bootswitch_layout.png)
 
@@ -259,6 +265,10 @@ and bias are not drawn yet, so the wiring between blocks is an estimate.
 ![cmfb layout](cmfb_layout.png)
 
 ![passgate layout](passgate_layout.png)
+
+![clkgen layout](clkgen_layout.png)
+
+![bias layout](bias_layout.png)
 
 ## Typical performance curves
 
@@ -332,3 +342,4 @@ because the noise (107 uV rms at tt and 27 C) sets it there.
 | G | the model bench at ss_hot and tt_1m25 on commit 459dfb5 (`signoff sim signoff/azohold.toml model` and `signoff sim runs/rates.toml model`) |
 | H | `make sweep` on commit 9093b8c for the transistor points, then `model/sweep.py` with the model bench of run I |
 | I | `.ci/run` in a fresh clone of commit cd23186 (`signoff run signoff/azohold.toml`, every corner), 29 min |
+| J | `.ci/run` in a fresh clone of commit 8474f0f, every block drawn and extracted (`signoff run` on all eight configurations, every corner), 29 min |
