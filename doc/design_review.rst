@@ -60,8 +60,8 @@ Figures in the table are from schematic runs, named there or in ``doc/failures.m
      - ``tests/test_model.py``: a known cubic in the OTA transfer gives its third harmonic
        within 0.02 dB, a flat switch and no pedestal leave every other bin below -180 dBc.
        The ``model`` bench at tt, in the clean-clone CI run named in the README, gives
-       88.3 dB against 87.7 dB on the transistors, with the OTA transfer setting the third
-       harmonic (-90.5 dBc alone).
+       94.4 dB against 93.8 dB on the transistors, with the OTA transfer setting the third
+       harmonic (-99.1 dBc alone).
    * - R6
      - The hold-phase .ac and .noise runs had no valid operating point.
      - serious

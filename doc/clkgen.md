@@ -142,11 +142,11 @@ Two details keep the device voltages under 1.4 V. In each NAND, the node between
   reach only gates and a resistor, so their plates are joined in TopMetal2, the last layer
   made, which keeps the kit's antenna ratio (`make antenna` finds no violation).
 
-Every net is labelled. The cell is 151.44 by 39.51 um (5,983 um²), 141 devices. Its row,
-`p1_skew` in `signoff/clkgen.toml`, holds the p1 to p1b crossing skew of the extracted block
-within 20 ps at both edges and every corner, with the extracted signal path of the whole
-circuit as its load (`benches/clkgen_drawn.sp`, design review E1 and G1). The README gives
-the figure of the CI run. The planted fault `fault-keeper-open` gives XMP1K's drain strip a
+Every net is labelled. The cell is 151.44 by 39.51 um (5,983 um²), 141 devices. Its rows in
+`signoff/clkgen.toml` hold the p1 to p1b crossing skew of the extracted block within 20 ps at
+both edges and every corner (`p1_skew`, design review E1 and G1), and p1e_lead, p2_wait and
+p2_lead within their limits, with the extracted signal path of the whole circuit as its load
+(`benches/clkgen_drawn.sp`). The table above and the README give the figures of the CI run. The planted fault `fault-keeper-open` gives XMP1K's drain strip a
 net of its own in the script, so the keeper holds nothing; LVS fails in
 `signoff/clkgen.toml`.
 
