@@ -14,8 +14,8 @@ supply, a 10 uA reference current and one clock.
 - 43 dB more SFDR than the same track-and-hold on transmission gates
 - 1.13 mW from 1.2 V, reference current included
 - 116 uV rms output noise at 85 C, typical, and 121 uV at most (estimate from .noise)
-- offset sigma 0.98 mV, untrimmed
-- held value valid 60 ns after the sampling edge, settled within 0.18 mV
+- offset sigma 1.24 mV, untrimmed
+- held value valid 60 ns after the sampling edge, settled within 0.204 mV at every corner
 - every device within 1.37 V at a 1.32 V supply, power-up and power-down included
 - a power-down mode, entered and left at rising clk edges, under 1 uA at typical
 - rate-scaled operation at 2.5 and 1.25 MS/s with a proportionally smaller reference current, 0.39 mW at 1.25 MS/s
@@ -81,7 +81,7 @@ Conditions are those above, with a full-scale sine (0.6 V peak differential) at 
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), each with the
 kit's matching resistor and capacitor corners. "Extracted" means that the drawn blocks are
 simulated from their extracted layout and the wires between blocks from estimated loads. In
-run J all seven blocks are extracted; runs A to I came before the clock generator and the
+runs J and K all seven blocks are extracted; runs A to I came before the clock generator and the
 bias were drawn and had those two as schematics. An empty minimum and maximum means that the
 row is stated at typical only.
 
@@ -96,7 +96,7 @@ row is stated at typical only.
 | hold part of the noise | 85 C | | 104.9 | | uV rms | extracted, .noise estimate | C |
 | offset, differential | sigma of 30 mismatch samples | | 1.24 | | mV | extracted | J |
 | gain, held output over dc input | | | 0.99875 | | V/V | extracted | B |
-| pedestal, input-referred | span over full scale | | 46.0 | | uV | extracted | B |
+| pedestal, input-referred | span over dc inputs from -0.64 to +0.64 V | | 105.9 | | uV | extracted | K |
 | settling, held value 60 ns after clk falls | against the end of hold | | 0.006 | 0.204 | mV | extracted | J |
 | OTA slew rate in hold, differential | full-scale step | | 29.2 | | V/us | extracted | B |
 | hold loop unity-gain frequency | | 23.3 | 30.5 | 32.3 | MHz | extracted | A |
@@ -105,7 +105,7 @@ row is stated at typical only.
 | input switch on-resistance | input 0.3 to 0.9 V | 29.4 | | 35.7 | ohm | extracted | C |
 | sampling capacitance, each side | bottom plate to top plate | | 4.13 | | pF | extracted | B |
 | power | reference current included | | 1.131 | | mW | extracted | J |
-| start-up | supply ramp end to held output within 1 mV | 1.2 | 2.0 | 3.2 | us | extracted | J |
+| start-up | end of a 1 us supply ramp to held output within 1 mV | 1.2 | 2.0 | 3.2 | us | extracted | J |
 | peak device voltage | vdd 1.32 V, power-up and power-down included | 1.363 | | 1.368 | V | extracted | J |
 | model SFDR against transistors | absolute difference | | 0.63 | | dB | model | J |
 
@@ -135,11 +135,14 @@ start-up.
 
 ## Power-up
 
-From the end of a 10 ns supply ramp, with the clock running, the held output is within
+From the end of a 1 us supply ramp, with the clock running, the held output is within
 1 mV of its settled value after 3.2 us at the slowest corner (ss_cold) and 2.0 us at tt (run J).
+Part of the start-up happens during the ramp, so a faster ramp leaves more of it after the
+ramp's end and takes longer than these figures.
 The bias starts from iref, and the switched-capacitor common-mode loop cuts its error to
-about 0.65 of itself each period from whatever charge its capacitors hold. The stress scan starts from the same ramp
-and covers power-up and the first 26 periods. No device sees more than 1.368 V on the way (run J).
+about 0.65 of itself each period from whatever charge its capacitors hold. The stress scan
+starts from a 10 ns ramp and covers power-up and the first 26 periods. No device sees more
+than 1.368 V on the way (run J).
 
 ## Power-down
 
@@ -343,3 +346,4 @@ because the noise (107 uV rms at tt and 27 C) sets it there.
 | H | `make sweep` on commit 9093b8c for the transistor points, then `model/sweep.py` with the model bench of run I |
 | I | `.ci/run` in a fresh clone of commit cd23186 (`signoff run signoff/azohold.toml`, every corner), 29 min |
 | J | `.ci/run` in a fresh clone of commit 8474f0f, every block drawn and extracted (`signoff run` on all eight configurations, every corner), 29 min |
+| K | the model bench at tt on commit 6026cfc (`signoff sim signoff/azohold.toml model --corner tt`), whose circuits and decks are those of run J; its log prints every parameter |
